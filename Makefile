@@ -1,0 +1,55 @@
+# dogwood-drain: netlists, sequencer, benches and checks
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG   := signoff/dogwood.toml
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+SEQ      := build/seq/seq.sp
+CORNER   ?= tt
+
+export TMPDIR := /tmp
+
+.PHONY: all netlists seq pulse bench test test-meas signoff clean
+
+all: netlists seq
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# SEQUENCER
+seq: $(SEQ)
+
+build/seq/seq_syn.v: rtl/seq.sv scripts/synth_seq.tcl
+	@mkdir -p build/seq
+	yosys -q -l build/seq/synth.log -c scripts/synth_seq.tcl
+
+$(SEQ): build/seq/seq_syn.v scripts/seq_spice.tcl
+	tclsh scripts/seq_spice.tcl
+
+# MAIN JOB: 10 fC at 1 nA at the typical corner, with a plot of the pulse
+pulse: all
+	signoff sim $(CONFIG) pulse --corner $(CORNER)
+	tclsh scripts/plot_pulse.tcl build/signoff/dogwood.sim.pulse/spec/pulse/$(CORNER)/pulse.dat build/plots/pulse_$(CORNER).png
+
+# ONE BENCH AT ONE CORNER: make bench BENCH=lin CORNER=ss_cold
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# TESTS
+test: all test-meas signoff
+
+test-meas:
+	tclsh tests/test_meas.tcl
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+dogwood-drain lin: pulse peaks from 1 to 50 fC at 0.1, 1 and 10 nA
+.include $ROOT/benches/fixture.sp
+.include $ROOT/spice/shaper.sp
+.include $ROOT/spice/integ.sp
+.include $ROOT/spice/dogwood_fe.sp
+
+.param idet=1n q=10f
+
+* SUPPLIES AND REFERENCE
+VAVDD AVDD 0 {vdd}
+VDVDD DVDD 0 {dvdd}
+VREFSUP refsup 0 {vdd}
+IREF refsup IREF 1u
+
+* CONTROLS: active, reset switch open
+VPD pdsrc 0 0
+XPD PD pdsrc driver
+VRST rstsrc 0 0
+XRST CFRST rstsrc driver
+
+* DETECTOR AND SIGNAL
+VMARK mark 0 PULSE(0 1 3u 1n 1n 9n)
+XDET IN mark detector idet={idet} q={q}
+
+XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST dogwood_afe
+COUT OUT 0 2p
+
+.save v(OUT) v(mark) v(xdut.csaout) v(xdut.shout)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "runs 24" > run.par
+let k = 0
+foreach leak 0.1e-9 1e-9 10e-9
+  foreach charge 1e-15 2e-15 5e-15 10e-15 20e-15 30e-15 40e-15 50e-15
+    let k = k + 1
+    set kk = "$&k"
+    alterparam idet = $leak
+    alterparam q = $charge
+    reset
+    tran 2n 9u 0 5n
+    linearize v(out) v(mark) v(xdut.csaout) v(xdut.shout)
+    wrdata lin_{$kk}.dat v(out) v(mark) v(xdut.csaout) v(xdut.shout)
+    echo "idet_{$kk} $leak" >> run.par
+    echo "charge_{$kk} $charge" >> run.par
+    destroy all
+  end
+end
+.endc
+.end

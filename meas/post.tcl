@@ -1,0 +1,319 @@
+# Figures of one bench run from the tables its deck wrote: tclsh meas/post.tcl BENCH [DIR]
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval post {
+    variable dir
+    variable params
+}
+
+# PARAMETERS
+
+# run.par holds "name value" lines that the deck echoed.
+proc post::load_params {} {
+    variable dir
+    variable params
+    set path [file join $dir run.par]
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set f [open $path r]
+    set params [dict create]
+    foreach line [split [read $f] \n] {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            close $f
+            error "$path: bad line: $line"
+        }
+        dict set params [lindex $line 0] [lindex $line 1]
+    }
+    close $f
+}
+
+proc post::param {name} {
+    variable params
+    if {![dict exists $params $name]} {
+        error "run.par has no $name"
+    }
+    return [dict get $params $name]
+}
+
+proc post::table {name} {
+    variable dir
+    return [meas::read_table [file join $dir $name]]
+}
+
+# Amplitude, peaking time and baseline of the pulse after the first rising
+# marker edge in a table.
+proc post::pulse_of {t {node v(out)} {after -1e99}} {
+    set ts [meas::column $t time]
+    set t0 [meas::edge $ts [meas::column $t v(mark)] rise $after]
+    return [meas::pulse_peak $ts [meas::column $t $node] $t0 5e-6]
+}
+
+# Gain per electron from a positive pulse for the charge in fC.
+proc post::volts_per_electron {amplitude charge_fc} {
+    if {$amplitude <= 0} {
+        error "OUT pulse is not positive ($amplitude V): wrong polarity"
+    }
+    return [expr {$amplitude / ($charge_fc * 1e-15 / $meas::q_e)}]
+}
+
+# BENCHES
+
+proc post::pulse {} {
+    set q [param charge_fc]
+    lassign [pulse_of [table pulse.dat]] amplitude tpeak baseline
+    volts_per_electron $amplitude $q
+    meas::say tpeak_us [expr {$tpeak * 1e6}]
+    meas::say gain_mv_fc [expr {$amplitude * 1e3 / $q}]
+    meas::say baseline_mv [expr {$baseline * 1e3}]
+}
+
+# Noise contributions by block: the first pattern that matches a device's
+# total density claims it.
+variable post::noise_groups {
+    detector *xdet.rshot
+    m1       *xfe.xm1*
+    m2       *xfe.xm2*
+    min      *xfe.xmin*
+    swf_rsw  *xfe.x*sw*
+    rf2      *xsh.xfb.xrf2.*
+    r3       *xint.xfb.xr3.*
+    r4       *xint.xfb.xr4.*
+    tia_amp  *xsh.xamp.*
+    int_amp  *xint.xamp.*
+    csa_amp  *xcsa.*
+    bias     *xbias.*
+}
+
+# A device's total density, not one of its parts (thermal, 1/f, id, ...).
+proc post::is_device_total {name} {
+    if {![string match onoise* $name] || $name eq "onoise_spectrum"} {
+        return 0
+    }
+    if {[regexp {_(thermal|1overf)$} $name]} {
+        return 0
+    }
+    if {[regexp {\.msky130_fd_pr__[a-z0-9_]+\.[a-z0-9]+$} $name]} {
+        return 0
+    }
+    return 1
+}
+
+proc post::enc {} {
+    variable noise_groups
+    set q [param charge_fc]
+    lassign [pulse_of [table pulse.dat]] amplitude
+    set per_e [volts_per_electron $amplitude $q]
+
+    set noise [table noise.dat]
+    set freqs [meas::column $noise frequency]
+    set total [meas::rms_from_density $freqs [meas::column $noise onoise_spectrum]]
+    meas::say enc_e [meas::enc $total $per_e]
+    meas::say noise_out_uv [expr {$total * 1e6}]
+
+    set power [dict create]
+    foreach {label pattern} $noise_groups {
+        dict set power $label 0.0
+    }
+    dict set power other 0.0
+    foreach name [dict keys $noise] {
+        if {![is_device_total $name]} {
+            continue
+        }
+        set rms [meas::rms_from_density $freqs [dict get $noise $name]]
+        set label other
+        foreach {group pattern} $noise_groups {
+            if {[string match -nocase $pattern $name]} {
+                set label $group
+                break
+            }
+        }
+        dict set power $label [expr {[dict get $power $label] + $rms * $rms}]
+    }
+    dict for {label p} $power {
+        meas::say enc_${label}_e [meas::enc [expr {sqrt($p)}] $per_e]
+    }
+}
+
+proc post::leak {} {
+    set q [param charge_fc]
+    set gains {}
+    set csaout_max -1e99
+    for {set k 1} {$k <= 4} {incr k} {
+        set t [table leak_$k.dat]
+        lassign [pulse_of $t] amplitude tpeak baseline
+        volts_per_electron $amplitude $q
+        set idet_na [expr {[param idet_$k] * 1e9}]
+        dict set gains $idet_na [expr {$amplitude / $q}]
+        set top [tcl::mathfunc::max {*}[meas::column $t v(xdut.csaout)]]
+        set csaout_max [expr {max($csaout_max, $top)}]
+        set tag [string map {. p} [format %g $idet_na]]
+        meas::say gain_mv_fc_${tag}n [expr {$amplitude * 1e3 / $q}]
+        meas::say baseline_mv_${tag}n [expr {$baseline * 1e3}]
+    }
+    if {![dict exists $gains 1.0]} {
+        error "no run at 1 nA"
+    }
+    set reference [dict get $gains 1.0]
+    set main {}
+    dict for {idet_na gain} $gains {
+        if {$idet_na <= 10.0} {
+            lappend main $gain
+        }
+    }
+    meas::say gain_shift_pct [meas::spread_percent $main $reference]
+    meas::say gain_shift_30n_pct [meas::spread_percent [dict values $gains] $reference]
+    meas::say csaout_max_v $csaout_max
+
+    # reset decay, small signal against the last pulse of a 50 fC train
+    foreach name {small train} {
+        set t [table decay_$name.dat]
+        set ts [meas::column $t time]
+        set csaout [meas::column $t v(xdut.csaout)]
+        set mark [meas::column $t v(mark)]
+        set first [meas::edge $ts $mark rise]
+        set baseline [meas::mean_between $ts $csaout [expr {$first - 1e-6}] $first]
+        set last $first
+        while {![catch {meas::edge $ts $mark rise [expr {$last + 1e-6}]} next]} {
+            set last $next
+        }
+        set tau($name) [meas::decay_time $ts $csaout $last $baseline]
+        meas::say tau_${name}_us [expr {$tau($name) * 1e6}]
+    }
+    meas::say tau_train_ratio [expr {$tau(train) / $tau(small)}]
+}
+
+proc post::lin {} {
+    set runs [param runs]
+    set by_leak [dict create]
+    set shout_min 1e99
+    set csaout_max -1e99
+    for {set k 1} {$k <= $runs} {incr k} {
+        set t [table lin_$k.dat]
+        lassign [pulse_of $t] amplitude
+        set idet_na [format %g [expr {[param idet_$k] * 1e9}]]
+        set q_fc [expr {[param charge_$k] * 1e15}]
+        dict lappend by_leak $idet_na [list $q_fc $amplitude]
+        set shout_min [expr {min($shout_min, [tcl::mathfunc::min {*}[meas::column $t v(xdut.shout)]])}]
+        set csaout_max [expr {max($csaout_max, [tcl::mathfunc::max {*}[meas::column $t v(xdut.csaout)]])}]
+    }
+    set inls {}
+    dict for {idet_na points} $by_leak {
+        set charges {}
+        set amplitudes {}
+        foreach point $points {
+            lappend charges [lindex $point 0]
+            lappend amplitudes [lindex $point 1]
+        }
+        set inl [meas::inl_percent $charges $amplitudes]
+        lappend inls $inl
+        meas::say inl_pct_[string map {. p} $idet_na]n $inl
+    }
+    meas::say inl_pct [meas::worst $inls]
+    meas::say shout_min_v $shout_min
+    meas::say csaout_max_v $csaout_max
+}
+
+proc post::ripple {} {
+    set q [param charge_fc]
+    lassign [pulse_of [table pulse.dat]] amplitude
+    set per_e [volts_per_electron $amplitude $q]
+    set t [table ripple.dat]
+    set ts [meas::column $t time]
+    set start [expr {[param window_start_us] * 1e-6}]
+    set stop [lindex $ts end]
+    foreach {label node} {out v(out) csaout v(xdut.csaout) shout v(xdut.shout)} {
+        set vs [meas::column $t $node]
+        set mean [meas::mean_between $ts $vs $start $stop]
+        set peak($label) [meas::max_deviation $ts $vs $mean $start $stop]
+        meas::say ${label}_ripple_uv [expr {$peak($label) * 1e6}]
+    }
+    meas::say ripple_e [expr {$peak(out) / $per_e}]
+}
+
+proc post::wake {} {
+    set q [param charge_fc]
+    set t [table wake.dat]
+    set ts [meas::column $t time]
+    set release [meas::edge $ts [meas::column $t v(pd)] fall]
+    set from [expr {$release + [param judged_from_us] * 1e-6}]
+    meas::say ready_us [expr {([meas::edge $ts [meas::column $t v(ready)] rise] - $release) * 1e6}]
+    meas::say cfrst_open_us [expr {([meas::edge $ts [meas::column $t v(xdut.cfrst)] fall] - $release) * 1e6}]
+
+    # the first pulse is due at the judged time itself
+    set errors {}
+    set skip {}
+    set after [expr {$from - 1e-6}]
+    for {set n 1} {$n <= 2} {incr n} {
+        set t0 [meas::edge $ts [meas::column $t v(mark)] rise $after]
+        lassign [meas::pulse_peak $ts [meas::column $t v(out)] $t0 5e-6] a_out
+        lassign [meas::pulse_peak $ts [meas::column $t v(outr)] $t0 5e-6] a_ref
+        volts_per_electron $a_ref $q
+        lappend errors [expr {100.0 * abs($a_out / $a_ref - 1.0)}]
+        lappend skip [list [expr {$t0 - 0.05e-6}] [expr {$t0 + 12e-6}]]
+        set after [expr {$t0 + 1e-6}]
+    }
+    meas::say gain_err_pct [meas::worst $errors]
+
+    set difference {}
+    foreach a [meas::column $t v(out)] b [meas::column $t v(outr)] {
+        lappend difference [expr {$a - $b}]
+    }
+    set worst [meas::max_deviation $ts $difference 0.0 $from [lindex $ts end] $skip]
+    meas::say baseline_err_mv [expr {$worst * 1e3}]
+}
+
+proc post::startup {} {
+    set t [table startup.dat]
+    set ts [meas::column $t time]
+    set end [lindex $ts end]
+    set settled [meas::mean_between $ts [meas::column $t v(outr)] [expr {$end - 20e-6}] $end]
+    set tol [expr {[param tolerance_mv] * 1e-3}]
+    meas::say settle_us [expr {[meas::settle_time $ts [meas::column $t v(out)] $settled $tol 0.0] * 1e6}]
+    meas::say ready_us [expr {[meas::edge $ts [meas::column $t v(ready)] rise] * 1e6}]
+}
+
+proc post::stab {} {
+    foreach loop {csa tia int csa_hold} {
+        set tv [table stab_${loop}_v.dat]
+        set ti [table stab_${loop}_i.dat]
+        set freqs [meas::column $tv frequency]
+        set gains {}
+        foreach vr [meas::column $tv vr] vi [meas::column $tv vi] ir [meas::column $tv ir] ii [meas::column $tv ii] \
+                vr2 [meas::column $ti vr] vi2 [meas::column $ti vi] ir2 [meas::column $ti ir] ii2 [meas::column $ti ii] {
+            lappend gains [meas::tian_loop_gain [list $vr $vi] [list $ir $ii] [list $vr2 $vi2] [list $ir2 $ii2]]
+        }
+        lassign [meas::phase_margin $freqs $gains] fc pm
+        meas::say pm_${loop}_deg $pm
+        meas::say fc_${loop}_mhz [expr {$fc * 1e-6}]
+    }
+}
+
+# MAIN
+
+if {[llength $argv] < 1 || [llength $argv] > 2} {
+    puts stderr "usage: tclsh meas/post.tcl BENCH \[DIR\]"
+    exit 2
+}
+set bench [lindex $argv 0]
+if {[llength $argv] == 2} {
+    set post::dir [lindex $argv 1]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set post::dir $env(SIGNOFF_DIR)
+} else {
+    puts stderr "post $bench: no run folder (SIGNOFF_DIR unset)"
+    exit 2
+}
+if {[info commands post::$bench] eq ""} {
+    puts stderr "post: no bench $bench"
+    exit 2
+}
+if {[catch {post::load_params; post::$bench} message]} {
+    puts stderr "post $bench: $message"
+    exit 1
+}

@@ -1,0 +1,31 @@
+* dogwood-drain front end: the analog channel and the macro with its sequencer.
+* Leaf cells come from their xschem netlists; shaper and integ from spice/.
+
+.subckt dogwood_afe IN OUT AVDD AVSS DVDD DVSS IREF PD CFRST
+* CONTROL LEVELS
+xlspd PD pd_a pdb_a DVDD DVSS AVDD AVSS lvlshift
+xlsrst CFRST cfrst_a cfrstb_a DVDD DVSS AVDD AVSS lvlshift
+
+* BIAS
+xbias IREF vinrep vgg ibcsa ibtia ibint pd_a pdb_a AVDD AVSS bias
+
+* CHARGE AMPLIFIER AND RESET
+xfe IN csaout fold vgg shin cfrst_a AVSS fe_core
+xcsa fold csaout ibcsa pd_a pdb_a AVDD AVSS csa_amp
+
+* SHAPER AND INTEGRATOR
+xsh shin shout vinrep ibtia pd_a pdb_a AVDD AVSS shaper
+xint shout OUT vinrep ibint pd_a pdb_a AVDD AVSS integ
+
+* WIRE LOADS BETWEEN BLOCKS (estimates)
+CWVINREP vinrep AVSS 50f
+CWSHOUT shout AVSS 30f
+CWOUT OUT AVSS 30f
+CWCTL cfrst_a AVSS 20f
+.ends dogwood_afe
+
+.subckt dogwood_fe IN OUT AVDD AVSS DVDD DVSS IREF PD CLK RST_N READY
+xseq CLK RST_N PD cfrst READY DVDD DVSS seq
+xafe IN OUT AVDD AVSS DVDD DVSS IREF PD cfrst dogwood_afe
+CWCFRST cfrst DVSS 10f
+.ends dogwood_fe

@@ -1,0 +1,242 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/meas/measure.tcl
+set cases $root/tests/cases
+
+proc near {value expected rel} {
+    expr {abs($value - $expected) <= $rel * abs($expected)}
+}
+
+# TABLES
+
+test table-1 {reads a header and numeric columns} -body {
+    set t [meas::read_table $cases/crrc.dat]
+    list [llength [meas::column $t time]] [lindex [meas::column $t v(out)] 0]
+} -result {801 0.5}
+
+test table-2 {a missing file fails} -body {
+    meas::read_table $cases/no_such_file.dat
+} -returnCodes error -match glob -result {cannot read*}
+
+test table-3 {a garbled number fails} -body {
+    meas::read_table $cases/garbled.dat
+} -returnCodes error -match glob -result {*not a number: oops}
+
+test table-4 {a ragged row fails} -body {
+    meas::read_table $cases/ragged.dat
+} -returnCodes error -match glob -result {*1 fields, header has 2}
+
+test table-5 {a file without a header fails} -body {
+    meas::read_table $cases/noheader.dat
+} -returnCodes error -match glob -result {*no header line*}
+
+test table-6 {a single row is not a record} -body {
+    meas::read_table $cases/short.dat
+} -returnCodes error -match glob -result {*fewer than two rows*}
+
+test table-7 {an absent column fails} -body {
+    meas::column [meas::read_table $cases/crrc.dat] v(shout)
+} -returnCodes error -match glob -result {no column v(shout)*}
+
+# NOISE AND ENC
+
+test enc-1 {white density integrates to its rms} -body {
+    set t [meas::read_table $cases/white.dat]
+    set rms [meas::rms_from_density [meas::column $t frequency] [meas::column $t onoise_spectrum]]
+    near $rms [expr {10e-9 * sqrt(1e6 - 1e3)}] 1e-6
+} -result 1
+
+test enc-2 {ENC divides the rms by the gain per electron} -body {
+    # 80 mV for 10 fC is 1.2817 uV per electron; 128.17 uV rms is 100 e-
+    set per_e [expr {0.080 / (10e-15 / $meas::q_e)}]
+    near [meas::enc 128.17e-6 $per_e] 100.0 1e-3
+} -result 1
+
+test enc-3 {a zero or negative gain fails} -body {
+    meas::enc 1e-4 -1e-6
+} -returnCodes error -match glob -result {gain per electron must be positive*}
+
+test enc-4 {a negative density fails} -body {
+    meas::rms_from_density {1 2 3} {1e-9 -1e-9 1e-9}
+} -returnCodes error -match glob -result {negative noise density*}
+
+# PULSES
+
+test pulse-1 {CR-RC peak amplitude and peaking time} -body {
+    set t [meas::read_table $cases/crrc.dat]
+    set ts [meas::column $t time]
+    set t0 [meas::edge $ts [meas::column $t v(mark)] rise]
+    lassign [meas::pulse_peak $ts [meas::column $t v(out)] $t0 5e-6] amp tp base
+    list [near $amp 0.080 1e-3] [near $tp 1.0e-6 0.01] [near $base 0.5 1e-9]
+} -result {1 1 1}
+
+test pulse-2 {an inverted pulse gives a negative amplitude} -body {
+    set t [meas::read_table $cases/crrc.dat]
+    set ts [meas::column $t time]
+    set inverted {}
+    foreach v [meas::column $t v(out)] {
+        lappend inverted [expr {1.0 - $v}]
+    }
+    set t0 [meas::edge $ts [meas::column $t v(mark)] rise]
+    lassign [meas::pulse_peak $ts $inverted $t0 5e-6] amp tp
+    list [near $amp -0.080 1e-3] [near $tp 1.0e-6 0.01]
+} -result {1 1}
+
+test pulse-3 {the falling edge of the marker is 10 ns after its rising edge} -body {
+    set t [meas::read_table $cases/crrc.dat]
+    set ts [meas::column $t time]
+    set mark [meas::column $t v(mark)]
+    set rise [meas::edge $ts $mark rise]
+    set fall [meas::edge $ts $mark fall]
+    list [near $rise 0.995e-6 1e-3] [near [expr {$fall - $rise}] 10e-9 1e-3]
+} -result {1 1}
+
+test pulse-4 {a marker that never moves fails} -body {
+    meas::edge {0 1 2} {0 0 0}
+} -returnCodes error -result {marker never moves}
+
+test settle-1 {exponential settling time into a 2 mV band} -body {
+    set t [meas::read_table $cases/settle.dat]
+    set ts [meas::settle_time [meas::column $t time] [meas::column $t v(out)] 0.6 0.002 0]
+    near $ts [expr {10e-6 * log(10)}] 0.01
+} -result 1
+
+test settle-2 {a record that ends outside the band has not settled} -body {
+    set t [meas::read_table $cases/settle.dat]
+    meas::settle_time [meas::column $t time] [meas::column $t v(out)] 0.59 0.002 0
+} -returnCodes error -match glob -result {not settled*}
+
+test decay-1 {time constant of an exponential decay after its peak} -body {
+    set ts {}
+    set vs {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set t [expr {$i * 0.1e-6}]
+        lappend ts $t
+        lappend vs [expr {$t < 5e-6 ? 0.9 : 0.9 + 0.05 * exp(-($t - 5e-6) / 7e-6)}]
+    }
+    near [meas::decay_time $ts $vs 1e-6 0.9] 7e-6 0.01
+} -result 1
+
+test decay-2 {a downward decay is timed the same way} -body {
+    set ts {}
+    set vs {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set t [expr {$i * 0.1e-6}]
+        lappend ts $t
+        lappend vs [expr {$t < 5e-6 ? 0.9 : 0.9 - 0.05 * exp(-($t - 5e-6) / 3e-6)}]
+    }
+    near [meas::decay_time $ts $vs 1e-6 0.9] 3e-6 0.01
+} -result 1
+
+test decay-3 {a record that never decays fails} -body {
+    meas::decay_time {0 1 2 3} {0.9 1.0 1.0 1.0} 0.5 0.9
+} -returnCodes error -match glob -result {no decay*}
+
+test deviation-1 {largest deviation skips the given windows} -body {
+    list [meas::max_deviation {0 1 2 3 4} {0 0.5 3 0.2 0} 0 0 4] \
+         [meas::max_deviation {0 1 2 3 4} {0 0.5 3 0.2 0} 0 0 4 {{1.5 2.5}}]
+} -result {3.0 0.5}
+
+# LINEARITY, SPREAD, WORST
+
+test inl-1 {a straight line has no nonlinearity} -body {
+    meas::inl_percent {1 10 20 50} {0.008 0.080 0.160 0.400}
+} -result 0.0
+
+test inl-2 {a known bow gives its percent of full scale} -body {
+    # y = 8 mV/fC x - 4 mV (x/50)^2 at 0..50 fC: the best line leaves 0.5333 mV at
+    # both ends, 0.1347 % of the 396 mV full scale
+    set xs {0 10 20 30 40 50}
+    set ys {}
+    foreach x $xs {
+        lappend ys [expr {0.008 * $x - 0.004 * ($x / 50.0) * ($x / 50.0)}]
+    }
+    near [meas::inl_percent $xs $ys] 0.13468 1e-3
+} -result 1
+
+test inl-3 {a falling response is a wrong polarity} -body {
+    meas::inl_percent {1 10 50} {-0.008 -0.080 -0.400}
+} -returnCodes error -match glob -result {*wrong polarity}
+
+test inl-4 {too few points fail} -body {
+    meas::inl_percent {1 50} {0.008 0.4}
+} -returnCodes error -match glob -result {INL needs*}
+
+test spread-1 {spread in both orders} -body {
+    list [meas::spread_percent {0.0800 0.0820 0.0790} 0.0800] \
+         [meas::spread_percent {0.0790 0.0820 0.0800} 0.0800]
+} -match glob -result {3.75* 3.75*}
+
+test worst-1 {worst in both orders} -body {
+    list [meas::worst {0.2 0.7}] [meas::worst {0.7 0.2}]
+} -result {0.7 0.7}
+
+test worst-2 {an empty list fails} -body {
+    meas::worst {}
+} -returnCodes error -result {nothing to pick the worst of}
+
+# LOOP GAIN
+
+# Probe data of a loop broken between an inverting amplifier (gain A(s), output
+# impedance zo) and its load zl: the true loop gain is A zl / (zl + zo).
+proc probe_data {a zo zl} {
+    set one {1 0}
+    set ratio [meas::cdiv $zo $zl]
+    set vy1 [meas::cdiv $one [meas::cadd $one $a $ratio]]
+    set v1 [meas::cadd $vy1 {-1 0}]
+    set i1 [meas::cdiv $vy1 $zl]
+    set vy2 [meas::cdiv $one [meas::cadd [meas::cdiv [meas::cadd $one $a] $zo] [meas::cdiv $one $zl]]]
+    set i2 [meas::cdiv $vy2 $zl]
+    list $v1 $i1 $vy2 $i2
+}
+
+proc two_pole {a0 f1 f2 f} {
+    set pole1 [list 1 [expr {$f / $f1}]]
+    set pole2 [list 1 [expr {$f / $f2}]]
+    meas::cdiv [list $a0 0] [meas::cmul $pole1 $pole2]
+}
+
+test tian-1 {the probe formula returns the true loop gain} -body {
+    set a {37 5}
+    set zo {2 1}
+    set zl {5 -2}
+    lassign [probe_data $a $zo $zl] v1 i1 v2 i2
+    set t [meas::tian_loop_gain $v1 $i1 $v2 $i2]
+    set expected [meas::cdiv [meas::cmul $a $zl] [meas::cadd $zl $zo]]
+    list [near [lindex $t 0] [lindex $expected 0] 1e-9] [near [lindex $t 1] [lindex $expected 1] 1e-9]
+} -result {1 1}
+
+test tian-2 {phase margin of a two-pole loop} -body {
+    # A0 1000, poles 1 kHz and 1 MHz, zo 1 kohm, zl 9 kohm: T0 900.
+    # |T| = 1 where (1 + (f/1k)^2)(1 + (f/1M)^2) = 900^2: f = 727.7 kHz,
+    # phase -atan(727.7) - atan(0.7277) = -89.92 - 36.04, so 54.03 degrees.
+    set freqs {}
+    set gains {}
+    for {set i 0} {$i <= 120} {incr i} {
+        set f [expr {10.0 * pow(10, $i / 20.0)}]
+        lassign [probe_data [two_pole 1000 1e3 1e6 $f] {1000 0} {9000 0}] v1 i1 v2 i2
+        lappend freqs $f
+        lappend gains [meas::tian_loop_gain $v1 $i1 $v2 $i2]
+    }
+    lassign [meas::phase_margin $freqs $gains] fc pm
+    list [near $fc 727.7e3 0.01] [near $pm 54.03 0.01]
+} -result {1 1}
+
+test tian-3 {positive feedback is refused} -body {
+    set freqs {1e3 1e4 1e5 1e6}
+    set gains {}
+    foreach f $freqs {
+        lappend gains [meas::cscale -1 [two_pole 1000 1e3 1e6 $f]]
+    }
+    meas::phase_margin $freqs $gains
+} -returnCodes error -match glob -result {*not negative feedback*}
+
+test tian-4 {a loop that never reaches unity gain fails} -body {
+    meas::phase_margin {1e3 1e4} {{100 0} {50 -10}}
+} -returnCodes error -result {loop gain never falls through 1}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

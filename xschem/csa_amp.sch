@@ -1,0 +1,387 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -200 -700 0 0 {name=p1 lab=FOLD}
+C {devices/opin.sym} -200 -660 0 0 {name=p2 lab=CSAOUT}
+C {devices/iopin.sym} -200 -620 0 0 {name=p3 lab=IBCSA}
+C {devices/ipin.sym} -200 -580 0 0 {name=p4 lab=PD}
+C {devices/ipin.sym} -200 -540 0 0 {name=p5 lab=PDB}
+C {devices/iopin.sym} -200 -500 0 0 {name=p6 lab=AVDD}
+C {devices/iopin.sym} -200 -460 0 0 {name=p7 lab=AVSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -350 0 0 {name=MPB
+W=40
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -380 0 1 {name=l8 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 20 -320 0 1 {name=l9 sig_type=std_logic lab=PBX}
+C {devices/lab_pin.sym} -20 -350 0 0 {name=l10 sig_type=std_logic lab=IBCSA}
+C {devices/lab_pin.sym} 20 -350 0 1 {name=l11 sig_type=std_logic lab=AVDD}
+T {IBCSA input, 10 uA} -60 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 350 -350 0 0 {name=MPF
+W=960
+L=2
+nf=48
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 370 -380 0 1 {name=l12 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 370 -320 0 1 {name=l13 sig_type=std_logic lab=FX}
+C {devices/lab_pin.sym} 330 -350 0 0 {name=l14 sig_type=std_logic lab=IBCSA}
+C {devices/lab_pin.sym} 370 -350 0 1 {name=l15 sig_type=std_logic lab=AVDD}
+T {fold source 24 x 10 uA;
+L 2u; wide: V_SD,sat ~0.12 V} 290 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MPBC
+W=80
+L=1
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -180 0 1 {name=l16 sig_type=std_logic lab=PBX}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=l17 sig_type=std_logic lab=IBCSA}
+C {devices/lab_pin.sym} -20 -150 0 0 {name=l18 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l19 sig_type=std_logic lab=AVDD}
+T {V_SD of MPB = V_SD of MPF} -60 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=CBP model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -380 0 1 {name=l20 sig_type=std_logic lab=IBCSA}
+C {devices/lab_pin.sym} 700 -320 0 1 {name=l21 sig_type=std_logic lab=AVDD}
+T {gate follows AVDD ripple} 640 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 -350 0 0 {name=MPC
+W=160
+L=1
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1070 -380 0 1 {name=l22 sig_type=std_logic lab=FX}
+C {devices/lab_pin.sym} 1070 -320 0 1 {name=l23 sig_type=std_logic lab=CSAOUT}
+C {devices/lab_pin.sym} 1030 -350 0 0 {name=l24 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 1070 -350 0 1 {name=l25 sig_type=std_logic lab=AVDD}
+T {fold cascode, 20 uA;
+wide, L 1u: swing and gain} 990 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 350 -100 0 0 {name=MNC
+W=220
+L=0.5
+nf=22
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 370 -130 0 1 {name=l26 sig_type=std_logic lab=FX}
+C {devices/lab_pin.sym} 370 -70 0 1 {name=l27 sig_type=std_logic lab=FOLD}
+C {devices/lab_pin.sym} 330 -100 0 0 {name=l28 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 370 -100 0 1 {name=l29 sig_type=std_logic lab=AVSS}
+T {input cascode: MIN drain
+held against AVDD ripple} 290 -50 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 -100 0 0 {name=MN2
+W=16
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1070 -130 0 1 {name=l30 sig_type=std_logic lab=CSAOUT}
+C {devices/lab_pin.sym} 1070 -70 0 1 {name=l31 sig_type=std_logic lab=NS}
+C {devices/lab_pin.sym} 1030 -100 0 0 {name=l32 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 1070 -100 0 1 {name=l33 sig_type=std_logic lab=AVSS}
+T {sink cascode, 20 uA} 990 -50 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 100 0 0 {name=MN1
+W=32
+L=2
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1070 70 0 1 {name=l34 sig_type=std_logic lab=NS}
+C {devices/lab_pin.sym} 1070 130 0 1 {name=l35 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 1030 100 0 0 {name=l36 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1070 100 0 1 {name=l37 sig_type=std_logic lab=AVSS}
+T {output sink, 8 units} 990 150 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MPL1
+W=10
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 220 0 1 {name=l38 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 20 280 0 1 {name=l39 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l40 sig_type=std_logic lab=IBCSA}
+C {devices/lab_pin.sym} 20 250 0 1 {name=l41 sig_type=std_logic lab=AVDD}
+T {2.5 uA leg} -60 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MNB
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 420 0 1 {name=l42 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 20 480 0 1 {name=l43 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} -20 450 0 0 {name=l44 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l45 sig_type=std_logic lab=AVSS}
+T {sink unit, diode} -60 500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 350 250 0 0 {name=MPL2
+W=10
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 370 220 0 1 {name=l46 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 370 280 0 1 {name=l47 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 330 250 0 0 {name=l48 sig_type=std_logic lab=IBCSA}
+C {devices/lab_pin.sym} 370 250 0 1 {name=l49 sig_type=std_logic lab=AVDD}
+T {2.5 uA leg} 290 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 350 450 0 0 {name=MNR
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 370 420 0 1 {name=l50 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 370 480 0 1 {name=l51 sig_type=std_logic lab=RNS}
+C {devices/lab_pin.sym} 330 450 0 0 {name=l52 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 370 450 0 1 {name=l53 sig_type=std_logic lab=AVSS}
+T {MN2 replica, 1/8} 290 500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 370 630 0 0 {name=RN
+L=120
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 370 600 0 1 {name=l54 sig_type=std_logic lab=RNS}
+C {devices/lab_pin.sym} 370 660 0 1 {name=l55 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 350 630 0 0 {name=l56 sig_type=std_logic lab=AVSS}
+T {V_DS of MN1 and MIN ~0.35 V} 310 680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 220 0 0 {name=RP
+L=60
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 720 190 0 1 {name=l57 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 720 250 0 1 {name=l58 sig_type=std_logic lab=RPS}
+C {devices/lab_pin.sym} 700 220 0 0 {name=l59 sig_type=std_logic lab=AVSS}
+T {V_SD of MPF ~0.16 V} 660 270 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 400 0 0 {name=MPR
+W=20
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 370 0 1 {name=l60 sig_type=std_logic lab=RPS}
+C {devices/lab_pin.sym} 720 430 0 1 {name=l61 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 680 400 0 0 {name=l62 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 720 400 0 1 {name=l63 sig_type=std_logic lab=AVDD}
+T {MPC replica, 1/8} 640 450 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=MNL3
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 570 0 1 {name=l64 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 720 630 0 1 {name=l65 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 680 600 0 0 {name=l66 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 720 600 0 1 {name=l67 sig_type=std_logic lab=AVSS}
+T {2.5 uA leg} 640 650 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 220 0 0 {name=CBPC model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1050 190 0 1 {name=l68 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 1050 250 0 1 {name=l69 sig_type=std_logic lab=AVDD}
+T {VBPC to AVDD:
+no CSAOUT kick} 990 270 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 630 0 0 {name=CBNC model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1050 600 0 1 {name=l70 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 1050 660 0 1 {name=l71 sig_type=std_logic lab=AVSS}
+T {VBNC to AVSS} 990 680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MPD1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l72 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l73 sig_type=std_logic lab=IBCSA}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l74 sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l75 sig_type=std_logic lab=AVDD}
+T {PD: PMOS gates to AVDD} -60 950 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 350 900 0 0 {name=MPD2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 370 870 0 1 {name=l76 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 370 930 0 1 {name=l77 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 330 900 0 0 {name=l78 sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} 370 900 0 1 {name=l79 sig_type=std_logic lab=AVDD}
+C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 0 {name=MND1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 870 0 1 {name=l80 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 720 930 0 1 {name=l81 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 680 900 0 0 {name=l82 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 720 900 0 1 {name=l83 sig_type=std_logic lab=AVSS}
+T {PD: NMOS gates to AVSS} 640 950 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 900 0 0 {name=MND2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1070 870 0 1 {name=l84 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 1070 930 0 1 {name=l85 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 1030 900 0 0 {name=l86 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1070 900 0 1 {name=l87 sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 900 0 0 {name=MNCL
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 870 0 1 {name=l88 sig_type=std_logic lab=CSAOUT}
+C {devices/lab_pin.sym} 1420 930 0 1 {name=l89 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 1380 900 0 0 {name=l90 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1420 900 0 1 {name=l91 sig_type=std_logic lab=AVSS}
+T {PD: CSAOUT clamp} 1340 950 0 0 0.3 0.3 {}

@@ -1,0 +1,65 @@
+# Design failures
+
+Each entry is a failure met in simulation, its cause and the fix.
+
+## Op-amp (tia_amp and int_amp)
+
+- **Integrator slewed at 50 fC, ff_hot.** With a 15 uA second stage the integrator's
+  output could not follow the 50 fC pulse: its peak came out 9.6 % high at 0.41 us.
+  Cause: too little current to charge C3, the 2 pF load and the compensation cap.
+  Fix: 20 uA in the second stage.
+- **Systematic offset of -5 mV at ff_hot.** A wide second-stage device without
+  degeneration pulled the mirror node away from the mirror's own level, and the input
+  pair sat near triode. Fix: longer input pair, lower mirror voltage and the
+  second-stage device sized to the mirror's current density.
+- **Mirror 1/f noise dominated the op-amp's input noise.** Fix: 3 kohm of
+  res_high_po source degeneration under the NMOS mirror.
+- **Plain pfet_01v8 input pair ran out of headroom.** With VINREP at 0.55 V and AVDD at
+  1.62 V (ss_cold) a V_SG near 1.0 V left the tail source no room. Fix: a
+  pfet_01v8_lvt pair; its sources sit on the tail node, so no lvt device touches AVDD.
+
+## Reset and charge amplifier
+
+- **50 fC at 10 nA would clip CSAOUT at ss_cold with the planned reset unit.** With
+  W 0.84 um, L 80 um and C_F 200 fF, CSAOUT needs 1.17 + 0.25 = 1.42 V against a top
+  of swing of about 1.32 V. Cause: the unit's V_SG at 10 nA and the signal swing
+  Q/C_F both too large. Fix: L 40 um and C_F 300 fF, 1.28 V (see
+  `reset_operating_point.md`).
+
+## Level shifter
+
+- **A PMOS-only latch could float with both nodes high when DVDD was off**, drawing
+  13 to 35 uA from AVDD. Fix: a full CMOS latch with a defined power-up side, so that
+  with DVDD off Y settles high (power-down asserted, reset switch closed).
+- **Short-channel AVDD devices leaked 32 nA per shifter at ff_hot.** Fix: L 0.5 um or
+  longer on every AVDD-side device.
+
+## Sequencer
+
+- **A latch clock gate kept toggling after READY.** Its clock inverters still saw the
+  1 MHz clock and drew 186 nA from DVDD. Fix: the gate's enable is a negative-edge
+  flop in front of one AND2 cell, so after READY the clock reaches a single gate input.
+- **The counter miscounted in ngspice.** With the bench clock's 1 ns edges as plain
+  PULSE corners, ngspice stepped 0.5 ns at a time through the edge while the kit
+  cells' latches switched, and its solution jumped a latch: count_0 rose ahead of the
+  gated clock and the count skipped a value. The result moved with the method and the
+  maximum step (READY at 57.5, 64.5, 65.5 us or never), and a 1 ns maximum step did not
+  cure it. Fix: the bench clock gives each edge in four PWL steps, which are time-step
+  breakpoints; the count is then right with trap and gear and with 50 ns steps between
+  edges (CFRST opens 15.5 us and READY rises 59.5 us after the release).
+
+## Charge amplifier
+
+- **A standard-threshold input device left M1 out of saturation at ff_hot.** The
+  nfet_01v8 finger at 10 uA needs V_GS = 0.60 V at ff_hot (0.64 V at tt), so V(IN) left
+  too little V_SD across M1 at 0.1 nA. Fix: MIN is nfet_01v8_lvt (V(IN) 0.49, 0.54 and
+  0.58 V at ff_hot, tt and ss_cold), and the VINREP replica in the bias cell is the same
+  lvt finger at the same density.
+- **AVDD ripple reached MIN's drain through the fold node**, 2.8 mV at CSAOUT (about
+  5,100 e-). Fix: an NMOS cascode on MIN's drain, so FOLD sits at about 0.35 V and the
+  fold node's ripple no longer modulates MIN.
+- **CSAOUT kicked the cascode bias nodes**, and the phase margin fell to 69 deg (54 deg
+  with the reset switch closed). Fix: MIM caps on both cascode bias lines to their rails
+  and RSW raised from 500 kohm to 1 Mohm.
+- **The fold mirror gave 22.8:1 instead of 24:1** because its diode and output sat at
+  different V_SD. Fix: a cascode on the diode side.
