@@ -46,7 +46,8 @@ foreach leak 0.1e-9 1e-9 10e-9 30e-9
   destroy all
 end
 
-* RESET DECAY: one 1 fC pulse, then four 50 fC pulses 25 us apart, at 1 nA
+* RESET DECAY: one 1 fC pulse, then 50 fC pulses 25 us apart, at 1 nA; the run
+* stops at 100 us, before a fifth pulse
 alterparam idet = 1e-9
 alterparam q = 1e-15
 reset
@@ -57,7 +58,7 @@ destroy all
 alterparam q = 50e-15
 alterparam period = 25e-6
 reset
-tran 10n 110u 0 20n
+tran 10n 100u 0 20n
 linearize v(mark) v(xdut.csaout)
 wrdata decay_train.dat v(mark) v(xdut.csaout)
 .endc

@@ -185,6 +185,7 @@ proc post::leak {} {
         set tau($name) [meas::decay_time $ts $csaout $last $baseline]
         meas::say tau_${name}_us [expr {$tau($name) * 1e6}]
     }
+    meas::say csaout_train_max_v [tcl::mathfunc::max {*}$csaout]
     meas::say tau_train_ratio [expr {$tau(train) / $tau(small)}]
 }
 

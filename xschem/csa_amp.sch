@@ -12,7 +12,7 @@ C {devices/ipin.sym} -200 -540 0 0 {name=p5 lab=PDB}
 C {devices/iopin.sym} -200 -500 0 0 {name=p6 lab=AVDD}
 C {devices/iopin.sym} -200 -460 0 0 {name=p7 lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -350 0 0 {name=MPB
-W=40
+W=160
 L=2
 nf=1
 mult=1
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 20 -380 0 1 {name=l8 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 20 -320 0 1 {name=l9 sig_type=std_logic lab=PBX}
 C {devices/lab_pin.sym} -20 -350 0 0 {name=l10 sig_type=std_logic lab=IBCSA}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l11 sig_type=std_logic lab=AVDD}
-T {IBCSA input, 10 uA} -60 -300 0 0 0.3 0.3 {}
+T {IBCSA input, 40 uA: a 6:1 mirror keeps the diode's noise out of the fold} -60 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 350 -350 0 0 {name=MPF
 W=960
 L=2
@@ -48,12 +48,12 @@ C {devices/lab_pin.sym} 370 -380 0 1 {name=l12 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 370 -320 0 1 {name=l13 sig_type=std_logic lab=FX}
 C {devices/lab_pin.sym} 330 -350 0 0 {name=l14 sig_type=std_logic lab=IBCSA}
 C {devices/lab_pin.sym} 370 -350 0 1 {name=l15 sig_type=std_logic lab=AVDD}
-T {fold source 24 x 10 uA;
+T {fold source 6 x 40 uA;
 L 2u; wide: V_SD,sat ~0.12 V} 290 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MPBC
-W=80
+W=320
 L=1
-nf=8
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
