@@ -36,14 +36,14 @@ CREADY READY 0 10f
 XREF INR OUTR AVDD 0 DVDD 0 IREFR PDR CFRSTR dogwood_afe
 COUTR OUTR 0 2p
 
-.save v(OUT) v(OUTR) v(mark) v(PD) v(READY) v(xdut.cfrst)
+.save v(OUT) v(OUTR) v(mark) v(PD) v(READY) v(xdut.cfrst) v(xdut.xafe.cfrst_a)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10n 305u 0 50n
-linearize v(out) v(outr) v(mark) v(pd) v(ready) v(xdut.cfrst)
-wrdata wake.dat v(out) v(outr) v(mark) v(pd) v(ready) v(xdut.cfrst)
+linearize v(out) v(outr) v(mark) v(pd) v(ready) v(xdut.cfrst) v(xdut.xafe.cfrst_a)
+wrdata wake.dat v(out) v(outr) v(mark) v(pd) v(ready) v(xdut.cfrst) v(xdut.xafe.cfrst_a)
 echo "charge_fc 10" > run.par
 echo "judged_from_us 60" >> run.par
 .endc

@@ -245,6 +245,7 @@ proc post::wake {} {
     set from [expr {$release + [param judged_from_us] * 1e-6}]
     meas::say ready_us [expr {([meas::edge $ts [meas::column $t v(ready)] rise] - $release) * 1e6}]
     meas::say cfrst_open_us [expr {([meas::edge $ts [meas::column $t v(xdut.cfrst)] fall] - $release) * 1e6}]
+    meas::say swf_open_us [expr {([meas::edge $ts [meas::column $t v(xdut.xafe.cfrst_a)] fall] - $release) * 1e6}]
 
     # the first pulse is due at the judged time itself
     set errors {}

@@ -35,7 +35,7 @@ proc spname {v} {
     return [string map {[ _ ] _ . _ $ _} $v]
 }
 
-# ---- kit netlist: subcircuit pins and bodies ----
+# KIT NETLIST: SUBCIRCUIT PINS AND BODIES
 set kitsub [dict create]
 set kitbody [dict create]
 set cur ""
@@ -52,7 +52,8 @@ foreach line [split [string map {"\n+" " "} [slurp $kit]] "\n"] {
 }
 if {[dict size $kitsub] < 100} { die "kit netlist $kit looks empty" }
 
-# ---- Liberty: pin directions (to tell an open output from a missing input) ----
+# LIBERTY PIN DIRECTIONS
+# They tell an open output from a missing input.
 set dir [dict create]
 set cell ""
 set pin ""
@@ -64,7 +65,7 @@ foreach line [split [slurp $lty] "\n"] {
     }
 }
 
-# ---- gate-level Verilog ----
+# GATE-LEVEL VERILOG
 set v [slurp $vin]
 regsub -all {/\*.*?\*/} $v "" v
 regsub -all {//[^\n]*} $v "" v
@@ -130,7 +131,7 @@ proc netof {n} {
     return $r
 }
 
-# ---- instances ----
+# INSTANCES
 set lines [list]
 set used [dict create]
 set nopen 0

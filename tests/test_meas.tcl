@@ -237,6 +237,32 @@ test tian-4 {a loop that never reaches unity gain fails} -body {
     meas::phase_margin {1e3 1e4} {{100 0} {50 -10}}
 } -returnCodes error -result {loop gain never falls through 1}
 
+# BENCH FIGURES
+
+proc run_post {bench dir} {
+    global root
+    exec tclsh $root/meas/post.tcl $bench $dir 2>@1
+}
+
+test post-1 {pulse figures of a known CR-RC run} -body {
+    set figures [dict create]
+    foreach line [split [run_post pulse $cases/run_pulse] \n] {
+        lassign [split $line =] name value
+        dict set figures [string trim $name] [string trim $value]
+    }
+    list [near [dict get $figures tpeak_us] 1.0 0.01] \
+         [near [dict get $figures gain_mv_fc] 8.0 1e-3] \
+         [near [dict get $figures baseline_mv] 500 1e-6]
+} -result {1 1 1}
+
+test post-2 {a run folder without its parameters fails} -body {
+    run_post pulse $cases
+} -returnCodes error -match glob -result {*cannot read*run.par*}
+
+test post-3 {an unknown bench fails} -body {
+    run_post nosuch $cases/run_pulse
+} -returnCodes error -match glob -result {*no bench nosuch*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -385,3 +385,15 @@ C {devices/lab_pin.sym} 1420 930 0 1 {name=l89 sig_type=std_logic lab=AVSS}
 C {devices/lab_pin.sym} 1380 900 0 0 {name=l90 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 1420 900 0 1 {name=l91 sig_type=std_logic lab=AVSS}
 T {PD: CSAOUT clamp} 1340 950 0 0 0.3 0.3 {}
+C {devices/capa.sym} 4000 2000 0 0 {name=CWFX
+m=1
+value=50f}
+C {devices/lab_pin.sym} 4000 1970 0 1 {name=lcw0a sig_type=std_logic lab=FX}
+C {devices/lab_pin.sym} 4000 2030 0 1 {name=lcw0b sig_type=std_logic lab=AVSS}
+T {wire load estimate} 3940 2050 0 0 0.3 0.3 {}
+C {devices/capa.sym} 4300 2000 0 0 {name=CWIB
+m=1
+value=30f}
+C {devices/lab_pin.sym} 4300 1970 0 1 {name=lcw1a sig_type=std_logic lab=IBCSA}
+C {devices/lab_pin.sym} 4300 2030 0 1 {name=lcw1b sig_type=std_logic lab=AVSS}
+T {wire load estimate} 4240 2050 0 0 0.3 0.3 {}

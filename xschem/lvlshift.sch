@@ -255,3 +255,21 @@ C {devices/lab_pin.sym} 1520 370 0 1 {name=l152 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l153 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 1520 430 0 1 {name=l154 sig_type=std_logic lab=AVSS}
 C {devices/lab_pin.sym} 1520 400 0 1 {name=l155 sig_type=std_logic lab=AVSS}
+C {devices/capa.sym} 4000 2000 0 0 {name=CWXP
+m=1
+value=5f}
+C {devices/lab_pin.sym} 4000 1970 0 1 {name=lcw0a sig_type=std_logic lab=XP}
+C {devices/lab_pin.sym} 4000 2030 0 1 {name=lcw0b sig_type=std_logic lab=AVSS}
+T {wire load estimate} 3940 2050 0 0 0.3 0.3 {}
+C {devices/capa.sym} 4300 2000 0 0 {name=CWXN
+m=1
+value=5f}
+C {devices/lab_pin.sym} 4300 1970 0 1 {name=lcw1a sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 4300 2030 0 1 {name=lcw1b sig_type=std_logic lab=AVSS}
+T {wire load estimate} 4240 2050 0 0 0.3 0.3 {}
+C {devices/capa.sym} 4600 2000 0 0 {name=CWY
+m=1
+value=10f}
+C {devices/lab_pin.sym} 4600 1970 0 1 {name=lcw2a sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 4600 2030 0 1 {name=lcw2b sig_type=std_logic lab=AVSS}
+T {wire load estimate} 4540 2050 0 0 0.3 0.3 {}

@@ -144,7 +144,6 @@ C {lab_pin.sym} 420 -30 2 0 {name=l33 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 30 2 0 {name=l34 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 380 0 0 0 {name=l35 sig_type=std_logic lab=mir}
 C {lab_pin.sym} 420 0 2 0 {name=l36 sig_type=std_logic lab=AVSS}
-T {} 460 10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 250 0 0 {name=RS3
 L=12
 model=res_high_po_1p41
@@ -252,3 +251,21 @@ C {lab_pin.sym} 1620 30 2 0 {name=l61 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1580 0 0 0 {name=l62 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1620 0 2 0 {name=l63 sig_type=std_logic lab=AVSS}
 T {PD: 2nd stage gate off} 1660 10 0 0 0.25 0.25 {}
+C {devices/capa.sym} 4000 2000 0 0 {name=CWN1
+m=1
+value=20f}
+C {devices/lab_pin.sym} 4000 1970 0 1 {name=lcw0a sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 4000 2030 0 1 {name=lcw0b sig_type=std_logic lab=AVSS}
+T {wire load estimate} 3940 2050 0 0 0.3 0.3 {}
+C {devices/capa.sym} 4300 2000 0 0 {name=CWOUT
+m=1
+value=30f}
+C {devices/lab_pin.sym} 4300 1970 0 1 {name=lcw1a sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 4300 2030 0 1 {name=lcw1b sig_type=std_logic lab=AVSS}
+T {wire load estimate} 4240 2050 0 0 0.3 0.3 {}
+C {devices/capa.sym} 4600 2000 0 0 {name=CWINM
+m=1
+value=20f}
+C {devices/lab_pin.sym} 4600 1970 0 1 {name=lcw2a sig_type=std_logic lab=INM}
+C {devices/lab_pin.sym} 4600 2030 0 1 {name=lcw2b sig_type=std_logic lab=AVSS}
+T {wire load estimate} 4540 2050 0 0 0.3 0.3 {}

@@ -54,3 +54,11 @@ puts $f "# no header line of names"
 puts $f "0 0.5"
 puts $f "1e-9 0.5"
 close $f
+
+# A PULSE BENCH RUN FOLDER: the CR-RC table as pulse.dat, 10 fC, 1 nA
+file mkdir $here/run_pulse
+file copy -force $here/crrc.dat $here/run_pulse/pulse.dat
+set f [open $here/run_pulse/run.par w]
+puts $f "charge_fc 10"
+puts $f "idet_na 1"
+close $f

@@ -63,3 +63,12 @@ Each entry is a failure met in simulation, its cause and the fix.
   and RSW raised from 500 kohm to 1 Mohm.
 - **The fold mirror gave 22.8:1 instead of 24:1** because its diode and output sat at
   different V_SD. Fix: a cascode on the diode side.
+
+## Noise
+
+- **ENC 354 e- at ff_hot against 350.** The fold source copied the bias current's noise
+  with a 24:1 mirror from a 10 uA IBCSA, and IBCSA itself was a 10:1 copy of IREF, so the
+  noise of the IREF diode and of the fold mirror's diode reached the input branch magnified
+  240 and 24 times. Fix: IBCSA 40 uA with a 6:1 fold mirror, 314 e- at ff_hot (`enc.md`).
+  The cost is 33 uA of AVDD current (461 uA at tt) and supply ripple at ss_cold, up from
+  366 to 474 e- against 500.
