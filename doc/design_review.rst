@@ -93,5 +93,7 @@ corner or under one condition, low means a margin or a record.
      - The wake bench carries a second, identical channel that is active with
        its switch open from the start, on the same detector signal. Gain and
        baseline at 60 us after the release and at 285 us are held to that
-       channel's.
-     - ``wake``
+       channel's. The start-up bench holds its baseline to such a channel on
+       steady supplies too, and a row of the project's own times the switch's
+       AVDD-level control after the level shifter.
+     - ``wake``, ``startup``; row ``wake_swf_open``

@@ -134,12 +134,16 @@ proc meas::mean_between {ts vs t1 t2} {
     return [expr {$sum / $n}]
 }
 
-# The edge time of a marker waveform: first crossing of its mid level after t_from.
-proc meas::edge {ts vs {direction rise} {t_from -1e99}} {
+# The edge time of a marker or logic waveform: first crossing of its mid level
+# after t_from. A waveform that swings less than min_swing has no edge.
+proc meas::edge {ts vs {direction rise} {t_from -1e99} {min_swing 0.5}} {
     set lo [tcl::mathfunc::min {*}$vs]
     set hi [tcl::mathfunc::max {*}$vs]
     if {$hi - $lo <= 0} {
         error "marker never moves"
+    }
+    if {$hi - $lo < $min_swing} {
+        error [format "marker swings only %.3g V" [expr {$hi - $lo}]]
     }
     set mid [expr {0.5 * ($lo + $hi)}]
     set prev_t ""

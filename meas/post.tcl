@@ -245,7 +245,6 @@ proc post::wake {} {
     set from [expr {$release + [param judged_from_us] * 1e-6}]
     meas::say ready_us [expr {([meas::edge $ts [meas::column $t v(ready)] rise] - $release) * 1e6}]
     meas::say cfrst_open_us [expr {([meas::edge $ts [meas::column $t v(xdut.cfrst)] fall] - $release) * 1e6}]
-    meas::say swf_open_us [expr {([meas::edge $ts [meas::column $t v(xdut.xafe.cfrst_a)] fall] - $release) * 1e6}]
 
     # the first pulse is due at the judged time itself
     set errors {}
@@ -268,6 +267,9 @@ proc post::wake {} {
     }
     set worst [meas::max_deviation $ts $difference 0.0 $from [lindex $ts end] $skip]
     meas::say baseline_err_mv [expr {$worst * 1e3}]
+
+    # last, as a switch control that never falls has no edge
+    meas::say swf_open_us [expr {([meas::edge $ts [meas::column $t v(xdut.xafe.cfrst_a)] fall] - $release) * 1e6}]
 }
 
 proc post::startup {} {

@@ -97,6 +97,10 @@ test pulse-4 {a marker that never moves fails} -body {
     meas::edge {0 1 2} {0 0 0}
 } -returnCodes error -result {marker never moves}
 
+test pulse-5 {a control that only wobbles has no edge} -body {
+    meas::edge {0 1 2 3} {1.8 1.8 1.7999 1.8} fall
+} -returnCodes error -match glob -result {marker swings only*}
+
 test settle-1 {exponential settling time into a 2 mV band} -body {
     set t [meas::read_table $cases/settle.dat]
     set ts [meas::settle_time [meas::column $t time] [meas::column $t v(out)] 0.6 0.002 0]

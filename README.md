@@ -44,13 +44,13 @@ is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, R and C hi
 
 | row | limit | result | worst at | bench |
 |---|---|---|---|---|
-| ENC, 2 pF, 1 nA | at most 350 e- | 314 e- (294 at tt) | ff_hot | enc |
-| ENC, stretch | at most 250 e- | 314 e-, missed | ff_hot | enc |
+| ENC, 2 pF, 1 nA | at most 350 e- | 313 e- (294 at tt) | ff_hot | enc |
+| ENC, stretch | at most 250 e- | 313 e-, missed | ff_hot | enc |
 | gain shift, 0.1 to 10 nA | at most 3 % | 0.37 % | ff_hot | leak |
-| gain shift, 0.1 to 30 nA, stretch | at most 3 % | 1.09 % | ff_hot | leak |
+| gain shift, 0.1 to 30 nA, stretch | at most 3 % | 1.08 % | ff_hot | leak |
 | INL, 1 to 50 fC at 0.1, 1 and 10 nA | at most 1 % FS | 0.11 % FS | ff_hot | lin |
 | INL, 8 mismatch samples | at most 1 % FS | 0.067 % FS | tt | lin |
-| ripple, 10 mV at 1 MHz on AVDD | at most 500 e- | 474 e- | ss_cold | ripple |
+| ripple, 10 mV at 1 MHz on AVDD | at most 500 e- | 467 e- | ss_cold | ripple |
 | wake-up baseline error from 60 us | at most 2 mV | 0.011 mV | tt | wake |
 | wake-up gain error at 60 us | at most 1 % | 0.36 % | ff_hot | wake |
 | AVDD current in power-down, 70 C | at most 50 nA | 0.70 nA | ff_hot | ipd |
@@ -62,6 +62,8 @@ is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, R and C hi
 | phase margin, shaper | at least 55 deg | 82 deg | ff_hot | stab |
 | phase margin, integrator | at least 55 deg | 63 deg | ff_hot | stab |
 | start-up, baseline within 2 mV | at most 100 us | 40 us | ss_cold | startup |
+| INL at 10 nA (own row) | at most 1 % FS | 0.11 % FS | ff_hot | lin |
+| reset switch opens after release (own row) | 15 to 17 us | 15.5 us | | wake |
 
 Not built yet, and open in `signoff/pending`: the real-number model and its agreement row, the
 sequencer's own bench, reset test and OpenROAD flow, the layout of the core (so ENC is judged on
