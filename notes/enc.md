@@ -13,7 +13,8 @@ schematic.
 
 ## Where the noise is
 
-Shares at ff_hot after attempt 1 (enc_*_e figures): csa_amp 145, bias 142, int_amp 140,
+Shares at ff_hot after attempt 1 and the wire-load estimates in every leaf (enc_*_e figures
+of `signoff run signoff/dogwood.toml`, ENC 313 e-): csa_amp 145, bias 142, int_amp 139,
 detector shot 94, R_F2 89, tia_amp 86, M1 74, R3 61, MIN 56, R4 23, M2 15, switch and RSW 12.
 
 The charge amplifier's and the bias block's shares are the noise of the IREF and IBCSA

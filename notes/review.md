@@ -1,8 +1,8 @@
 # Review findings and the runs that show them
 
-Each finding of the plan's review, the run that shows it and its state. Runs are
-`signoff run signoff/dogwood.toml` on the schematic (figures from its
-`build/signoff/dogwood/spec/BENCH/CORNER/post.log`) unless named otherwise.
+Each finding of the plan's review, the run that shows it and its state. Figures are from
+one `signoff run signoff/dogwood.toml` on the schematic of this tree, read from its
+`build/signoff/dogwood/spec/BENCH/CORNER/post.log`, unless another run is named.
 
 | id | run | figures | state |
 |---|---|---|---|
@@ -10,7 +10,7 @@ Each finding of the plan's review, the run that shows it and its state. Runs are
 | R2 | lin | lowest SHOUT 0.307 V (ff_hot), 0.365 V (tt), 0.416 V (ss_cold); INL 0.11 % FS worst | closed |
 | R3 | enc | at ff_hot: R_F2 89, R3 61, R4 23 e- (enc_rf2_e, enc_r3_e, enc_r4_e); MIN 56, M1 74, M2 15 e- | closed |
 | R4 | leak | CSAOUT decay after the last of four 50 fC pulses 25 us apart: 6.1 us at tt against 16.9 us for a 1 fC pulse (tau_train_ratio 0.36, the Riccati speed-up); highest CSAOUT in the train 1.13 V (ss_cold) | closed |
-| R5 | ripple | CSAOUT / SHOUT / OUT ripple in uV: tt 200/198/248, ss_cold 554/480/518, ff_hot 222/223/338; ripple_e 467 e- at ss_cold against 500 | closed, 7 % margin at ss_cold |
+| R5 | ripple | CSAOUT / SHOUT / OUT ripple in uV: tt 205/186/239, ss_cold 555/467/510, ff_hot 225/208/324; ripple_e 467 e- at ss_cold against 500 | closed, 7 % margin at ss_cold |
 | R6 | enc | at ff_hot: tia_amp 86, int_amp 140 e- | closed; the integrator's op-amp is the largest single share |
 | R7 | pulse | OUT baseline 558 mV (tt), 599 mV (ss_cold), 507 mV (ff_hot) at 1 nA; VINREP within 2.2 mV of V(IN) at every corner (operating point) | closed; the op-amps' offsets under mismatch are not yet run on the baseline |
 | R8 | lin, 8 mismatch samples at tt | INL 0.053 to 0.067 % FS | closed |
