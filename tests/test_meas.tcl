@@ -248,9 +248,15 @@ proc run_post {bench dir} {
     exec tclsh $root/meas/post.tcl $bench $dir 2>@1
 }
 
+# A run folder as the pulse deck leaves it: its parameters and the CR-RC table.
+set run_dir [file join [::tcltest::temporaryDirectory] run_pulse_[pid]]
+file mkdir $run_dir
+file copy -force $cases/run_pulse/run.par $cases/crrc.dat $run_dir
+file rename -force $run_dir/crrc.dat $run_dir/pulse.dat
+
 test post-1 {pulse figures of a known CR-RC run} -body {
     set figures [dict create]
-    foreach line [split [run_post pulse $cases/run_pulse] \n] {
+    foreach line [split [run_post pulse $run_dir] \n] {
         lassign [split $line =] name value
         dict set figures [string trim $name] [string trim $value]
     }
@@ -264,8 +270,10 @@ test post-2 {a run folder without its parameters fails} -body {
 } -returnCodes error -match glob -result {*cannot read*run.par*}
 
 test post-3 {an unknown bench fails} -body {
-    run_post nosuch $cases/run_pulse
+    run_post nosuch $run_dir
 } -returnCodes error -match glob -result {*no bench nosuch*}
+
+file delete -force $run_dir
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

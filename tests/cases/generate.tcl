@@ -55,9 +55,8 @@ puts $f "0 0.5"
 puts $f "1e-9 0.5"
 close $f
 
-# A PULSE BENCH RUN FOLDER: the CR-RC table as pulse.dat, 10 fC, 1 nA
+# PARAMETERS OF A PULSE BENCH RUN: 10 fC, 1 nA; the test pairs them with crrc.dat
 file mkdir $here/run_pulse
-file copy -force $here/crrc.dat $here/run_pulse/pulse.dat
 set f [open $here/run_pulse/run.par w]
 puts $f "charge_fc 10"
 puts $f "idet_na 1"
