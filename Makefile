@@ -10,7 +10,7 @@ CORNER   ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists seq pulse bench test test-meas signoff clean
+.PHONY: all netlists seq pulse bench crossings test test-meas signoff clean
 
 all: netlists seq
 
@@ -41,6 +41,19 @@ pulse: all
 # ONE BENCH AT ONE CORNER: make bench BENCH=lin CORNER=ss_cold
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# CROSSINGS OF THE RANGES, outside CI: each block's short benches at corners
+# that cross process, supply, temperature and the passives
+CROSSING_BENCHES := pulse stab lin enc ripple ipd
+
+crossings: all
+	@status=0; corners=$$(tclsh scripts/crossings.tcl) || exit 1; \
+	for corner in $$corners; do \
+	  echo "== $$corner"; \
+	  signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
+	    --out build/crossings/$$corner >build/crossings/$$corner.log 2>&1 || status=1; \
+	  grep -E '^(row|[a-z]+ $$corner:)' build/crossings/$$corner.log; \
+	done; exit $$status
 
 # TESTS
 test: all test-meas signoff
