@@ -45,12 +45,13 @@ bench: all
 # CROSSINGS OF THE RANGES, outside CI: each block's short benches at corners
 # that cross process, supply, temperature and the passives
 CROSSING_BENCHES := pulse stab lin enc ripple ipd
+JOBS ?= $(shell nproc)
 
 crossings: all
 	@status=0; corners=$$(tclsh scripts/crossings.tcl) || exit 1; \
 	for corner in $$corners; do \
 	  echo "== $$corner"; \
-	  signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
+	  signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
 	    --out build/crossings/$$corner >build/crossings/$$corner.log 2>&1 || status=1; \
 	  grep -E '^(row|[a-z]+ $$corner:)' build/crossings/$$corner.log; \
 	done; exit $$status
