@@ -188,35 +188,23 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 450 0 0 {name=CD[23:0] model=cap_mim_m3_1 
 C {devices/lab_pin.sym} 800 420 0 1 {name=l47 sig_type=std_logic lab=AVSS}
 C {devices/lab_pin.sym} 800 480 0 1 {name=l48 sig_type=std_logic lab=AVSS}
 T {ring dummies, MIM array} 740 500 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 750 0 0 {name=CWIN
-m=1
-value=50f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 720 0 1 {name=l49 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 0 780 0 1 {name=l50 sig_type=std_logic lab=AVSS}
-T {wire load estimate} -60 800 0 0 0.3 0.3 {}
-C {devices/capa.sym} 300 750 0 0 {name=CWCSA
-m=1
-value=100f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 720 0 1 {name=l51 sig_type=std_logic lab=CSAOUT}
-C {devices/lab_pin.sym} 300 780 0 1 {name=l52 sig_type=std_logic lab=AVSS}
-T {wire load estimate} 240 800 0 0 0.3 0.3 {}
-C {devices/capa.sym} 600 750 0 0 {name=CWSH
-m=1
-value=100f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 720 0 1 {name=l53 sig_type=std_logic lab=SHIN}
-C {devices/lab_pin.sym} 600 780 0 1 {name=l54 sig_type=std_logic lab=AVSS}
-T {wire load estimate} 540 800 0 0 0.3 0.3 {}
-C {devices/capa.sym} 900 750 0 0 {name=CWFOLD
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 720 0 1 {name=l55 sig_type=std_logic lab=FOLD}
-C {devices/lab_pin.sym} 900 780 0 1 {name=l56 sig_type=std_logic lab=AVSS}
-T {wire load estimate} 840 800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 750 0 0 {name=MDIN[1:0]
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 720 0 1 {name=l49 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 20 780 0 1 {name=l50 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} -20 750 0 0 {name=l51 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l52 sig_type=std_logic lab=AVSS}
+T {end dummies of MIN,
+one finger each side} -60 800 0 0 0.3 0.3 {}
