@@ -1,4 +1,4 @@
-# dogwood-drain: netlists, sequencer, benches and checks
+# dogwood-drain: netlists, sequencer, core layout, benches and checks
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -10,9 +10,9 @@ CORNER   ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists seq pulse bench test test-meas signoff clean
+.PHONY: all netlists seq layout layout-png pulse bench test test-meas signoff clean
 
-all: netlists seq
+all: netlists seq layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -32,6 +32,19 @@ build/seq/seq_syn.v: rtl/seq.sv scripts/synth_seq.tcl
 
 $(SEQ): build/seq/seq_syn.v scripts/seq_spice.tcl
 	tclsh scripts/seq_spice.tcl
+
+# LAYOUT: the core, drawn by a Magic script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/fe_core.gds
+
+build/layout/fe_core.gds: layout/fe_core.tcl
+	@mkdir -p build/layout; rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fe_core.tcl >build/layout/fe_core.log 2>&1
+	@test -s $@ || { echo "no $@; see build/layout/fe_core.log"; exit 1; }
+
+layout-png: build/layout/fe_core.gds
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/fe_core.gds doc/fe_core_layout.png
 
 # MAIN JOB: 10 fC at 1 nA at the typical corner, with a plot of the pulse
 pulse: all
