@@ -1,0 +1,17 @@
+# Generates doc/fe_core_layout.png (make layout-png) from the core's GDS.
+# Magic's "plot pnm" paints no layers under its null display, so the picture
+# is KLayout's, in the kit's layer colours.
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.set_config("grid-visible", "false")
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                   "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 940)
