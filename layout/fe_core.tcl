@@ -82,7 +82,8 @@ for {set row 0} {$row < 7} {incr row} {
         set x [mx $col]
         set y [my $row]
         place cap_mim_m3_1 C${row}_$col $x $y w 12 l 12
-        if {[role $row $col] == "dummy"} {
+        set kind [role $row $col]
+        if {$kind == "dummy"} {
             # both plates to AVSS: top to bottom, bottom to the next dummies,
             # except where CSAOUT leaves
             r metal4 [expr $x + 4.9] [expr $y - 5] [expr $x + 6.6] [expr $y + 5]
@@ -98,7 +99,7 @@ for {set row 0} {$row < 7} {incr row} {
         # CSAOUT grid
         skirts $x $y
         c via2 [expr $x + 6.0] $y 0.28 0.28
-        if {[role $row $col] == "centre"} {
+        if {$kind == "centre"} {
             c via4 [expr $x + 1.8] [expr $y + 6.4] 1.18 1.18
             continue
         }
