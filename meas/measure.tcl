@@ -447,6 +447,102 @@ proc meas::phase_margin {freqs gains} {
     error "loop gain never falls through 1"
 }
 
+# NOISE GROUPS OF THE DRAWN CORE
+
+# The extracted core numbers its devices, so each is placed in a noise group
+# by what it connects to: MIN by its gate on IN, the reset switch by its gate
+# on CFRST and RSW as the core's only resistor, a reset PMOS by a channel end
+# on IN (M1) or SHIN (M2), or through its stack's middle node to one of those.
+# Returns a dict of lower-case device name -> group; dummies get none.
+proc meas::core_groups {path {cell fe_core}} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    regsub -all {\n\+} $text { } text
+
+    set inside 0
+    set found 0
+    set pfets {}
+    set groups [dict create]
+    foreach line [split $text \n] {
+        set words [string tolower [string trim $line]]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            break
+        }
+        if {![string match x* [lindex $words 0]]} {
+            continue
+        }
+        set name [lindex $words 0]
+        set model [lsearch -inline -glob $words sky130_fd_pr__*]
+        set nodes [lrange $words 1 [expr {[lsearch $words $model] - 1}]]
+        switch -glob -- $model {
+            sky130_fd_pr__nfet_01v8_lvt {
+                if {[lindex $nodes 1] eq "in"} {
+                    dict set groups $name min
+                }
+            }
+            sky130_fd_pr__nfet_01v8 {
+                if {[lindex $nodes 1] eq "cfrst"} {
+                    dict set groups $name swf_rsw
+                }
+            }
+            sky130_fd_pr__res_* {
+                dict set groups $name swf_rsw
+            }
+            sky130_fd_pr__pfet_01v8 {
+                lappend pfets $name [list [lindex $nodes 0] [lindex $nodes 2]]
+            }
+        }
+    }
+    if {!$found} {
+        error "$path: no subcircuit $cell"
+    }
+
+    # channel ends first, then the middle nodes of the stacks
+    set middle [dict create]
+    foreach {name ends} $pfets {
+        if {"in" in $ends} {
+            dict set groups $name m1
+        } elseif {"shin" in $ends} {
+            dict set groups $name m2
+        }
+        if {[dict exists $groups $name]} {
+            foreach node $ends {
+                if {$node ni {in shin csaout}} {
+                    dict set middle $node [dict get $groups $name]
+                }
+            }
+        }
+    }
+    foreach {name ends} $pfets {
+        if {[dict exists $groups $name]} {
+            continue
+        }
+        foreach node $ends {
+            if {[dict exists $middle $node]} {
+                dict set groups $name [dict get $middle $node]
+            }
+        }
+    }
+    foreach group {min m1 m2 swf_rsw} {
+        if {$group ni [dict values $groups]} {
+            error "$path: no device of $cell is $group"
+        }
+    }
+    return $groups
+}
+
 # OUTPUT
 
 proc meas::say {name value} {

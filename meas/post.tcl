@@ -121,16 +121,29 @@ proc post::enc {} {
         dict set power $label 0.0
     }
     dict set power other 0.0
+    set core {}
     foreach name [dict keys $noise] {
         if {![is_device_total $name]} {
             continue
         }
         set rms [meas::rms_from_density $freqs [dict get $noise $name]]
         set label other
-        foreach {group pattern} $noise_groups {
-            if {[string match -nocase $pattern $name]} {
-                set label $group
-                break
+        if {[regexp -nocase {\.xfe\.(x[0-9]+)(\.|$)} $name -> device]} {
+            # the extracted core: devices are numbered, groups come from the netlist
+            if {$core eq ""} {
+                variable dir
+                set core [meas::core_groups [file join $dir cells.spice]]
+            }
+            set device [string tolower $device]
+            if {[dict exists $core $device]} {
+                set label [dict get $core $device]
+            }
+        } else {
+            foreach {group pattern} $noise_groups {
+                if {[string match -nocase $pattern $name]} {
+                    set label $group
+                    break
+                }
             }
         }
         dict set power $label [expr {[dict get $power $label] + $rms * $rms}]

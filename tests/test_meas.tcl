@@ -62,6 +62,21 @@ test enc-4 {a negative density fails} -body {
     meas::rms_from_density {1 2 3} {1e-9 -1e-9 1e-9}
 } -returnCodes error -match glob -result {negative noise density*}
 
+test core-1 {extracted core devices by what they connect to} -body {
+    set groups [meas::core_groups $cases/core_extracted.spice]
+    lmap device {x2 x3 x4 x5 x6 x7 x8 x9 x10} {
+        expr {[dict exists $groups $device] ? [dict get $groups $device] : "none"}
+    }
+} -result {min none m2 m2 m1 m1 none swf_rsw swf_rsw}
+
+test core-2 {a netlist without the core fails} -body {
+    meas::core_groups $cases/crrc.dat
+} -returnCodes error -match glob -result {*no subcircuit fe_core}
+
+test core-3 {a core with no M1 device fails} -body {
+    meas::core_groups $cases/core_no_m1.spice
+} -returnCodes error -match glob -result {*no device of fe_core is m1}
+
 # PULSES
 
 test pulse-1 {CR-RC peak amplitude and peaking time} -body {
