@@ -72,3 +72,24 @@ Each entry is a failure met in simulation, its cause and the fix.
   240 and 24 times. Fix: IBCSA 40 uA with a 6:1 fold mirror, 314 e- at ff_hot (`enc.md`).
   The cost is 33 uA of AVDD current (461 uA at tt) and supply ripple at ss_cold, up from
   366 to 474 e- against 500.
+
+## Core layout
+
+- **Via4 could not land on a MIM top plate.** Magic refuses a via stacked on the
+  MIM contact. Fix: a met4 skirt around each top plate, over the bottom plate's
+  edges, with the via4s on the skirt; every unit has the same skirt.
+- **Met3 pads broke the minimum area and the AVSS drop stopped short.** The
+  0.46 um via-stack pads were under met3's minimum area, and the AVSS met3 drop
+  ended above its via2. Fix: 0.5 um pads and a longer drop.
+- **C_O/C_F extracted 0.75 %, then 0.53 % off 24.** IN crossed the CSAOUT drop and
+  ran bare over the n-well, it crossed CSAOUT metal between rows where the C_O
+  tracks were shielded, and CSAOUT metal surrounded C_F fully but the edge C_O
+  units only in part. Fix: IN and CSAOUT leave the arrays on opposite sides, a
+  met4 shield on AVSS under IN, the bottom plates joined by a met2 grid under the
+  plates, and two met5 tracks over every unit; 0.19 % at tt
+  (`signoff run signoff/fe_core.toml`).
+- **The first circuit fault broke LVS.** One role lookup served both arrays, so
+  the fault that turns a C_O position into a dummy also turned a PMOS stack into
+  one. Fix: the MIM loop has its own flag.
+- **Magic's `plot pnm` paints no layers without a display.** The layout picture is
+  drawn by KLayout (`scripts/plot_layout.py`).
