@@ -305,7 +305,7 @@ C {devices/lab_pin.sym} 880 800 0 0 {name=l169 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 920 830 0 1 {name=l170 sig_type=std_logic lab=AVSS}
 C {devices/lab_pin.sym} 920 800 0 1 {name=l171 sig_type=std_logic lab=AVSS}
 T {power-down: VINREP to AVSS} 940 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 800 0 0 {name=MR0_0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 800 0 0 {name=MR[11:0]_0
 W=10
 L=0.5
 nf=1
@@ -320,10 +320,9 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 1 {name=l172 sig_type=std_logic lab=VINREP}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l173 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1220 830 0 1 {name=l174 sig_type=std_logic lab=R0_0}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=l174 sig_type=std_logic lab=R[11:0]_0}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l175 sig_type=std_logic lab=AVSS}
-T {replica: 12 strings of 6 lvt input fingers, area for 1/f} 1240 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 800 0 0 {name=MR0_1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 800 0 0 {name=MR[11:0]_1
 W=10
 L=0.5
 nf=1
@@ -336,11 +335,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 770 0 1 {name=l176 sig_type=std_logic lab=R0_0}
+C {devices/lab_pin.sym} 1520 770 0 1 {name=l176 sig_type=std_logic lab=R[11:0]_0}
 C {devices/lab_pin.sym} 1480 800 0 0 {name=l177 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1520 830 0 1 {name=l178 sig_type=std_logic lab=R0_1}
+C {devices/lab_pin.sym} 1520 830 0 1 {name=l178 sig_type=std_logic lab=R[11:0]_1}
 C {devices/lab_pin.sym} 1520 800 0 1 {name=l179 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 800 0 0 {name=MR0_2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 800 0 0 {name=MR[11:0]_2
 W=10
 L=0.5
 nf=1
@@ -353,11 +352,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 770 0 1 {name=l180 sig_type=std_logic lab=R0_1}
+C {devices/lab_pin.sym} 1820 770 0 1 {name=l180 sig_type=std_logic lab=R[11:0]_1}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l181 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1820 830 0 1 {name=l182 sig_type=std_logic lab=R0_2}
+C {devices/lab_pin.sym} 1820 830 0 1 {name=l182 sig_type=std_logic lab=R[11:0]_2}
 C {devices/lab_pin.sym} 1820 800 0 1 {name=l183 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 800 0 0 {name=MR0_3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 800 0 0 {name=MR[11:0]_3
 W=10
 L=0.5
 nf=1
@@ -370,11 +369,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 770 0 1 {name=l184 sig_type=std_logic lab=R0_2}
+C {devices/lab_pin.sym} 2120 770 0 1 {name=l184 sig_type=std_logic lab=R[11:0]_2}
 C {devices/lab_pin.sym} 2080 800 0 0 {name=l185 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 2120 830 0 1 {name=l186 sig_type=std_logic lab=R0_3}
+C {devices/lab_pin.sym} 2120 830 0 1 {name=l186 sig_type=std_logic lab=R[11:0]_3}
 C {devices/lab_pin.sym} 2120 800 0 1 {name=l187 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MR0_4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 800 0 0 {name=MR[11:0]_4
 W=10
 L=0.5
 nf=1
@@ -387,11 +386,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l188 sig_type=std_logic lab=R0_3}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l189 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l190 sig_type=std_logic lab=R0_4}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l191 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1200 0 0 {name=MR0_5
+C {devices/lab_pin.sym} 2420 770 0 1 {name=l188 sig_type=std_logic lab=R[11:0]_3}
+C {devices/lab_pin.sym} 2380 800 0 0 {name=l189 sig_type=std_logic lab=VINREP}
+C {devices/lab_pin.sym} 2420 830 0 1 {name=l190 sig_type=std_logic lab=R[11:0]_4}
+C {devices/lab_pin.sym} 2420 800 0 1 {name=l191 sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 800 0 0 {name=MR[11:0]_5
 W=10
 L=0.5
 nf=1
@@ -404,1132 +403,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1170 0 1 {name=l192 sig_type=std_logic lab=R0_4}
-C {devices/lab_pin.sym} 280 1200 0 0 {name=l193 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 320 1230 0 1 {name=l194 sig_type=std_logic lab=AVSS}
-C {devices/lab_pin.sym} 320 1200 0 1 {name=l195 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1200 0 0 {name=MR1_0
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 620 1170 0 1 {name=l196 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 580 1200 0 0 {name=l197 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 620 1230 0 1 {name=l198 sig_type=std_logic lab=R1_0}
-C {devices/lab_pin.sym} 620 1200 0 1 {name=l199 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1200 0 0 {name=MR1_1
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 920 1170 0 1 {name=l200 sig_type=std_logic lab=R1_0}
-C {devices/lab_pin.sym} 880 1200 0 0 {name=l201 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 920 1230 0 1 {name=l202 sig_type=std_logic lab=R1_1}
-C {devices/lab_pin.sym} 920 1200 0 1 {name=l203 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=MR1_2
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1170 0 1 {name=l204 sig_type=std_logic lab=R1_1}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l205 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1220 1230 0 1 {name=l206 sig_type=std_logic lab=R1_2}
-C {devices/lab_pin.sym} 1220 1200 0 1 {name=l207 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1200 0 0 {name=MR1_3
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1520 1170 0 1 {name=l208 sig_type=std_logic lab=R1_2}
-C {devices/lab_pin.sym} 1480 1200 0 0 {name=l209 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1520 1230 0 1 {name=l210 sig_type=std_logic lab=R1_3}
-C {devices/lab_pin.sym} 1520 1200 0 1 {name=l211 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1200 0 0 {name=MR1_4
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1170 0 1 {name=l212 sig_type=std_logic lab=R1_3}
-C {devices/lab_pin.sym} 1780 1200 0 0 {name=l213 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1820 1230 0 1 {name=l214 sig_type=std_logic lab=R1_4}
-C {devices/lab_pin.sym} 1820 1200 0 1 {name=l215 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1200 0 0 {name=MR1_5
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1170 0 1 {name=l216 sig_type=std_logic lab=R1_4}
-C {devices/lab_pin.sym} 2080 1200 0 0 {name=l217 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 2120 1230 0 1 {name=l218 sig_type=std_logic lab=AVSS}
-C {devices/lab_pin.sym} 2120 1200 0 1 {name=l219 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=MR2_0
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l220 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l221 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l222 sig_type=std_logic lab=R2_0}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l223 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1600 0 0 {name=MR2_1
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 320 1570 0 1 {name=l224 sig_type=std_logic lab=R2_0}
-C {devices/lab_pin.sym} 280 1600 0 0 {name=l225 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 320 1630 0 1 {name=l226 sig_type=std_logic lab=R2_1}
-C {devices/lab_pin.sym} 320 1600 0 1 {name=l227 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1600 0 0 {name=MR2_2
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 620 1570 0 1 {name=l228 sig_type=std_logic lab=R2_1}
-C {devices/lab_pin.sym} 580 1600 0 0 {name=l229 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 620 1630 0 1 {name=l230 sig_type=std_logic lab=R2_2}
-C {devices/lab_pin.sym} 620 1600 0 1 {name=l231 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1600 0 0 {name=MR2_3
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 920 1570 0 1 {name=l232 sig_type=std_logic lab=R2_2}
-C {devices/lab_pin.sym} 880 1600 0 0 {name=l233 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 920 1630 0 1 {name=l234 sig_type=std_logic lab=R2_3}
-C {devices/lab_pin.sym} 920 1600 0 1 {name=l235 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1600 0 0 {name=MR2_4
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1570 0 1 {name=l236 sig_type=std_logic lab=R2_3}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l237 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1220 1630 0 1 {name=l238 sig_type=std_logic lab=R2_4}
-C {devices/lab_pin.sym} 1220 1600 0 1 {name=l239 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1600 0 0 {name=MR2_5
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1520 1570 0 1 {name=l240 sig_type=std_logic lab=R2_4}
-C {devices/lab_pin.sym} 1480 1600 0 0 {name=l241 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1520 1630 0 1 {name=l242 sig_type=std_logic lab=AVSS}
-C {devices/lab_pin.sym} 1520 1600 0 1 {name=l243 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1600 0 0 {name=MR3_0
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1570 0 1 {name=l244 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1780 1600 0 0 {name=l245 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1820 1630 0 1 {name=l246 sig_type=std_logic lab=R3_0}
-C {devices/lab_pin.sym} 1820 1600 0 1 {name=l247 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1600 0 0 {name=MR3_1
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1570 0 1 {name=l248 sig_type=std_logic lab=R3_0}
-C {devices/lab_pin.sym} 2080 1600 0 0 {name=l249 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 2120 1630 0 1 {name=l250 sig_type=std_logic lab=R3_1}
-C {devices/lab_pin.sym} 2120 1600 0 1 {name=l251 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=MR3_2
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 1970 0 1 {name=l252 sig_type=std_logic lab=R3_1}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l253 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 20 2030 0 1 {name=l254 sig_type=std_logic lab=R3_2}
-C {devices/lab_pin.sym} 20 2000 0 1 {name=l255 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2000 0 0 {name=MR3_3
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 320 1970 0 1 {name=l256 sig_type=std_logic lab=R3_2}
-C {devices/lab_pin.sym} 280 2000 0 0 {name=l257 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 320 2030 0 1 {name=l258 sig_type=std_logic lab=R3_3}
-C {devices/lab_pin.sym} 320 2000 0 1 {name=l259 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2000 0 0 {name=MR3_4
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 620 1970 0 1 {name=l260 sig_type=std_logic lab=R3_3}
-C {devices/lab_pin.sym} 580 2000 0 0 {name=l261 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 620 2030 0 1 {name=l262 sig_type=std_logic lab=R3_4}
-C {devices/lab_pin.sym} 620 2000 0 1 {name=l263 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 2000 0 0 {name=MR3_5
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 920 1970 0 1 {name=l264 sig_type=std_logic lab=R3_4}
-C {devices/lab_pin.sym} 880 2000 0 0 {name=l265 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 920 2030 0 1 {name=l266 sig_type=std_logic lab=AVSS}
-C {devices/lab_pin.sym} 920 2000 0 1 {name=l267 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2000 0 0 {name=MR4_0
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1970 0 1 {name=l268 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1180 2000 0 0 {name=l269 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1220 2030 0 1 {name=l270 sig_type=std_logic lab=R4_0}
-C {devices/lab_pin.sym} 1220 2000 0 1 {name=l271 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 2000 0 0 {name=MR4_1
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1520 1970 0 1 {name=l272 sig_type=std_logic lab=R4_0}
-C {devices/lab_pin.sym} 1480 2000 0 0 {name=l273 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1520 2030 0 1 {name=l274 sig_type=std_logic lab=R4_1}
-C {devices/lab_pin.sym} 1520 2000 0 1 {name=l275 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 2000 0 0 {name=MR4_2
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1970 0 1 {name=l276 sig_type=std_logic lab=R4_1}
-C {devices/lab_pin.sym} 1780 2000 0 0 {name=l277 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1820 2030 0 1 {name=l278 sig_type=std_logic lab=R4_2}
-C {devices/lab_pin.sym} 1820 2000 0 1 {name=l279 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 2000 0 0 {name=MR4_3
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1970 0 1 {name=l280 sig_type=std_logic lab=R4_2}
-C {devices/lab_pin.sym} 2080 2000 0 0 {name=l281 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 2120 2030 0 1 {name=l282 sig_type=std_logic lab=R4_3}
-C {devices/lab_pin.sym} 2120 2000 0 1 {name=l283 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2400 0 0 {name=MR4_4
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 2370 0 1 {name=l284 sig_type=std_logic lab=R4_3}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=l285 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 20 2430 0 1 {name=l286 sig_type=std_logic lab=R4_4}
-C {devices/lab_pin.sym} 20 2400 0 1 {name=l287 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2400 0 0 {name=MR4_5
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 320 2370 0 1 {name=l288 sig_type=std_logic lab=R4_4}
-C {devices/lab_pin.sym} 280 2400 0 0 {name=l289 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 320 2430 0 1 {name=l290 sig_type=std_logic lab=AVSS}
-C {devices/lab_pin.sym} 320 2400 0 1 {name=l291 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2400 0 0 {name=MR5_0
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 620 2370 0 1 {name=l292 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 580 2400 0 0 {name=l293 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 620 2430 0 1 {name=l294 sig_type=std_logic lab=R5_0}
-C {devices/lab_pin.sym} 620 2400 0 1 {name=l295 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 2400 0 0 {name=MR5_1
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 920 2370 0 1 {name=l296 sig_type=std_logic lab=R5_0}
-C {devices/lab_pin.sym} 880 2400 0 0 {name=l297 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 920 2430 0 1 {name=l298 sig_type=std_logic lab=R5_1}
-C {devices/lab_pin.sym} 920 2400 0 1 {name=l299 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2400 0 0 {name=MR5_2
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2370 0 1 {name=l300 sig_type=std_logic lab=R5_1}
-C {devices/lab_pin.sym} 1180 2400 0 0 {name=l301 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1220 2430 0 1 {name=l302 sig_type=std_logic lab=R5_2}
-C {devices/lab_pin.sym} 1220 2400 0 1 {name=l303 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 2400 0 0 {name=MR5_3
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1520 2370 0 1 {name=l304 sig_type=std_logic lab=R5_2}
-C {devices/lab_pin.sym} 1480 2400 0 0 {name=l305 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1520 2430 0 1 {name=l306 sig_type=std_logic lab=R5_3}
-C {devices/lab_pin.sym} 1520 2400 0 1 {name=l307 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 2400 0 0 {name=MR5_4
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2370 0 1 {name=l308 sig_type=std_logic lab=R5_3}
-C {devices/lab_pin.sym} 1780 2400 0 0 {name=l309 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1820 2430 0 1 {name=l310 sig_type=std_logic lab=R5_4}
-C {devices/lab_pin.sym} 1820 2400 0 1 {name=l311 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 2400 0 0 {name=MR5_5
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 2120 2370 0 1 {name=l312 sig_type=std_logic lab=R5_4}
-C {devices/lab_pin.sym} 2080 2400 0 0 {name=l313 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 2120 2430 0 1 {name=l314 sig_type=std_logic lab=AVSS}
-C {devices/lab_pin.sym} 2120 2400 0 1 {name=l315 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2800 0 0 {name=MR6_0
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 2770 0 1 {name=l316 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} -20 2800 0 0 {name=l317 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 20 2830 0 1 {name=l318 sig_type=std_logic lab=R6_0}
-C {devices/lab_pin.sym} 20 2800 0 1 {name=l319 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2800 0 0 {name=MR6_1
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 320 2770 0 1 {name=l320 sig_type=std_logic lab=R6_0}
-C {devices/lab_pin.sym} 280 2800 0 0 {name=l321 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 320 2830 0 1 {name=l322 sig_type=std_logic lab=R6_1}
-C {devices/lab_pin.sym} 320 2800 0 1 {name=l323 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2800 0 0 {name=MR6_2
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 620 2770 0 1 {name=l324 sig_type=std_logic lab=R6_1}
-C {devices/lab_pin.sym} 580 2800 0 0 {name=l325 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 620 2830 0 1 {name=l326 sig_type=std_logic lab=R6_2}
-C {devices/lab_pin.sym} 620 2800 0 1 {name=l327 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 2800 0 0 {name=MR6_3
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 920 2770 0 1 {name=l328 sig_type=std_logic lab=R6_2}
-C {devices/lab_pin.sym} 880 2800 0 0 {name=l329 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 920 2830 0 1 {name=l330 sig_type=std_logic lab=R6_3}
-C {devices/lab_pin.sym} 920 2800 0 1 {name=l331 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2800 0 0 {name=MR6_4
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2770 0 1 {name=l332 sig_type=std_logic lab=R6_3}
-C {devices/lab_pin.sym} 1180 2800 0 0 {name=l333 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1220 2830 0 1 {name=l334 sig_type=std_logic lab=R6_4}
-C {devices/lab_pin.sym} 1220 2800 0 1 {name=l335 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 2800 0 0 {name=MR6_5
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1520 2770 0 1 {name=l336 sig_type=std_logic lab=R6_4}
-C {devices/lab_pin.sym} 1480 2800 0 0 {name=l337 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1520 2830 0 1 {name=l338 sig_type=std_logic lab=AVSS}
-C {devices/lab_pin.sym} 1520 2800 0 1 {name=l339 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 2800 0 0 {name=MR7_0
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2770 0 1 {name=l340 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1780 2800 0 0 {name=l341 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1820 2830 0 1 {name=l342 sig_type=std_logic lab=R7_0}
-C {devices/lab_pin.sym} 1820 2800 0 1 {name=l343 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 2800 0 0 {name=MR7_1
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 2120 2770 0 1 {name=l344 sig_type=std_logic lab=R7_0}
-C {devices/lab_pin.sym} 2080 2800 0 0 {name=l345 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 2120 2830 0 1 {name=l346 sig_type=std_logic lab=R7_1}
-C {devices/lab_pin.sym} 2120 2800 0 1 {name=l347 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3200 0 0 {name=MR7_2
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 3170 0 1 {name=l348 sig_type=std_logic lab=R7_1}
-C {devices/lab_pin.sym} -20 3200 0 0 {name=l349 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 20 3230 0 1 {name=l350 sig_type=std_logic lab=R7_2}
-C {devices/lab_pin.sym} 20 3200 0 1 {name=l351 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 3200 0 0 {name=MR7_3
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 320 3170 0 1 {name=l352 sig_type=std_logic lab=R7_2}
-C {devices/lab_pin.sym} 280 3200 0 0 {name=l353 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 320 3230 0 1 {name=l354 sig_type=std_logic lab=R7_3}
-C {devices/lab_pin.sym} 320 3200 0 1 {name=l355 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 3200 0 0 {name=MR7_4
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 620 3170 0 1 {name=l356 sig_type=std_logic lab=R7_3}
-C {devices/lab_pin.sym} 580 3200 0 0 {name=l357 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 620 3230 0 1 {name=l358 sig_type=std_logic lab=R7_4}
-C {devices/lab_pin.sym} 620 3200 0 1 {name=l359 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 3200 0 0 {name=MR7_5
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 920 3170 0 1 {name=l360 sig_type=std_logic lab=R7_4}
-C {devices/lab_pin.sym} 880 3200 0 0 {name=l361 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 920 3230 0 1 {name=l362 sig_type=std_logic lab=AVSS}
-C {devices/lab_pin.sym} 920 3200 0 1 {name=l363 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 3200 0 0 {name=MR8_0
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1220 3170 0 1 {name=l364 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1180 3200 0 0 {name=l365 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1220 3230 0 1 {name=l366 sig_type=std_logic lab=R8_0}
-C {devices/lab_pin.sym} 1220 3200 0 1 {name=l367 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 3200 0 0 {name=MR8_1
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1520 3170 0 1 {name=l368 sig_type=std_logic lab=R8_0}
-C {devices/lab_pin.sym} 1480 3200 0 0 {name=l369 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1520 3230 0 1 {name=l370 sig_type=std_logic lab=R8_1}
-C {devices/lab_pin.sym} 1520 3200 0 1 {name=l371 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 3200 0 0 {name=MR8_2
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1820 3170 0 1 {name=l372 sig_type=std_logic lab=R8_1}
-C {devices/lab_pin.sym} 1780 3200 0 0 {name=l373 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1820 3230 0 1 {name=l374 sig_type=std_logic lab=R8_2}
-C {devices/lab_pin.sym} 1820 3200 0 1 {name=l375 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 3200 0 0 {name=MR8_3
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 2120 3170 0 1 {name=l376 sig_type=std_logic lab=R8_2}
-C {devices/lab_pin.sym} 2080 3200 0 0 {name=l377 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 2120 3230 0 1 {name=l378 sig_type=std_logic lab=R8_3}
-C {devices/lab_pin.sym} 2120 3200 0 1 {name=l379 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3600 0 0 {name=MR8_4
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 3570 0 1 {name=l380 sig_type=std_logic lab=R8_3}
-C {devices/lab_pin.sym} -20 3600 0 0 {name=l381 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 20 3630 0 1 {name=l382 sig_type=std_logic lab=R8_4}
-C {devices/lab_pin.sym} 20 3600 0 1 {name=l383 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 3600 0 0 {name=MR8_5
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 320 3570 0 1 {name=l384 sig_type=std_logic lab=R8_4}
-C {devices/lab_pin.sym} 280 3600 0 0 {name=l385 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 320 3630 0 1 {name=l386 sig_type=std_logic lab=AVSS}
-C {devices/lab_pin.sym} 320 3600 0 1 {name=l387 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 3600 0 0 {name=MR9_0
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 620 3570 0 1 {name=l388 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 580 3600 0 0 {name=l389 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 620 3630 0 1 {name=l390 sig_type=std_logic lab=R9_0}
-C {devices/lab_pin.sym} 620 3600 0 1 {name=l391 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 3600 0 0 {name=MR9_1
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 920 3570 0 1 {name=l392 sig_type=std_logic lab=R9_0}
-C {devices/lab_pin.sym} 880 3600 0 0 {name=l393 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 920 3630 0 1 {name=l394 sig_type=std_logic lab=R9_1}
-C {devices/lab_pin.sym} 920 3600 0 1 {name=l395 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 3600 0 0 {name=MR9_2
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1220 3570 0 1 {name=l396 sig_type=std_logic lab=R9_1}
-C {devices/lab_pin.sym} 1180 3600 0 0 {name=l397 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1220 3630 0 1 {name=l398 sig_type=std_logic lab=R9_2}
-C {devices/lab_pin.sym} 1220 3600 0 1 {name=l399 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 3600 0 0 {name=MR9_3
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1520 3570 0 1 {name=l400 sig_type=std_logic lab=R9_2}
-C {devices/lab_pin.sym} 1480 3600 0 0 {name=l401 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1520 3630 0 1 {name=l402 sig_type=std_logic lab=R9_3}
-C {devices/lab_pin.sym} 1520 3600 0 1 {name=l403 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 3600 0 0 {name=MR9_4
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1820 3570 0 1 {name=l404 sig_type=std_logic lab=R9_3}
-C {devices/lab_pin.sym} 1780 3600 0 0 {name=l405 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1820 3630 0 1 {name=l406 sig_type=std_logic lab=R9_4}
-C {devices/lab_pin.sym} 1820 3600 0 1 {name=l407 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 3600 0 0 {name=MR9_5
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 2120 3570 0 1 {name=l408 sig_type=std_logic lab=R9_4}
-C {devices/lab_pin.sym} 2080 3600 0 0 {name=l409 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 2120 3630 0 1 {name=l410 sig_type=std_logic lab=AVSS}
-C {devices/lab_pin.sym} 2120 3600 0 1 {name=l411 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4000 0 0 {name=MR10_0
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 3970 0 1 {name=l412 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} -20 4000 0 0 {name=l413 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 20 4030 0 1 {name=l414 sig_type=std_logic lab=R10_0}
-C {devices/lab_pin.sym} 20 4000 0 1 {name=l415 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 4000 0 0 {name=MR10_1
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 320 3970 0 1 {name=l416 sig_type=std_logic lab=R10_0}
-C {devices/lab_pin.sym} 280 4000 0 0 {name=l417 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 320 4030 0 1 {name=l418 sig_type=std_logic lab=R10_1}
-C {devices/lab_pin.sym} 320 4000 0 1 {name=l419 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 4000 0 0 {name=MR10_2
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 620 3970 0 1 {name=l420 sig_type=std_logic lab=R10_1}
-C {devices/lab_pin.sym} 580 4000 0 0 {name=l421 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 620 4030 0 1 {name=l422 sig_type=std_logic lab=R10_2}
-C {devices/lab_pin.sym} 620 4000 0 1 {name=l423 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 4000 0 0 {name=MR10_3
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 920 3970 0 1 {name=l424 sig_type=std_logic lab=R10_2}
-C {devices/lab_pin.sym} 880 4000 0 0 {name=l425 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 920 4030 0 1 {name=l426 sig_type=std_logic lab=R10_3}
-C {devices/lab_pin.sym} 920 4000 0 1 {name=l427 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 4000 0 0 {name=MR10_4
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1220 3970 0 1 {name=l428 sig_type=std_logic lab=R10_3}
-C {devices/lab_pin.sym} 1180 4000 0 0 {name=l429 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1220 4030 0 1 {name=l430 sig_type=std_logic lab=R10_4}
-C {devices/lab_pin.sym} 1220 4000 0 1 {name=l431 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 4000 0 0 {name=MR10_5
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1520 3970 0 1 {name=l432 sig_type=std_logic lab=R10_4}
-C {devices/lab_pin.sym} 1480 4000 0 0 {name=l433 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1520 4030 0 1 {name=l434 sig_type=std_logic lab=AVSS}
-C {devices/lab_pin.sym} 1520 4000 0 1 {name=l435 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 4000 0 0 {name=MR11_0
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1820 3970 0 1 {name=l436 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1780 4000 0 0 {name=l437 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 1820 4030 0 1 {name=l438 sig_type=std_logic lab=R11_0}
-C {devices/lab_pin.sym} 1820 4000 0 1 {name=l439 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 4000 0 0 {name=MR11_1
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 2120 3970 0 1 {name=l440 sig_type=std_logic lab=R11_0}
-C {devices/lab_pin.sym} 2080 4000 0 0 {name=l441 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 2120 4030 0 1 {name=l442 sig_type=std_logic lab=R11_1}
-C {devices/lab_pin.sym} 2120 4000 0 1 {name=l443 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4400 0 0 {name=MR11_2
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 4370 0 1 {name=l444 sig_type=std_logic lab=R11_1}
-C {devices/lab_pin.sym} -20 4400 0 0 {name=l445 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 20 4430 0 1 {name=l446 sig_type=std_logic lab=R11_2}
-C {devices/lab_pin.sym} 20 4400 0 1 {name=l447 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 4400 0 0 {name=MR11_3
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 320 4370 0 1 {name=l448 sig_type=std_logic lab=R11_2}
-C {devices/lab_pin.sym} 280 4400 0 0 {name=l449 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 320 4430 0 1 {name=l450 sig_type=std_logic lab=R11_3}
-C {devices/lab_pin.sym} 320 4400 0 1 {name=l451 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 4400 0 0 {name=MR11_4
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 620 4370 0 1 {name=l452 sig_type=std_logic lab=R11_3}
-C {devices/lab_pin.sym} 580 4400 0 0 {name=l453 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 620 4430 0 1 {name=l454 sig_type=std_logic lab=R11_4}
-C {devices/lab_pin.sym} 620 4400 0 1 {name=l455 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 4400 0 0 {name=MR11_5
-W=10
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 920 4370 0 1 {name=l456 sig_type=std_logic lab=R11_4}
-C {devices/lab_pin.sym} 880 4400 0 0 {name=l457 sig_type=std_logic lab=VINREP}
-C {devices/lab_pin.sym} 920 4430 0 1 {name=l458 sig_type=std_logic lab=AVSS}
-C {devices/lab_pin.sym} 920 4400 0 1 {name=l459 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 2720 770 0 1 {name=l192 sig_type=std_logic lab=R[11:0]_4}
+C {devices/lab_pin.sym} 2680 800 0 0 {name=l193 sig_type=std_logic lab=VINREP}
+C {devices/lab_pin.sym} 2720 830 0 1 {name=l194 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 2720 800 0 1 {name=l195 sig_type=std_logic lab=AVSS}
+T {replica: 12 strings of 6 lvt input fingers, area for 1/f;
+one bus-indexed instance per stage, one device per string} 1240 840 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4000 2000 0 0 {name=CWIREF
 m=1
 value=30f}
