@@ -27,21 +27,21 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l100 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l101 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l100 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l101 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l102 sig_type=std_logic lab=SN0}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l103 sig_type=std_logic lab=AVSS}
 T {reference diode, 1 uA unit} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=RN0
 W=0.35
-L=142.9
+L=171.6
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l104 sig_type=std_logic lab=SN0}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l105 sig_type=std_logic lab=AVSS}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l106 sig_type=std_logic lab=AVSS}
-T {150k, 0.15 V: degeneration for 1/f} 340 40 0 0 0.2 0.2 {}
+T {160k, 0.18 V: degeneration for 1/f} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNC
 W=160
 L=4
@@ -55,14 +55,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l107 sig_type=std_logic lab=IBCSA}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l108 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l107 sig_type=std_logic lab=DNC}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l108 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l109 sig_type=std_logic lab=SNC}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l110 sig_type=std_logic lab=AVSS}
 T {40 units, 40 uA} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=RNC[3:0]
 W=0.35
-L=14.3
+L=16.9
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -83,13 +83,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l114 sig_type=std_logic lab=IBTIA}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l115 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l115 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l116 sig_type=std_logic lab=SNT}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l117 sig_type=std_logic lab=AVSS}
 T {5 units, 5 uA} 1240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=RNT
 W=0.35
-L=28.6
+L=34.6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -110,13 +110,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l121 sig_type=std_logic lab=IBINT}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l122 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l122 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l123 sig_type=std_logic lab=SNI}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l124 sig_type=std_logic lab=AVSS}
 T {5 units, 5 uA} 1840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=RNI
 W=0.35
-L=28.6
+L=34.6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -137,13 +137,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l128 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l129 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l129 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l130 sig_type=std_logic lab=SNF}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l131 sig_type=std_logic lab=AVSS}
 T {4 units, 4 uA to PMOS diode} 40 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 400 0 0 {name=RNF
 W=0.35
-L=35.7
+L=43.1
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -164,12 +164,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 620 370 0 1 {name=l135 sig_type=std_logic lab=AVSS}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l136 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l136 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l137 sig_type=std_logic lab=AVSS}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l138 sig_type=std_logic lab=AVSS}
-T {gate cap ~5 pF} 640 440 0 0 0.2 0.2 {}
+T {line cap ~5 pF} 640 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MP0
-W=16
+W=32
 L=2
 nf=1
 mult=1
@@ -188,16 +188,17 @@ C {devices/lab_pin.sym} 920 400 0 1 {name=l142 sig_type=std_logic lab=AVDD}
 T {PMOS diode, 4 uA} 940 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=RP0
 W=0.35
-L=23.8
+L=11.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 370 0 0 {name=l143 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=l144 sig_type=std_logic lab=SP0}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l145 sig_type=std_logic lab=AVSS}
-T {0.1 V degeneration} 1240 440 0 0 0.2 0.2 {}
+T {0.05 V degeneration:
+MNF saturated at ss_cold} 1240 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=MPO
-W=84
+W=160
 L=2
 nf=1
 mult=1
@@ -213,10 +214,11 @@ C {devices/lab_pin.sym} 1520 370 0 1 {name=l146 sig_type=std_logic lab=SPO}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l147 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1520 430 0 1 {name=l148 sig_type=std_logic lab=VINREP}
 C {devices/lab_pin.sym} 1520 400 0 1 {name=l149 sig_type=std_logic lab=AVDD}
-T {21 units: VGS of one finger at 10 uA} 1540 440 0 0 0.2 0.2 {}
+T {VINREP source, 18 uA:
+replica at the input density} 1540 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 400 0 0 {name=RPO
 W=0.35
-L=4.5
+L=1.9
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -409,6 +411,73 @@ C {devices/lab_pin.sym} 2720 830 0 1 {name=l194 sig_type=std_logic lab=AVSS}
 C {devices/lab_pin.sym} 2720 800 0 1 {name=l195 sig_type=std_logic lab=AVSS}
 T {replica: 12 strings of 6 lvt input fingers, area for 1/f;
 one bus-indexed instance per stage, one device per string} 1240 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RX
+W=0.35
+L=128.0
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=lrxa sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=lrxb sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=lrxc sig_type=std_logic lab=AVSS}
+T {120k: IREF pin 0.12 V above NG,
+the cascode gate} 40 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MKC
+W=120
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 320 1170 0 1 {name=lkca sig_type=std_logic lab=IBCSA}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=lkcb sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 320 1230 0 1 {name=lkcc sig_type=std_logic lab=DNC}
+C {devices/lab_pin.sym} 320 1200 0 1 {name=lkcd sig_type=std_logic lab=AVSS}
+T {IBCSA cascode: keeps the pin ripple
+off the mirror line through MNC C_gd} 340 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MCI
+W=80
+L=15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 1170 0 1 {name=lcia sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=lcib sig_type=std_logic lab=IBINT}
+C {devices/lab_pin.sym} 620 1230 0 1 {name=lcic sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 620 1200 0 1 {name=lcid sig_type=std_logic lab=AVDD}
+T {IBINT to AVDD ~10 pF:
+filters MNI noise} 640 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MCT
+W=80
+L=15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 1170 0 1 {name=lcta sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 880 1200 0 0 {name=lctb sig_type=std_logic lab=IBTIA}
+C {devices/lab_pin.sym} 920 1230 0 1 {name=lctc sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 920 1200 0 1 {name=lctd sig_type=std_logic lab=AVDD}
+T {IBTIA to AVDD ~10 pF} 940 1240 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4000 2000 0 0 {name=CWIREF
 m=1
 value=30f}

@@ -147,10 +147,11 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1070 70 0 1 {name=l34 sig_type=std_logic lab=NS}
-C {devices/lab_pin.sym} 1070 130 0 1 {name=l35 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 1070 130 0 1 {name=l35 sig_type=std_logic lab=SN1}
 C {devices/lab_pin.sym} 1030 100 0 0 {name=l36 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1070 100 0 1 {name=l37 sig_type=std_logic lab=AVSS}
-T {output sink, 8 units} 990 150 0 0 0.3 0.3 {}
+T {output sink, 8 units;
+0.15 V degeneration} 990 150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MPL1
 W=10
 L=2
@@ -185,10 +186,11 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 420 0 1 {name=l42 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 20 480 0 1 {name=l43 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 20 480 0 1 {name=l43 sig_type=std_logic lab=SNB}
 C {devices/lab_pin.sym} -20 450 0 0 {name=l44 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l45 sig_type=std_logic lab=AVSS}
-T {sink unit, diode} -60 500 0 0 0.3 0.3 {}
+T {sink unit, diode;
+degeneration 8 x RS1} -60 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 350 250 0 0 {name=MPL2
 W=10
 L=2
@@ -209,8 +211,8 @@ C {devices/lab_pin.sym} 330 250 0 0 {name=l48 sig_type=std_logic lab=IBCSA}
 C {devices/lab_pin.sym} 370 250 0 1 {name=l49 sig_type=std_logic lab=AVDD}
 T {2.5 uA leg} 290 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 350 450 0 0 {name=MNR
-W=2
-L=0.5
+W=8
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -226,16 +228,18 @@ C {devices/lab_pin.sym} 370 420 0 1 {name=l50 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 370 480 0 1 {name=l51 sig_type=std_logic lab=RNS}
 C {devices/lab_pin.sym} 330 450 0 0 {name=l52 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 370 450 0 1 {name=l53 sig_type=std_logic lab=AVSS}
-T {MN2 replica, 1/8} 290 500 0 0 0.3 0.3 {}
+T {MN2 replica, 1/8;
+L 2 for 1/f} 290 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 370 630 0 0 {name=RN
-L=120
+L=180
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 370 600 0 1 {name=l54 sig_type=std_logic lab=RNS}
 C {devices/lab_pin.sym} 370 660 0 1 {name=l55 sig_type=std_logic lab=AVSS}
 C {devices/lab_pin.sym} 350 630 0 0 {name=l56 sig_type=std_logic lab=AVSS}
-T {V_DS of MN1 and MIN ~0.35 V} 310 680 0 0 0.3 0.3 {}
+T {V_DS of MIN ~0.45 V:
+less g_ds, so less cascode-gate noise} 310 680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 720 220 0 0 {name=RP
 L=60
 model=res_high_po_0p35
@@ -279,7 +283,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 570 0 1 {name=l64 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 720 630 0 1 {name=l65 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 720 630 0 1 {name=l65 sig_type=std_logic lab=SNL3}
 C {devices/lab_pin.sym} 680 600 0 0 {name=l66 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 720 600 0 1 {name=l67 sig_type=std_logic lab=AVSS}
 T {2.5 uA leg} 640 650 0 0 0.3 0.3 {}
@@ -385,6 +389,35 @@ C {devices/lab_pin.sym} 1420 930 0 1 {name=l89 sig_type=std_logic lab=AVSS}
 C {devices/lab_pin.sym} 1380 900 0 0 {name=l90 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 1420 900 0 1 {name=l91 sig_type=std_logic lab=AVSS}
 T {PD: CSAOUT clamp} 1340 950 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 100 0 0 {name=RS1
+L=5.3
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1400 70 0 1 {name=lrs1a sig_type=std_logic lab=SN1}
+C {devices/lab_pin.sym} 1400 130 0 1 {name=lrs1b sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 1380 100 0 0 {name=lrs1c sig_type=std_logic lab=AVSS}
+T {MN1 degeneration, 5.8k:
+its noise and VBN noise
+reach CSAOUT 3 x weaker} 1440 150 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 450 0 0 {name=RSB
+L=54.9
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1400 420 0 1 {name=lrsba sig_type=std_logic lab=SNB}
+C {devices/lab_pin.sym} 1400 480 0 1 {name=lrsbb sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 1380 450 0 0 {name=lrsbc sig_type=std_logic lab=AVSS}
+T {MNB degeneration, 52k} 1440 500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1750 600 0 0 {name=RSL3
+L=54.9
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1750 570 0 1 {name=lrsl3a sig_type=std_logic lab=SNL3}
+C {devices/lab_pin.sym} 1750 630 0 1 {name=lrsl3b sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 1730 600 0 0 {name=lrsl3c sig_type=std_logic lab=AVSS}
+T {MNL3 degeneration, 52k} 1790 650 0 0 0.3 0.3 {}
 C {devices/capa.sym} 4000 2000 0 0 {name=CWFX
 m=1
 value=50f}
