@@ -34,14 +34,14 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l103 sig_type=std_logic lab=AVSS}
 T {reference diode, 1 uA unit} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=RN0
 W=0.35
-L=171.6
+L=186.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l104 sig_type=std_logic lab=SN0}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l105 sig_type=std_logic lab=AVSS}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l106 sig_type=std_logic lab=AVSS}
-T {160k, 0.18 V: degeneration for 1/f} 340 40 0 0 0.2 0.2 {}
+T {174k, 0.17 V: degeneration for 1/f} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNC
 W=160
 L=4
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 620 0 0 1 {name=l110 sig_type=std_logic lab=AVSS}
 T {40 units, 40 uA} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=RNC[3:0]
 W=0.35
-L=16.9
+L=18.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1220 0 0 1 {name=l117 sig_type=std_logic lab=AVSS}
 T {5 units, 5 uA} 1240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=RNT
 W=0.35
-L=34.6
+L=37.6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 1820 0 0 1 {name=l124 sig_type=std_logic lab=AVSS}
 T {5 units, 5 uA} 1840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=RNI
 W=0.35
-L=34.6
+L=37.6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 20 400 0 1 {name=l131 sig_type=std_logic lab=AVSS}
 T {4 units, 4 uA to PMOS diode} 40 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 400 0 0 {name=RNF
 W=0.35
-L=43.1
+L=46.8
 model=res_high_po
 spiceprefix=X
 mult=1}

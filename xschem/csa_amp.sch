@@ -192,7 +192,7 @@ C {devices/lab_pin.sym} 20 450 0 1 {name=l45 sig_type=std_logic lab=AVSS}
 T {sink unit, diode;
 degeneration 8 x RS1} -60 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 350 250 0 0 {name=MPL2
-W=10
+W=15
 L=2
 nf=1
 mult=1
@@ -209,9 +209,9 @@ C {devices/lab_pin.sym} 370 220 0 1 {name=l46 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 370 280 0 1 {name=l47 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 330 250 0 0 {name=l48 sig_type=std_logic lab=IBCSA}
 C {devices/lab_pin.sym} 370 250 0 1 {name=l49 sig_type=std_logic lab=AVDD}
-T {2.5 uA leg} 290 300 0 0 0.3 0.3 {}
+T {4 uA leg: lower VBNC impedance} 290 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 350 450 0 0 {name=MNR
-W=8
+W=12
 L=2
 nf=1
 mult=1
@@ -231,7 +231,7 @@ C {devices/lab_pin.sym} 370 450 0 1 {name=l53 sig_type=std_logic lab=AVSS}
 T {MN2 replica, 1/8;
 L 2 for 1/f} 290 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 370 630 0 0 {name=RN
-L=180
+L=119
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
