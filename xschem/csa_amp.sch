@@ -228,7 +228,7 @@ C {devices/lab_pin.sym} 370 420 0 1 {name=l50 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 370 480 0 1 {name=l51 sig_type=std_logic lab=RNS}
 C {devices/lab_pin.sym} 330 450 0 0 {name=l52 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 370 450 0 1 {name=l53 sig_type=std_logic lab=AVSS}
-T {MN2 replica, 1/8;
+T {MN2 replica, about 1/6;
 L 2 for 1/f} 290 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 370 630 0 0 {name=RN
 L=119
