@@ -1,4 +1,4 @@
-dogwood-drain stab: loop gains by Tian probes at CSAOUT, SHOUT and OUT, and the charge amplifier with its reset switch closed
+dogwood-drain stab: loop gains by Tian probes at CSAOUT, SHOUT and the integrator's op-amp output, and the charge amplifier with its reset switch closed
 .include $ROOT/spice/shaper.sp
 .include $ROOT/spice/integ.sp
 
@@ -27,12 +27,12 @@ xfe IN csa_y fold vgg shin cfrst_a 0 fe_core
 xcsa fold csa_x ibcsa pd_a pdb_a AVDD 0 csa_amp
 xtia vinrep shin tia_x ibtia pd_a pdb_a AVDD 0 opamp
 xtiafb tia_y shin 0 shaper_fb
-xintamp vinrep sum int_x ibint pd_a pdb_a AVDD 0 opamp
-xintfb tia_y sum int_y 0 integ_fb
-COUT int_y 0 2p
+xintamp vinrep sum int_x ibint pd_a pdb_a AVDD 0 int_amp
+xintfb tia_y sum int_y out 0 integ_fb
+COUT out 0 2p
 CWVINREP vinrep 0 50f
 CWSHOUT tia_y 0 30f
-CWOUT int_y 0 30f
+CWOUT out 0 30f
 CWCTL cfrst_a 0 20f
 
 * PROBES: v(y) - v(x) = V, and I pushed into x

@@ -1,17 +1,26 @@
-* active integrator
+* active integrator with an RC output pole
 .subckt integ SHOUT OUT VINREP IBINT PD PDB AVDD AVSS
-xamp VINREP sum OUT IBINT PD PDB AVDD AVSS opamp
-xfb SHOUT sum OUT AVSS integ_fb
+xamp VINREP sum oa IBINT PD PDB AVDD AVSS int_amp
+xfb SHOUT sum oa OUT AVSS integ_fb
 .ends integ
 
-* input and feedback network, tau3 = R4 C3 = 0.9 us, A_I = R4/R3 = 6.5
-.subckt integ_fb SHOUT SUM OUT AVSS
+* input and feedback network, tau3 = R4 C3 = 0.54 us, A_I = R4/R3 = 4.18, and the
+* output pole R_O (C_O + 2 pF load) = 88 ns. The op-amp's output stage is flat out to
+* tens of MHz; R_O C_O cuts that band.
+.subckt integ_fb SHOUT SUM OA OUT AVSS
 * R3 30 kohm
 XR3 SHOUT SUM AVSS sky130_fd_pr__res_high_po_0p35 L=29.2
-* R4 195 kohm
-XR4 OUT SUM AVSS sky130_fd_pr__res_high_po_0p35 L=195.0
-* C3 4.62 pF, 3 x 1.54 pF
-XC3A SUM OUT sky130_fd_pr__cap_mim_m3_1 W=27.75 L=27.75
-XC3B SUM OUT sky130_fd_pr__cap_mim_m3_1 W=27.75 L=27.75
-XC3C SUM OUT sky130_fd_pr__cap_mim_m3_1 W=27.75 L=27.75
+* R4 125 kohm
+XR4 OA SUM AVSS sky130_fd_pr__res_high_po_0p35 L=125.03
+* C3 4.27 pF, 4 x 1.07 pF
+XC3A SUM OA sky130_fd_pr__cap_mim_m3_1 W=22.95 L=22.95
+XC3B SUM OA sky130_fd_pr__cap_mim_m3_1 W=22.95 L=22.95
+XC3C SUM OA sky130_fd_pr__cap_mim_m3_1 W=22.95 L=22.95
+XC3D SUM OA sky130_fd_pr__cap_mim_m3_1 W=22.95 L=22.95
+* R_O 10.9 kohm
+XRO OA OUT AVSS sky130_fd_pr__res_high_po_0p35 L=10
+* C_O 6.0 pF, 3 x 2.0 pF
+XCOA OUT AVSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
+XCOB OUT AVSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
+XCOC OUT AVSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 .ends integ_fb

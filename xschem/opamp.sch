@@ -70,9 +70,9 @@ C {lab_pin.sym} 780 -600 0 0 {name=l19 sig_type=std_logic lab=IBOP}
 C {lab_pin.sym} 820 -600 2 0 {name=l20 sig_type=std_logic lab=AVDD}
 T {2nd stage 20 uA, 8 units: slew for 50 fC} 860 -590 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M1
-W=240
-L=4
-nf=24
+W=480
+L=2
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -87,11 +87,11 @@ C {lab_pin.sym} 20 -330 2 0 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 -270 2 0 {name=l22 sig_type=std_logic lab=mir}
 C {lab_pin.sym} -20 -300 0 0 {name=l23 sig_type=std_logic lab=INM}
 C {lab_pin.sym} 20 -300 2 0 {name=l24 sig_type=std_logic lab=tail}
-T {lvt: 1.0 V V_SG of pfet_01v8 leaves no tail room; L 4 for r_o, 1/f, headroom} 60 -290 0 0 0.25 0.25 {}
+T {lvt: 1.0 V V_SG of pfet_01v8 leaves no tail room; W/L 240 for weak inversion, gm/Id ~17} 60 -290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M2
-W=240
-L=4
-nf=24
+W=480
+L=2
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -106,8 +106,8 @@ C {lab_pin.sym} 420 -330 2 0 {name=l25 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 -270 2 0 {name=l26 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 380 -300 0 0 {name=l27 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 420 -300 2 0 {name=l28 sig_type=std_logic lab=tail}
-T {body on tail} 460 -290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3
+T {body on tail: a body on AVDD couples the supply into n1 through the well (ripple x5)} 460 -290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M3
 W=200
 L=3
 nf=20
@@ -118,15 +118,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -30 2 0 {name=l29 sig_type=std_logic lab=mir}
 C {lab_pin.sym} 20 30 2 0 {name=l30 sig_type=std_logic lab=s3}
 C {lab_pin.sym} -20 0 0 0 {name=l31 sig_type=std_logic lab=mir}
 C {lab_pin.sym} 20 0 2 0 {name=l32 sig_type=std_logic lab=AVSS}
-T {mirror, degenerated: its 1/f dominates otherwise} 60 10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M4
+T {mirror, lvt and degenerated: V(mir) ~ V_GS(M5), and 125 mV over RS for low noise} 60 10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M4
 W=200
 L=3
 nf=20
@@ -137,7 +137,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 420 -30 2 0 {name=l33 sig_type=std_logic lab=n1}
@@ -145,27 +145,27 @@ C {lab_pin.sym} 420 30 2 0 {name=l34 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 380 0 0 0 {name=l35 sig_type=std_logic lab=mir}
 C {lab_pin.sym} 420 0 2 0 {name=l36 sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 250 0 0 {name=RS3
-L=12
+L=20
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 220 2 0 {name=l37 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 0 280 2 0 {name=l38 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} -20 250 0 0 {name=l39 sig_type=std_logic lab=AVSS}
-T {3 kohm, 75 mV} 30 260 0 0 0.25 0.25 {}
+T {5 kohm, 125 mV} 30 260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 400 250 0 0 {name=RS4
-L=12
+L=20
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 220 2 0 {name=l40 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 400 280 2 0 {name=l41 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 380 250 0 0 {name=l42 sig_type=std_logic lab=AVSS}
-T {3 kohm} 430 260 0 0 0.25 0.25 {}
+T {5 kohm} 430 260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M5
-W=22
+W=66
 L=1
-nf=2
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -180,16 +180,16 @@ C {lab_pin.sym} 820 -30 2 0 {name=l43 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 820 30 2 0 {name=l44 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 780 0 0 0 {name=l45 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 820 0 2 0 {name=l46 sig_type=std_logic lab=AVSS}
-T {V_GS ~ V(mir) at 20 uA: low systematic offset} 860 10 0 0 0.25 0.25 {}
+T {20 uA; wide for a 0.1 V floor and a low V_GS, so the pair keeps V_SD at ff_hot} 860 10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -300 0 0 {name=RZ
-L=8
+L=3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1200 -330 2 0 {name=l47 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1200 -270 2 0 {name=l48 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 1180 -300 0 0 {name=l49 sig_type=std_logic lab=AVSS}
-T {nulling R, 8.9 kohm} 1230 -290 0 0 0.25 0.25 {}
+T {nulling R, 3.9 kohm, ~2/gm5} 1230 -290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CC[1:0] model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 2 0 {name=l50 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 1200 30 2 0 {name=l51 sig_type=std_logic lab=OUT}
