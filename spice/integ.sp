@@ -4,19 +4,19 @@ xamp VINREP sum oa IBINT PD PDB AVDD AVSS int_amp
 xfb SHOUT sum oa OUT AVSS integ_fb
 .ends integ
 
-* input and feedback network, tau3 = R4 C3 = 0.54 us, A_I = R4/R3 = 4.18, and the
+* input and feedback network, tau3 = R4 C3 = 0.52 us, A_I = R4/R3 = 4.25, and the
 * output pole R_O (C_O + 2 pF load) = 88 ns. The op-amp's output stage is flat out to
 * tens of MHz; R_O C_O cuts that band.
 .subckt integ_fb SHOUT SUM OA OUT AVSS
 * R3 30 kohm
 XR3 SHOUT SUM AVSS sky130_fd_pr__res_high_po_0p35 L=29.2
-* R4 125 kohm
-XR4 OA SUM AVSS sky130_fd_pr__res_high_po_0p35 L=125.03
-* C3 4.27 pF, 4 x 1.07 pF
-XC3A SUM OA sky130_fd_pr__cap_mim_m3_1 W=22.95 L=22.95
-XC3B SUM OA sky130_fd_pr__cap_mim_m3_1 W=22.95 L=22.95
-XC3C SUM OA sky130_fd_pr__cap_mim_m3_1 W=22.95 L=22.95
-XC3D SUM OA sky130_fd_pr__cap_mim_m3_1 W=22.95 L=22.95
+* R4 127 kohm
+XR4 OA SUM AVSS sky130_fd_pr__res_high_po_0p35 L=127.12
+* C3 4.11 pF, 4 x 1.03 pF
+XC3A SUM OA sky130_fd_pr__cap_mim_m3_1 W=22.51 L=22.51
+XC3B SUM OA sky130_fd_pr__cap_mim_m3_1 W=22.51 L=22.51
+XC3C SUM OA sky130_fd_pr__cap_mim_m3_1 W=22.51 L=22.51
+XC3D SUM OA sky130_fd_pr__cap_mim_m3_1 W=22.51 L=22.51
 * R_O 10.9 kohm
 XRO OA OUT AVSS sky130_fd_pr__res_high_po_0p35 L=10
 * C_O 6.0 pF, 3 x 2.0 pF

@@ -68,7 +68,7 @@ C {lab_pin.sym} 820 -630 2 0 {name=l17 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 820 -570 2 0 {name=l18 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 780 -600 0 0 {name=l19 sig_type=std_logic lab=IBOP}
 C {lab_pin.sym} 820 -600 2 0 {name=l20 sig_type=std_logic lab=AVDD}
-T {2nd stage 35 uA, 14 units: OUT rises at 50 fC through 12.6 pF of Miller C and C3} 860 -590 0 0 0.25 0.25 {}
+T {2nd stage 35 uA, 14 units: OUT rises at 50 fC through 14.4 pF of Miller C and C3} 860 -590 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M1
 W=480
 L=2
@@ -180,7 +180,7 @@ C {lab_pin.sym} 820 -30 2 0 {name=l43 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 820 30 2 0 {name=l44 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 780 0 0 0 {name=l45 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 820 0 2 0 {name=l46 sig_type=std_logic lab=AVSS}
-T {35 uA, at the density of opamp's M5} 860 10 0 0 0.25 0.25 {}
+T {35 uA} 860 10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -300 0 0 {name=RZ
 L=3
 model=res_high_po_0p35
@@ -190,10 +190,10 @@ C {lab_pin.sym} 1200 -330 2 0 {name=l47 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1200 -270 2 0 {name=l48 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 1180 -300 0 0 {name=l49 sig_type=std_logic lab=AVSS}
 T {nulling R, 3.9 kohm, ~2/gm5} 1230 -290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CC[6:0] model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CC[7:0] model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 2 0 {name=l50 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 1200 30 2 0 {name=l51 sig_type=std_logic lab=OUT}
-T {Miller C, 7 x 1.8 pF: the slow loop loses most gain where tau is short (ff_hot) and keeps the gain's spread inside the MIM spread of C_F2} 1230 10 0 0 0.25 0.25 {}
+T {Miller C, 8 x 1.8 pF. The slow loop loses more gain where tau is short (ff_hot) than where it is long (ss_cold), which narrows the gain spread that C_F2's tolerance sets.} 1230 10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=MPD1
 W=1
 L=1

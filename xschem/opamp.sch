@@ -163,9 +163,9 @@ C {lab_pin.sym} 400 280 2 0 {name=l41 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 380 250 0 0 {name=l42 sig_type=std_logic lab=AVSS}
 T {5 kohm} 430 260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M5
-W=66
+W=110
 L=1
-nf=6
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
