@@ -84,6 +84,7 @@ variable post::noise_groups {
     rf2      *xsh.xfb.xrf2.*
     r3       *xint.xfb.xr3.*
     r4       *xint.xfb.xr4.*
+    r_out    *xint.xfb.xrout.*
     tia_amp  *xsh.xamp.*
     int_amp  *xint.xamp.*
     csa_amp  *xcsa.*

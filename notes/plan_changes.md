@@ -1,0 +1,46 @@
+# Changes to the plan since the first cut
+
+The plan's blocks, ports and pins stand. N = 24 and C_F = 300 fF stand. These are the changes
+made to close the noise and ripple margins, and the drawn core. Figures are from
+`signoff run signoff/dogwood.toml` on the tree that carries them, with the core extracted and
+every other block from its schematic (worst of tt, ss_cold and ff_hot).
+
+## Shaper and integrator
+- The gain is split anew between the two stages. The shaper has R_F2 168 kohm and C_F2 5.76 pF
+  (tau2 0.97 us, 4.2 mV/fC at SHOUT, up from 3.3). The integrator has R3 30 kohm, R4 127 kohm and
+  C3 4.11 pF (A_I 4.25, tau3 0.52 us).
+- The integrator gains a passive output pole. R_OUT (10.9 kohm res_high_po) runs from the op-amp's
+  output to OUT, and C_OUT (6.0 pF MIM) goes from OUT to AVSS. With the 2 pF load the pole is at
+  88 ns. It cuts the band in which the integrator op-amp's white noise sees a flat noise gain.
+  OUT now has an output resistance of about 11 kohm, and the integrator's feedback is taken at the
+  op-amp's output, ahead of R_OUT.
+- The integrator has its own op-amp cell, int_amp. It keeps the shaper op-amp's circuit with a
+  14.4 pF Miller cap (8 x 1.8 pF) and a second stage of 35 uA (M6 140/2). Both op-amps now have
+  pfet_01v8_lvt input pairs of 480/2 and nfet_01v8_lvt mirrors of 200/3 with 20 um res_high_po_1p41
+  degeneration, and a 110/1 second-stage NMOS.
+- Peaking time 1.006 us at tt, 0.855 to 1.185 us over the corners. OUT gain 6.85 to 8.40 mV/fC.
+
+## Bias and charge amplifier
+- IBCSA's mirror output (MNC 160/4) gets a cascode MKC 120/0.5, whose gate is the IREF pin. A
+  120 kohm res_high_po RX between the pin and the mirror's gate line holds the pin 0.12 V above
+  that line, so the cascode costs no current. The IREF pin sits at 0.90 to 1.04 V over the
+  corners, about 0.18 V higher than before, so the reference source needs that much more
+  compliance.
+- Mirror degeneration is 1.3 times larger. The PMOS diode that feeds VINREP is twice as wide.
+  IBINT and IBTIA each carry about 10 pF of PMOS gate capacitance to AVDD.
+- In csa_amp, the output sink MN1 has 0.15 V of degeneration, the fold node sits at about 0.45 V
+  (0.41 to 0.48 V), and the VBNC leg runs at 4 uA.
+- AVDD current at tt is 474.6 uA (row 500 uA).
+
+## The core
+fe_core is drawn (layout/fe_core.tcl) as the plan asks. MIN's 22 fingers have an end dummy on
+each side. RSW is one 20-segment snake of 998 um. The wire-load estimates CW* are gone from the
+core, whose extraction replaces them. Extracted: IN carries about 84 fF of wiring (40 fF to
+AVSS), CSAOUT 626 fF to AVSS (mostly the PMOS array's n-well), 407 fF to SHIN and 310 fF to VGG.
+C_F extracts about 4.5 % above its model, since each MIM unit's skirt adds 13 fF between the
+plates. Every unit has the same skirt, so C_O/C_F holds at 24 within 0.22 %.
+
+## Results
+ENC 204 / 209 / 228 e- at ss_cold / tt / ff_hot. Ripple 268 e- at ss_cold. Gain shift 0.42 %.
+INL 0.115 % FS. Phase margins are at least 69 deg (shaper, ff_hot). Wake-up gain error is 0.41 %
+and baseline error 0.04 mV. Start-up takes 39 us.
