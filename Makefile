@@ -57,7 +57,9 @@ bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # CROSSINGS OF THE RANGES, outside CI: each block's short benches at corners
-# that cross process, supply, temperature and the passives
+# that cross process, supply, temperature and the passives. A missed row is
+# printed and recorded; a run that measured nothing fails the target. The
+# tt-only rows (main_typ, iact) are printed against these corners too.
 CROSSING_BENCHES := pulse stab lin enc ripple ipd
 JOBS ?= $(shell nproc)
 
@@ -66,8 +68,9 @@ crossings: all
 	for corner in $$corners; do \
 	  echo "== $$corner"; \
 	  signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
-	    --out build/crossings/$$corner >build/crossings/$$corner.log 2>&1 || status=1; \
+	    --out build/crossings/$$corner >build/crossings/$$corner.log 2>&1; \
 	  grep -E '^(row|[a-z]+ $$corner:)' build/crossings/$$corner.log; \
+	  if grep -qE 'not measured|[Ee]rror' build/crossings/$$corner.log; then status=1; fi; \
 	done; exit $$status
 
 # TESTS
