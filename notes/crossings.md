@@ -18,16 +18,17 @@ benches were not run at the crossings.
 
 ## First run, on the first cut
 
-Schematic, with the wire-load estimates, before the noise work and the drawn core. Every row
-held except ripple at ss_rc_low.
+Schematic, with the wire-load estimates, before the noise work and the drawn core (`make
+crossings` with the mismatch samples of lin; INL here is the nominal run). Every row held except
+ripple at ss_rc_low.
 
 | crossing | ENC (e-) | ripple (e-) | INL (% FS) | tpeak (us) | gain (mV/fC) | lowest PM (deg) | ipd (nA) |
 |---|---|---|---|---|---|---|---|
-| ff_hot_low | 315 | 365 | 0.124 | 0.855 | 8.48 | 62.8 (int) | 0.34 |
-| ss_hot_low | 325 | 275 | 0.044 | 1.279 | 6.80 | 72.2 (int) | 0.23 |
-| ff_cold_high | 275 | 217 | 0.123 | 0.804 | 8.56 | 65.2 (int) | 0.70 |
-| ss_rc_low | 276 | **598** | 0.125 | 0.759 | 8.54 | 64.0 (int) | 0.23 |
-| ff_rc_high | 330 | 122 | 0.037 | 1.365 | 6.78 | 73.7 (int) | 0.70 |
+| ff_hot_low | 315 | 365 | 0.111 | 0.855 | 8.48 | 62.8 (int) | 0.34 |
+| ss_hot_low | 325 | 275 | 0.037 | 1.279 | 6.80 | 72.2 (int) | 0.23 |
+| ff_cold_high | 275 | 217 | 0.104 | 0.804 | 8.56 | 65.2 (int) | 0.70 |
+| ss_rc_low | 276 | **598** | 0.115 | 0.759 | 8.54 | 64.0 (int) | 0.23 |
+| ff_rc_high | 330 | 122 | 0.028 | 1.365 | 6.78 | 73.7 (int) | 0.70 |
 
 Ripple at ss_rc_low missed its row (598 e- against 500). The slow process at 1.62 V left the
 charge amplifier's fold node with the most supply coupling (CSAOUT 551 uV), and the short R C
