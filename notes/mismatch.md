@@ -8,9 +8,9 @@ block from its schematic.
 ## The compensation
 
 The core's own row (`signoff run signoff/fe_core.toml`, 8 samples) gives a one-sigma spread
-of I_M2/I_M1 at 1 nA of 1.13 % (row: at most 3 %). On the schematic of the core alone the
-spreads are 1.34 % for I_M2/I_M1 and 1.48 % for C_O/C_F (`signoff sim signoff/fe_core.toml
-ratio --corner tt --samples 8 --schematic`), so single samples reach 2.2 % off 24 and a
+of I_M2/I_M1 at 1 nA of 1.13 % (row: at most 3 %). On the schematic of the core alone, run
+before the layout existed (`signoff sim signoff/fe_core.toml ratio --corner tt --samples 8`),
+the spreads are 1.34 % for I_M2/I_M1 and 1.48 % for C_O/C_F, so single samples reach 2.2 % off 24 and a
 per-sample bound of 1 % could not hold with one unit of each.
 
 The channel's gain shift over 0.1 to 10 nA is a row with 8 samples (gain_shift_mismatch in
