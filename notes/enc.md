@@ -10,19 +10,45 @@ schematic.
 | 1 | IBCSA 10 -> 40 uA, csa_amp's fold mirror 24:1 -> 6:1 (MPB 160/2, MPBC 320/1), bias output MNC 160/4 with four RNC in parallel | 294 / 294 / 314 | `signoff run signoff/dogwood.toml` | yes |
 | 2 | op-amp Miller cap 3.6 -> 7.2 pF, to narrow the integrator's flat noise band | tt 288, ff_hot 303 | `signoff sim ... enc --corner tt`, `--corner ff_hot` on a copy | no: peaking time 1.10 us at tt and gain down 4 % |
 | 3 | bias output MNC 480/12, for output resistance against AVDD ripple | ff_hot 295 | `signoff sim ... enc --corner ff_hot` on a copy | no: ripple 955 e- at ss_cold (its drain-gate capacitance couples the pin's ripple into the whole mirror) |
+| 4 | bias and fold: IBCSA cascode MKC biased from the IREF pin, mirror degeneration 1.2x, output sink degeneration, fold node at 0.45 V, 10 pF on IBINT and IBTIA | 277 / 280 / 292 | `signoff sim ... enc --corner C`, schematic | superseded by 5 |
+| 5 | attempt 4 with mirror degeneration 1.3x and a 4 uA VBNC leg | 272 / 276 / 285 | `signoff sim ... enc --corner C`, schematic | yes |
+| 6 | back end: lvt op-amp pairs 480/2 and lvt mirrors, an integrator op-amp of its own, R_OUT C_OUT output pole, 4.2 mV/fC at SHOUT and A_I 4.25 (on the first cut's bias) | 228 / 219 / 252 | `signoff sim ... enc --corner C`, schematic | yes |
+| 7 | attempts 5 and 6 together, core drawn | 209 / 204 / 228 | `signoff run signoff/dogwood.toml`, extracted core | yes |
 
 ## Where the noise is
 
-Shares at ff_hot after attempt 1 and the wire-load estimates in every leaf (enc_*_e figures
-of `signoff run signoff/dogwood.toml`, ENC 313 e-): csa_amp 145, bias 142, int_amp 139,
-detector shot 94, R_F2 89, tia_amp 86, M1 74, R3 61, MIN 56, R4 23, M2 15, switch and RSW 12.
+Shares at each corner after attempt 7 (enc_*_e of `signoff run signoff/dogwood.toml`, core
+extracted, e- rms):
 
-The charge amplifier's and the bias block's shares are the noise of the IREF and IBCSA
-mirrors, which the fold source copies into the input branch, and of the fold mirror's own
-diode. The integrator's share is its op-amp's white noise, which sees a noise gain of about
-1 + C_in/C3 that stays flat out to the loop's bandwidth, so the 1 us shaping does not
-filter it.
+| share | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| csa_amp | 100 | 89 | 121 |
+| bias | 76 | 62 | 99 |
+| detector shot | 97 | 107 | 88 |
+| M1 | 74 | 79 | 70 |
+| R_F2 | 71 | 72 | 73 |
+| MIN | 45 | 39 | 56 |
+| tia_amp | 41 | 37 | 48 |
+| R3 | 44 | 44 | 44 |
+| int_amp | 28 | 26 | 32 |
+| R4 | 21 | 22 | 21 |
+| switch and RSW | 21 | 21 | 20 |
+| R_OUT | 18 | 18 | 18 |
+| M2 | 15 | 16 | 15 |
+| total | 209 | 204 | 228 |
 
-The stretch row (250 e-) is not met; closing it needs the bias lines filtered (a series
-resistor and a large MOS capacitor on the mirror gates, settled within the wake-up time) and
-a quieter integrator op-amp.
+The charge amplifier's and the bias block's shares are the IREF line (its diode MN0 and
+degeneration, about 95 e- at tt before attempt 4) and the fold mirror's relative noise, a
+40 uA diode copied six times. The fold source's gate line cannot be filtered with a resistor:
+its diode node is about 2 kohm, so a series resistor is noisier than what it removes, and the
+IREF line already has a pole near 2 us, set by the wake-up. The cascode bias lines partly
+cancel the fold line's noise, so filtering them alone made ENC worse.
+
+The integrator's share was the op-amp's output stage, flat from 5 to 50 MHz with nothing after
+OUT to filter it; a larger Miller cap (attempt 2) could not reach that band. The passive output
+pole after the integrator's op-amp took it from 148 to 56 e-, the quieter op-amp to 28 e-.
+
+Both the design target (at most 300 e- at every corner with the core extracted) and the
+stretch row (250 e-) are met. A further step was found and not built: IREF at 4 uA with the
+reference diode and RX scaled, which gave 266 / 271 / 276 e- on the bias work's schematic
+(before the back end's change) and settles faster, but it changes the reference pin's level.
