@@ -93,3 +93,47 @@ Each entry is a failure met in simulation, its cause and the fix.
   one. Fix: the MIM loop has its own flag.
 - **Magic's `plot pnm` paints no layers without a display.** The layout picture is
   drawn by KLayout (`scripts/plot_layout.py`).
+
+## Noise and ripple margins
+
+- **An RC filter on the fold source's gate raised ENC** to 301 to 325 e- at tt. The series
+  resistor's own noise is larger than that of the 2 kohm diode node it was meant to clean, and
+  within a 2 us time constant it cannot win. Fix: no filter on MPF's gate.
+- **An RC filter on the IBCSA mirror's gate gained at most 2 e-.** The IREF line already has
+  a 2 us pole; at 200 kohm the filter left IBCSA 7 mV off 10 us after the release. Fix: dropped.
+- **Keeping the reference diode on in power-down kicked the mirror line at release.** Cutting
+  the mirror outputs at their drains, sources or cascodes moved the line by -33 to +51 mV as
+  they left triode, and IBCSA was 3.5 % off 16 us after the release. Fix: the power-down shunt
+  on the IREF pin stays.
+- **Caps on VBNC, VBN or VBPC raised ENC and ripple.** These lines cancel part of the fold
+  gate line's noise and ripple. Fix: none added.
+- **1.6x mirror degeneration gave 1370 uV of ripple at CSAOUT, ss_cold.** MNF went into triode
+  and MNC's drain-gate capacitance grew to 0.32 pF. Fix: 1.3x, a wider PMOS diode for VINREP
+  and the IBCSA cascode.
+- **The IREF line carried 307 uV of ripple at ss_cold**, through the drain-gate capacitance of
+  MNF near triode and of MNC. Fix: headroom for MNF and the cascode MKC, its gate on the IREF
+  pin through RX.
+- **The first sink degeneration cut MN1 to 19.4 uA.** The res_high_po's head resistance (about
+  913 ohm plus 931 ohm/um) broke the 8:1 ratio. Fix: lengths from R(L).
+- **Exact 40:1 resistor ratios raised the AVDD current to 475 uA.** Fix: the effective 37.7
+  ratio kept.
+- **An lvt diode in place of RN set the fold node at 0.75 to 0.88 V** and gave 1.4 mV of ripple.
+  Fix: dropped.
+- **A wider IBCSA cascode (180 to 240 um) doubled the ripple.** Fix: 120/0.5.
+- **A hand rerun of a signoff deck gave ENC 297 e- instead of 294.** The run's start-up file
+  sets ngbehavior=hsa. Fix: SPICE_USERINIT_DIR points at the run's spice/ folder.
+- **Doubling the Miller cap did not narrow the integrator's noise band.** The noise above
+  5 MHz came from the output stage's impedance, not from the dominant pole. Fix: a passive
+  R_OUT C_OUT pole after the integrator's op-amp, with the feedback taken ahead of R_OUT.
+- **A wide lvt pair with its body on the tail fell out of saturation at ff_hot.** V_SG of
+  0.33 V left 0.13 V across it and the gain collapsed. Fix: an nfet_01v8_lvt mirror with 5 kohm
+  of degeneration and a wide M5, so both drains of the pair sit near 0.5 to 0.6 V.
+- **The pair's body on AVDD gave 2,400 e- of ripple at ss_cold**, through the n-well's junction
+  into n1. Fix: the body stays on the tail.
+- **The gain left its 6.8 to 8.5 mV/fC band once the op-amps were good.** The MIM and poly
+  tolerances alone spread the gain by 1.27 between ss_cold and ff_hot; the old design fitted
+  only because its op-amp was weak at ff_hot. Fix: a deliberately slow integrator loop (14.4 pF
+  Miller cap), which loses more gain where tau is short; the shaper's op-amp stays fast.
+- **INL of 3.9 to 4.4 % with an 18 pF Miller cap and a 20 uA second stage** (tt and ss_cold).
+  OUT slewed at 50 fC, since the second stage also carries the Miller and C3 currents. Fix:
+  35 uA and 14.4 pF.
