@@ -40,6 +40,17 @@ AVSS), CSAOUT 626 fF to AVSS (mostly the PMOS array's n-well), 407 fF to SHIN an
 C_F extracts about 4.5 % above its model, since each MIM unit's skirt adds 13 fF between the
 plates. Every unit has the same skirt, so C_O/C_F holds at 24 within 0.22 %.
 
+## Levels and budgets that moved
+- SHOUT's lowest point at 50 fC is 0.25 V at ff_hot (lin's shout_min_v), under the plan's 0.25 V
+  estimate for 1 nA only; the op-amp's floor is 0.15 V.
+- OUT's gain is 6.85 to 8.40 mV/fC over the corners, so the ripple row's 500 e- is 0.55 mV at
+  OUT at ss_cold, not 0.64 mV.
+- With C_F 313 fF extracted, CSAOUT climbs for about 90 to 145 us after the reset switch opens,
+  so the wake bench's 300 us run still ends past the settled point.
+- The AVDD reserve at tt is 25 uA, not 50.
+- The 1 us peaking time is set in part by the charge amplifier's and the shaper's closed-loop
+  rise (about 80 to 100 ns each): the passives alone would peak at 0.80 us.
+
 ## Results
 ENC 204 / 209 / 228 e- at ss_cold / tt / ff_hot. Ripple 268 e- at ss_cold. Gain shift 0.42 %.
 INL 0.115 % FS. Phase margins are at least 69 deg (shaper, ff_hot). Wake-up gain error is 0.41 %
