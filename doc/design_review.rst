@@ -97,3 +97,138 @@ corner or under one condition, low means a margin or a record.
        steady supplies too, and a row of the project's own times the switch's
        AVDD-level control after the level shifter.
      - ``wake``, ``startup``; row ``wake_swf_open``
+
+Review of the first cut
+-----------------------
+
+The first cut met every transistor row on the schematic. Its review asked for margins and for
+the records below. Figures are from ``signoff run signoff/dogwood.toml`` with the core
+extracted, worst of tt, ss_cold and ff_hot, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - ENC 313 e- at ff_hot on the schematic, 11 % under the row, before the drawn core adds
+       capacitance. The back end and the bias and fold mirrors carried most of it.
+     - low
+     - IBCSA cascode from the IREF pin, more mirror degeneration, quieter op-amps, an
+       integrator op-amp of its own with a passive output pole, gain moved into the shaper.
+       ENC 204 to 228 e- extracted, under the 300 e- target and the 250 e- stretch
+       (``notes/enc.md``, attempts 4 to 7).
+     - ``enc`` prints every share at every corner
+   * - V2
+     - Ripple 467 e- at ss_cold, 7 % under the row; 598 e- at the ss_rc_low crossing.
+     - medium
+     - The same bias work: the IBCSA cascode keeps the pin's ripple off the mirror, and MNF
+       has headroom. 268 e- at ss_cold, 256 e- at ss_rc_low.
+     - ``ripple``; ``make crossings``
+   * - V3
+     - Mismatch was run on INL alone, while the compensation's matching sets the gain shift and
+       the op-amps' offsets set OUT's baseline.
+     - low
+     - Own row gain_shift_mismatch (8 samples): 0.26 to 0.38 %. The core's own row
+       ratio_mismatch: sigma of I_M2/I_M1 1.13 %. OUT's baseline over 8 samples: sigma
+       4.1 mV, band 0.48 to 0.78 V (``notes/mismatch.md``).
+     - ``leak`` with samples; ``signoff/fe_core.toml``
+   * - V4
+     - The crossings of the ranges were not run.
+     - medium
+     - ``make crossings`` runs the short benches at five crossings. Ripple at ss_rc_low missed
+       on the first cut and holds now; INL at ff_cold_high is 0.52 % FS, a margin to watch
+       (``notes/crossings.md``).
+     - ``make crossings``, outside CI
+   * - V5
+     - wake and start-up take most of CI's CPU; extraction adds nodes.
+     - low
+     - A longer maximum step in wake saved 4 % (201 s to 193 s at tt) and was not kept. The
+       whole CI run stays under 10 minutes on 8 cores, with the core extracted and the core's
+       configuration added.
+     - ``.ci/run`` time
+   * - V6
+     - bias.sch drew its 72 replica devices one by one.
+     - low
+     - Six bus-indexed instances of 12; the sorted netlists before and after are equal.
+     - reading
+
+Review of the changed plan
+--------------------------
+
+The changes of ``notes/plan_changes.md`` (the gain split, the integrator's output pole and its
+own op-amp, the IBCSA cascode on the IREF pin, the drawn core) were reviewed by reading the
+specification, the plan and that page only, with hand estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - With the integrator's feedback taken ahead of R_OUT, a probe at OUT would be outside the
+       loop and show no margin.
+     - medium
+     - The stab bench probes the integrator at its op-amp's output, with R_OUT, C_OUT and the
+       load on the loop's side: 110 deg at ff_hot. With 0 and 10 pF at OUT instead of 2 pF,
+       110 and 113 deg (a copy of the bench, ``signoff sim ... --corner ff_hot``).
+     - ``stab``
+   * - P2
+     - A model with only the shaper's and the integrator's time constants reads the 10 fC peak
+       3 to 4 % high, past the model's 3 % row.
+     - medium
+     - The model must carry the output pole and a front-end rise fitted from the pulse bench at
+       each corner.
+     - the model, not built yet
+   * - P3
+     - The passives alone peak at 0.80 us; the charge amplifier's and the shaper's closed-loop
+       rise sets the rest, so the ballistic deficit moves with the corner.
+     - low
+     - Stated in ``notes/plan_changes.md``; the pulse bench judges the peaking time at every
+       corner (0.855 to 1.185 us).
+     - ``pulse``
+   * - P4
+     - The integrator's op-amp may run short of current on the rising edge of 50 fC where the
+       RC is short.
+     - low
+     - Not changed. INL at the crossings with the short RC is 0.43 to 0.52 % FS, against
+       0.12 % at the lock's corners, which is the margin this case costs.
+     - ``lin``; ``make crossings``
+   * - P5
+     - CSAOUT at ss_cold, 10 nA and 50 fC reaches the top of the charge amplifier's swing.
+     - low
+     - Already a row: lin runs 1 to 50 fC at 10 nA at every corner (inl_10n), CSAOUT 1.24 V
+       at ss_cold and 1.29 V at the ss_rc_low crossing, INL at most 0.43 % FS.
+     - ``lin``, row inl_10n
+   * - P6
+     - OUT's 10.9 kohm source resistance makes the gain and peaking time depend on the load:
+       about -0.9 % with 5 pF and -2.9 % with 10 pF.
+     - low
+     - The pin table states the source resistance and the 2 pF load the rows hold for.
+     - README
+   * - P7
+     - READY rises after the synchroniser and a registered count, so rows judged at READY would
+       be judged late.
+     - low
+     - The wake rows are judged from 60 us after PD falls, not from READY (READY 59.5 us).
+     - ``wake``
+   * - P8
+     - The IREF pin now sits at 0.90 to 1.04 V, and MNC has 0.11 to 0.14 V across it.
+     - low
+     - The pin table states the pin's level. A start-up with IREF from an on-chip PMOS source
+       at 1.62 V was not run.
+     - README; open
+   * - P9
+     - Several figures of the plan were stale (SHOUT's lowest point, the ripple conversion,
+       the climb after wake-up, the current reserve).
+     - low
+     - Updated in ``notes/plan_changes.md``.
+     - reading
