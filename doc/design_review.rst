@@ -205,7 +205,7 @@ specification, the plan and that page only, with hand estimates.
    * - P5
      - CSAOUT at ss_cold, 10 nA and 50 fC reaches the top of the charge amplifier's swing.
      - low
-     - Already a row: lin runs 1 to 50 fC at 10 nA at every corner (inl_10n), CSAOUT 1.24 V
+     - Already a row: lin runs 1 to 50 fC at 10 nA at every corner (inl_10n), CSAOUT 1.25 V
        at ss_cold and 1.29 V at the ss_rc_low crossing, INL at most 0.43 % FS.
      - ``lin``, row inl_10n
    * - P6

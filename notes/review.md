@@ -1,8 +1,10 @@
 # Review findings and the runs that show them
 
-Each finding of the plan's review, the run that shows it and its state. Figures are from
-one `signoff run signoff/dogwood.toml` on the schematic of this tree, read from its
-`build/signoff/dogwood/spec/BENCH/CORNER/post.log`, unless another run is named.
+Each finding of the plan's review, the run that showed it closed on the first cut and its
+state. Figures are from one `signoff run signoff/dogwood.toml` on the schematic of the first
+cut (commit fc397ce), read from its `build/signoff/dogwood/spec/BENCH/CORNER/post.log`, unless
+another run is named. The later findings, V1 to V6 and P1 to P9, and the figures of the
+drawn core are in `doc/design_review.rst`, `enc.md`, `mismatch.md` and `crossings.md`.
 
 | id | run | figures | state |
 |---|---|---|---|
