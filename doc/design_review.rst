@@ -147,9 +147,10 @@ extracted, worst of tt, ss_cold and ff_hot, unless another run is named.
    * - V5
      - wake and start-up take most of CI's CPU; extraction adds nodes.
      - low
-     - A longer maximum step in wake saved 4 % (201 s to 193 s at tt) and was not kept. The
-       whole CI run stays under 10 minutes on 8 cores, with the core extracted and the core's
-       configuration added.
+     - A longer maximum step in wake saved 4 % (201 s to 193 s at tt) and was not kept. With the
+       core extracted, the mismatch row on leak and the core's configuration added,
+       ``.ci/run`` on a clean clone took 5 min 30 s on 8 cores (37 min of CPU, so about 19 min
+       on 2).
      - ``.ci/run`` time
    * - V6
      - bias.sch drew its 72 replica devices one by one.

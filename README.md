@@ -5,18 +5,19 @@ folded-cascode charge amplifier with an NMOS input integrates the electrons on C
 pfet_01v8 across C_F, held in saturation with its gate at VGG, discharges C_F and carries the
 detector leakage continuously. Its 24-unit copy drives the shaper through 24 copies of C_F, so
 exactly 24 times the signal charge passes on, the reset's nonlinear tail cancels and the leakage
-is supplied with no dead time. A transimpedance shaper and one active integrator give a CR-RC
-pulse of 1 us peaking time at OUT. A bias block with power-down makes every bias, VINREP and VGG,
-and a wake-up sequencer on its own supply (DVDD) holds a switch across C_F after power-down and
-then raises READY.
+is supplied with no dead time. A transimpedance shaper, one active integrator and a passive
+output pole give a pulse of 1 us peaking time at OUT. A bias block with power-down makes every
+bias, VINREP and VGG, and a wake-up sequencer on its own supply (DVDD) holds a switch across C_F
+after power-down and then raises READY. The core (MIN, C_F, the reset and its copies, the
+switch) is drawn in Magic and simulated extracted.
 
 ```
- detector 2 pF, I_DET          fe_core                                  shaper         integ
- IN ---+-----||------+          C_F 300 fF, SWF + RSW 1 Mohm             R_F2 || C_F2   R3, R4 || C3
-       |    C_F      |          M1: pfet W 0.84 L 40, drain IN          (tia_amp)      (int_amp)
-       +--[M1]-------+--CSAOUT--||-- C_O (24 x C_F) -- SHIN ---> [ -A ]--SHOUT--> [ -A ]--> OUT
-       |    VGG      |          M2: 24 x M1, drain SHIN                  +: VINREP      +: VINREP
-      MIN (nfet lvt)-+ csa_amp (folded cascode)
+ detector 2 pF, I_DET          fe_core (drawn)                          shaper           integ
+ IN ---+-----||------+          C_F 300 fF, SWF + RSW 1 Mohm             R_F2 168k        R3 30k, R4 127k || C3 4.1p
+       |    C_F      |          M1: pfet W 0.84 L 40, drain IN          || C_F2 5.8p     R_OUT 10.9k, C_OUT 6p
+       +--[M1]-------+--CSAOUT--||-- C_O (24 x C_F) -- SHIN ---> [ -A ]--SHOUT--> [ -A ]--R_OUT--+--> OUT
+       |    VGG      |          M2: 24 x M1, drain SHIN          tia_amp (opamp)  int_amp      C_OUT
+      MIN (nfet lvt)-+ csa_amp (folded cascode)                  +: VINREP        +: VINREP
  IREF, PD, CFRST --> lvlshift, bias (mirrors, VINREP, VGG, power-down) --> every block
  CLK, RST_N, PD --> seq (sky130_fd_sc_hd cells on DVDD) --> CFRST, READY
 ```
@@ -26,10 +27,10 @@ then raises READY.
 | pin | direction | level | function |
 |---|---|---|---|
 | IN | in | 0.49 to 0.58 V | detector anode; electrons arrive, I_DET 0.1 to 10 nA is drawn out |
-| OUT | out | baseline 0.49 to 0.79 V | shaped pulse, positive for electrons, 6.8 to 8.5 mV/fC over the corners; the baseline rises with I_DET (leak bench); loaded by 2 pF |
+| OUT | out | baseline 0.48 to 0.78 V | shaped pulse, positive for electrons, 6.85 to 8.40 mV/fC over the corners; the baseline rises with I_DET (leak bench, `notes/mismatch.md`); driven through 10.9 kohm, rows hold with a 2 pF load |
 | AVDD, AVSS | supply | 1.62 to 1.98 V | analog supply; AVSS is the substrate |
 | DVDD, DVSS | supply | 1.62 to 1.98 V | sequencer supply, independent of AVDD |
-| IREF | in | | 1 uA sourced into the pin; shunted to AVSS in power-down |
+| IREF | in | 0.90 to 1.04 V | 1 uA sourced into the pin; shunted to AVSS in power-down |
 | PD | in | DVDD | power-down, high = down, asynchronous |
 | CLK | in | DVDD | 1 MHz clock for the sequencer |
 | RST_N | in | DVDD | reset, low = reset, asynchronous |
@@ -37,71 +38,97 @@ then raises READY.
 
 ## Results
 
-All figures are from the schematic (leaf cells netlisted from xschem, estimated wire loads, no
-layout), from one `signoff run signoff/dogwood.toml` on this tree, which ended SIGNOFF OPEN. Each
-is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, R and C high) and ff_hot
-(1.98 V, 70 C, R and C low) unless a corner is named.
+The figures are from one `.ci/run` on a clean clone of this tree, whose
+`signoff run signoff/dogwood.toml` ended SIGNOFF OPEN and `signoff run signoff/fe_core.toml`
+SIGNOFF PASS. In the channel's benches the core is its extracted layout (capacitance only) and
+every other block its schematic with estimated wire loads. Each figure is the worst over the
+corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, R and C high) and ff_hot (1.98 V, 70 C, R and C
+low) unless a corner is named.
 
 | row | limit | result | worst at | bench |
 |---|---|---|---|---|
-| ENC, 2 pF, 1 nA | at most 350 e- | 313 e- (294 at tt) | ff_hot | enc |
-| ENC, stretch | at most 250 e- | 313 e-, missed | ff_hot | enc |
-| gain shift, 0.1 to 10 nA | at most 3 % | 0.37 % | ff_hot | leak |
-| gain shift, 0.1 to 30 nA, stretch | at most 3 % | 1.08 % | ff_hot | leak |
-| INL, 1 to 50 fC at 0.1, 1 and 10 nA | at most 1 % FS | 0.11 % FS | ff_hot | lin |
-| INL, 8 mismatch samples | at most 1 % FS | 0.067 % FS | tt | lin |
-| ripple, 10 mV at 1 MHz on AVDD | at most 500 e- | 467 e- | ss_cold | ripple |
-| wake-up baseline error from 60 us | at most 2 mV | 0.011 mV | tt | wake |
-| wake-up gain error at 60 us | at most 1 % | 0.36 % | ff_hot | wake |
-| AVDD current in power-down, 70 C | at most 50 nA | 0.70 nA | ff_hot | ipd |
-| AVDD current, active | at most 500 uA | 461 uA | tt | iact |
-| peaking time, typical | 0.9 to 1.1 us | 1.02 us | tt | pulse |
-| peaking time, every corner | 0.6 to 1.4 us | 0.85 to 1.22 us | | pulse |
-| phase margin, charge amplifier | at least 55 deg | 95 deg | ff_hot | stab |
-| phase margin, charge amplifier with SWF closed | at least 55 deg | 89 deg | ff_hot | stab |
-| phase margin, shaper | at least 55 deg | 82 deg | ff_hot | stab |
-| phase margin, integrator | at least 55 deg | 63 deg | ff_hot | stab |
-| start-up, baseline within 2 mV | at most 100 us | 40 us | ss_cold | startup |
-| INL at 10 nA (own row) | at most 1 % FS | 0.11 % FS | ff_hot | lin |
+| ENC, 2 pF, 1 nA, core extracted | at most 350 e- | 228 e- (209 at tt, 204 at ss_cold) | ff_hot | enc |
+| ENC, stretch | at most 250 e- | 228 e-, met | ff_hot | enc |
+| gain shift, 0.1 to 10 nA | at most 3 % | 0.42 % | ff_hot | leak |
+| gain shift, 0.1 to 30 nA, stretch | at most 3 % | 1.09 % | ff_hot | leak |
+| INL, 1 to 50 fC at 0.1, 1 and 10 nA | at most 1 % FS | 0.12 % FS | ff_hot | lin |
+| INL, 8 mismatch samples | at most 1 % FS | 0.078 % FS | tt | lin |
+| ripple, 10 mV at 1 MHz on AVDD | at most 500 e- | 268 e- | ss_cold | ripple |
+| wake-up baseline error from 60 us | at most 2 mV | 0.041 mV | tt | wake |
+| wake-up gain error at 60 us | at most 1 % | 0.41 % | ff_hot | wake |
+| AVDD current in power-down, 70 C | at most 50 nA | 0.69 nA | ff_hot | ipd |
+| AVDD current, active | at most 500 uA | 475 uA | tt | iact |
+| peaking time, typical | 0.9 to 1.1 us | 1.006 us | tt | pulse |
+| peaking time, every corner | 0.6 to 1.4 us | 0.855 to 1.185 us | | pulse |
+| phase margin, charge amplifier | at least 55 deg | 94 deg | ff_hot | stab |
+| phase margin, charge amplifier with SWF closed | at least 55 deg | 86 deg | ff_hot | stab |
+| phase margin, shaper | at least 55 deg | 69 deg | ff_hot | stab |
+| phase margin, integrator | at least 55 deg | 110 deg | ff_hot | stab |
+| start-up, baseline within 2 mV | at most 100 us | 39 us | ss_cold | startup |
+| INL at 10 nA (own row) | at most 1 % FS | 0.12 % FS | ff_hot | lin |
+| gain shift, 8 mismatch samples (own row) | at most 3 % | 0.38 % | tt | leak |
 | reset switch opens after release (own row) | 15 to 17 us | 15.5 us | | wake |
+| core: C_O/C_F and I_M2/I_M1 against 24, extracted | at most 1 % | 0.22 % | ff_hot | ratio |
+| core: sigma of I_M2/I_M1, 8 mismatch samples | at most 3 % | 1.13 % | tt | ratio |
+
+The design targets for margin are met with the core extracted: ENC at most 300 e- at every
+corner (228 e-) and ripple at most 425 e- (268 e-). The steps that got there are in
+`notes/enc.md`, the changes to the plan in `notes/plan_changes.md`, and the crossings of the
+ranges (`make crossings`, outside CI) in `notes/crossings.md`.
+
+Noise shares at ff_hot, from the same run (enc_*_e, e- rms, summed in quadrature to 228 e-):
+
+| charge amplifier | bias | detector shot | R_F2 | M1 | MIN | tia_amp | R3 | int_amp | R4 | switch and RSW | R_OUT | M2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 121 | 99 | 88 | 73 | 70 | 56 | 48 | 44 | 32 | 21 | 20 | 18 | 15 |
 
 Not built yet, and open in `signoff/pending`: the real-number model and its agreement row, the
-sequencer's own bench, reset test and OpenROAD flow, the layout of the core (so ENC is judged on
-the schematic, not yet on the extracted core) and the planted faults.
+sequencer's own bench, reset test and OpenROAD flow, and the two planted faults that come with
+them (one that moves a figure of the model, one in the sequencer).
 
-![OUT for 10 fC at 1 nA, tt, schematic](doc/pulse_tt.png)
+![OUT for 10 fC at 1 nA, tt, extracted core](doc/pulse_tt.png)
 
 The plot is written by `make pulse` (scripts/plot_pulse.tcl from the pulse bench's table) and
-copied here; it shows the schematic at tt.
+copied here; it shows the extracted core with the other blocks' schematics at tt.
+
+![The core, fe_core: 152 x 158 um](doc/fe_core_layout.png)
+
+The core's picture is written by `make layout-png` (scripts/plot_layout.py, KLayout) from the GDS
+that `make layout` draws. The MIM array (C_F at the centre, 24 C_O, a dummy ring) is at the top,
+RSW at its left, MIN and SWF below it and the PMOS array (M1 at the centre, 24 M2 stacks, a
+dummy ring, one n-well on CSAOUT) at the bottom.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command on this machine: `signoff run` judges every
 row of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN
-means every failure is on the open list. It also needs ngspice, xschem, Yosys (with read_slang),
+means every failure is on the open list. It also needs ngspice, xschem, Magic, Yosys (with read_slang),
 tclsh, GNU make and the sky130A kit under `$PDK_ROOT`; gnuplot draws the pulse plot
-(`.ci/run` installs gnuplot-nox where it is missing).
+(`.ci/run` installs gnuplot-nox where it is missing), and KLayout's Python module
+(`$PYTHON_EXE`) the layout's picture.
 
 ## Commands
 
 ```
 make pulse     # main job: 10 fC at 1 nA at tt, prints gain and peaking time, writes build/plots/pulse_tt.png
-make test      # the measurement tests and the whole signoff run
+make test      # the measurement tests and a whole signoff run of every configuration in signoff/
 ```
 
-`make` alone builds the netlists and the synthesised sequencer. One bench at one corner:
-`make bench BENCH=lin CORNER=ss_cold`.
+`make` alone builds the netlists, the synthesised sequencer and the core's layout
+(build/layout/fe_core.gds). One bench at one corner: `make bench BENCH=lin CORNER=ss_cold`.
+`make crossings` runs the short benches at the crossings of the ranges.
 
 ## Layout of the tree
 
 | path | contents |
 |---|---|
-| xschem/ | leaf cells: fe_core, csa_amp, opamp (tia_amp and int_amp), bias, lvlshift |
+| xschem/ | leaf cells: fe_core, csa_amp, opamp (tia_amp), int_amp, bias, lvlshift |
+| layout/ | the core's Magic script |
 | spice/ | shaper, integ and the top levels dogwood_afe and dogwood_fe |
 | rtl/ | the sequencer in SystemVerilog |
-| scripts/ | synthesis (Yosys), the sequencer's SPICE netlist, the pulse plot |
+| scripts/ | synthesis (Yosys), the sequencer's SPICE netlist, the crossings' configuration, the plots |
 | benches/ | ngspice decks, one per bench, and the detector and driver fixtures |
 | meas/ | ENC, INL, pulse, settling and loop-gain measurements in Tcl |
-| tests/ | Tcl tests of the measurements and their cases |
-| signoff/ | configuration, the locked limits and the open list |
+| tests/ | Tcl tests of the measurements and their cases; planted faults in tests/faults/ |
+| signoff/ | the channel's and the core's configurations, the locked limits and the open list |
 | notes/, doc/ | design notes, failures, review tables |
