@@ -7,7 +7,7 @@ dogwood-drain ratio: the core's compensation, C_O against C_F and the M2 array's
 * SOURCES
 VIN IN 0 {vin} AC 0
 VSHIN SHIN 0 {vin} AC 0
-VFOLD FOLD 0 0.35
+VFOLD FOLD 0 0.45
 VVGG VGG 0 0
 VCFRST CFRST 0 0
 ICSA 0 CSAOUT {itot} AC 1
