@@ -71,36 +71,19 @@ noise v(outni) VNI lin 1 100k 100k
 let en_int_nv = inoise_spectrum*1e9
 print en_int_nv
 
-* open-loop gain in dB at 10 Hz over each output's swing: SHOUT falls from VINREP,
-* OUT rises
-alter VST dc = 0.15 - $vref
-ac lin 1 10 10
-let a_tia_0p15_db = db(v(outot))
-print a_tia_0p15_db
-
-alter VST dc = 0.3 - $vref
-ac lin 1 10 10
-let a_tia_0p3_db = db(v(outot))
-print a_tia_0p3_db
-
-alter VST dc = 0.45 - $vref
-ac lin 1 10 10
-let a_tia_0p45_db = db(v(outot))
-print a_tia_0p45_db
-
-alter VSI dc = 0.5 - $vref
-ac lin 1 10 10
-let a_int_0p5_db = db(v(outoi))
-print a_int_0p5_db
-
-alter VSI dc = 0.8 - $vref
-ac lin 1 10 10
-let a_int_0p8_db = db(v(outoi))
-print a_int_0p8_db
-
-alter VSI dc = 1.1 - $vref
-ac lin 1 10 10
-let a_int_1p1_db = db(v(outoi))
-print a_int_1p1_db
+* open-loop gain in dB at 10 Hz over each output's swing, levels in mV: SHOUT
+* falls from VINREP, OUT rises
+foreach level 150 300 450
+  alter VST dc = $level*1e-3 - $vref
+  ac lin 1 10 10
+  let a_tia_{$level}mv_db = db(v(outot))
+  print a_tia_{$level}mv_db
+end
+foreach level 500 800 1100
+  alter VSI dc = $level*1e-3 - $vref
+  ac lin 1 10 10
+  let a_int_{$level}mv_db = db(v(outoi))
+  print a_int_{$level}mv_db
+end
 .endc
 .end
