@@ -11,7 +11,7 @@ CORNER   ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists seq layout layout-png pulse bench crossings test test-meas signoff clean
+.PHONY: all netlists seq layout layout-png pulse bench curves crossings test test-meas signoff clean
 
 all: netlists seq layout
 
@@ -55,6 +55,11 @@ pulse: all
 # ONE BENCH AT ONE CORNER: make bench BENCH=lin CORNER=ss_cold
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# THE DATASHEET'S CURVES, outside CI: pulse, ENC against C_det and I_DET, gain
+# and INL, gain shift, wake-up, drawn into doc/curve_*.png (scripts/curves.tcl)
+curves: all
+	tclsh scripts/curves.tcl $(or $(JOBS),2)
 
 # CROSSINGS OF THE RANGES, outside CI: each block's short benches at corners
 # that cross process, supply, temperature and the passives. A missed row is

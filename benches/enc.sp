@@ -4,7 +4,8 @@ dogwood-drain enc: output noise at OUT with the detector's shot noise, and the g
 .include $ROOT/spice/integ.sp
 .include $ROOT/spice/dogwood_fe.sp
 
-.param idet=1n q=10f
+* cdet is swept by the datasheet's curves (make curves)
+.param idet=1n q=10f cdet=2p
 
 * SUPPLIES AND REFERENCE
 VAVDD AVDD 0 {vdd}
@@ -20,7 +21,7 @@ XRST CFRST rstsrc driver
 
 * DETECTOR AND SIGNAL
 VMARK mark 0 DC 0 AC 1 PULSE(0 1 3u 1n 1n 9n)
-XDET IN mark detector idet={idet} q={q}
+XDET IN mark detector idet={idet} q={q} cdet={cdet}
 
 XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST dogwood_afe
 COUT OUT 0 2p

@@ -1,10 +1,10 @@
 * DETECTOR
-* A 2 pF pixel: leakage drawn out of IN, a signal current of q over the
+* A pixel of cdet (2 pF unless the bench sets it): leakage drawn out of IN, a signal current of q over the
 * 10 ns that the 1 V marker is high, and a shot-noise generator that only
 * .noise sees (the resistor's 4kT/R scaled to 2q*idet; no DC, silent in
 * transient).
-.subckt detector IN MARK params: idet=1n q=10f
-CDET IN 0 2p
+.subckt detector IN MARK params: idet=1n q=10f cdet=2p
+CDET IN 0 {cdet}
 ILEAK IN 0 {idet}
 GSIG IN 0 MARK 0 {q/10n}
 RSHOT shot 0 1k

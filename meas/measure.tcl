@@ -300,10 +300,10 @@ proc meas::decay_time {ts vs t_from baseline} {
 
 # LINEARITY AND SPREADS
 
-# Integral nonlinearity in percent of full scale: largest residual from the
-# least-squares straight line through (charge, amplitude), over the largest
-# amplitude.
-proc meas::inl_percent {charges amplitudes} {
+# Least-squares straight line through (charge, amplitude): returns
+# {slope offset residuals}, each residual y - (offset + slope x) in percent of
+# the largest amplitude, in the order of the points.
+proc meas::inl_fit {charges amplitudes} {
     set n [llength $charges]
     if {$n != [llength $amplitudes] || $n < 3} {
         error "INL needs at least three (charge, amplitude) pairs"
@@ -325,14 +325,22 @@ proc meas::inl_percent {charges amplitudes} {
         error "amplitude falls with charge (slope $slope): wrong polarity"
     }
     set full_scale [tcl::mathfunc::max {*}$amplitudes]
-    set worst 0.0
+    set residuals {}
     foreach x $charges y $amplitudes {
-        set dev [expr {abs($y - ($offset + $slope * $x))}]
-        if {$dev > $worst} {
-            set worst $dev
-        }
+        lappend residuals [expr {100.0 * ($y - ($offset + $slope * $x)) / $full_scale}]
     }
-    return [expr {100.0 * $worst / $full_scale}]
+    return [list $slope $offset $residuals]
+}
+
+# Integral nonlinearity in percent of full scale: largest residual from the
+# least-squares straight line through (charge, amplitude), over the largest
+# amplitude.
+proc meas::inl_percent {charges amplitudes} {
+    set worst 0.0
+    foreach r [lindex [inl_fit $charges $amplitudes] 2] {
+        set worst [expr {max($worst, abs($r))}]
+    }
+    return $worst
 }
 
 # Spread (max - min) of a list, in percent of a reference value.

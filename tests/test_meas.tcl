@@ -183,6 +183,19 @@ test inl-4 {too few points fail} -body {
     meas::inl_percent {1 50} {0.008 0.4}
 } -returnCodes error -match glob -result {INL needs*}
 
+test inl-5 {residuals keep their sign and order: a bow lies below the line at both ends} -body {
+    set xs {0 10 20 30 40 50}
+    set ys {}
+    foreach x $xs {
+        lappend ys [expr {0.008 * $x - 0.004 * ($x / 50.0) * ($x / 50.0)}]
+    }
+    lassign [meas::inl_fit $xs $ys] slope offset residuals
+    # best line: slope 7.92 mV/fC, offset +0.533 mV; residual -0.533 mV at both ends
+    list [near $slope 0.00792 1e-6] \
+         [near [lindex $residuals 0] -0.13468 1e-3] [near [lindex $residuals end] -0.13468 1e-3] \
+         [expr {[lindex $residuals 2] > 0 && [lindex $residuals 3] > 0}]
+} -result {1 1 1 1}
+
 test spread-1 {spread in both orders} -body {
     list [meas::spread_percent {0.0800 0.0820 0.0790} 0.0800] \
          [meas::spread_percent {0.0790 0.0820 0.0800} 0.0800]

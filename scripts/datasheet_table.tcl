@@ -1,0 +1,152 @@
+# Prints the datasheet's electrical characteristics as a Markdown table, min, typ
+# and max over the corners, from the run folders of one `signoff run`.
+# Run from the repository root: tclsh scripts/datasheet_table.tcl [DIR [shares]]
+# (DIR defaults to build/signoff/dogwood; "shares" prints the ENC shares instead)
+#
+# typ is the tt corner, min and max the least and greatest of tt, ss_cold and
+# ff_hot. A figure missing at any corner it should have stops the script.
+
+set dir     [expr {[llength $argv] ? [lindex $argv 0] : "build/signoff/dogwood"}]
+set mode    [expr {[llength $argv] > 1 ? [lindex $argv 1] : "table"}]
+set corners {tt ss_cold ff_hot}
+
+# bench figure parameter conditions unit corners
+set rows {
+    enc     enc_e            "ENC"                             "C_det 2 pF, I_DET 1 nA"               "e- rms" all
+    pulse   gain_mv_fc       "Gain at OUT"                     "10 fC, I_DET 1 nA"                    "mV/fC"  all
+    pulse   tpeak_us         "Peaking time"                    "10 fC, I_DET 1 nA"                    "us"     all
+    pulse   baseline_mv      "OUT baseline"                    "I_DET 1 nA"                           "mV"     all
+    leak    baseline_mv_0p1n "OUT baseline"                    "I_DET 0.1 nA"                         "mV"     all
+    leak    baseline_mv_10n  "OUT baseline"                    "I_DET 10 nA"                          "mV"     all
+    leak    gain_shift_pct   "Gain shift"                      "I_DET 0.1 to 10 nA, 10 fC"            "%"      all
+    leak    gain_shift_30n_pct "Gain shift"                    "I_DET 0.1 to 30 nA, 10 fC"            "%"      all
+    lin     inl_pct          "Integral nonlinearity"           "1 to 50 fC, I_DET 0.1, 1 and 10 nA"   "% FS"   all
+    lin     csaout_max_v     "Highest CSAOUT"                  "50 fC, I_DET 10 nA"                   "V"      all
+    ripple  ripple_e         "Supply ripple at OUT"            "10 mV, 1 MHz on AVDD, in electrons"   "e-"     all
+    wake    swf_open_us      "Reset switch opens"              "after power-down release, 1 MHz CLK"  "us"     all
+    wake    ready_us         "READY rises"                     "after power-down release, 1 MHz CLK"  "us"     all
+    wake    gain_err_pct     "Gain error after wake-up"        "10 fC, 60 us after release"           "%"      all
+    wake    baseline_err_mv  "Baseline error after wake-up"    "from 60 us after release"             "mV"     all
+    startup settle_us        "Start-up"                        "supply ramps to OUT within 2 mV"      "us"     all
+    iact    iavdd_ua         "AVDD current, active"            "I_DET 1 nA"                           "uA"     tt
+    ipd     iavdd_na         "AVDD current, power-down"        "70 C, I_DET 1 nA"                     "nA"     all
+    ipd     idvdd_na         "DVDD current, power-down"        "70 C, CLK running"                    "nA"     all
+    stab    pm_csa_deg       "Phase margin, charge amplifier"  "SWF open"                             "deg"    all
+    stab    pm_csa_hold_deg  "Phase margin, charge amplifier"  "SWF closed"                           "deg"    all
+    stab    pm_tia_deg       "Phase margin, shaper"            ""                                     "deg"    all
+    stab    pm_int_deg       "Phase margin, integrator"        "2 pF load"                            "deg"    all
+    model   peak_err_pct     "Model against transistors"       "peak for 10 fC, I_DET 1 nA"           "%"      all
+}
+
+proc fail {message} {
+    puts stderr "datasheet_table: $message"
+    exit 1
+}
+
+# "name = number" lines of a run's logs
+proc figures_of {folder} {
+    set values [dict create]
+    foreach log {run.log post.log} {
+        set path [file join $folder $log]
+        if {![file readable $path]} {
+            continue
+        }
+        set f [open $path]
+        foreach line [split [read $f] \n] {
+            if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value] && [string is double -strict $value]} {
+                dict set values $name $value
+            }
+        }
+        close $f
+    }
+    return $values
+}
+
+# the run folder of a bench at a corner, with or without an `at` suffix, never a sample
+proc folder_of {bench corner} {
+    global dir
+    set found {}
+    foreach folder [glob -nocomplain -type d [file join $dir spec $bench ${corner}*]] {
+        if {[regexp "^${corner}(_temp_\[0-9\]+)?\$" [file tail $folder]]} {
+            lappend found $folder
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "[llength $found] run folders for $bench at $corner under $dir/spec"
+    }
+    return [lindex $found 0]
+}
+
+proc show {value} {
+    if {$value eq ""} {
+        return ""
+    }
+    set magnitude [expr {abs($value)}]
+    if {$magnitude >= 100} {
+        return [format %.0f $value]
+    } elseif {$magnitude >= 10} {
+        return [format %.1f $value]
+    } elseif {$magnitude >= 1} {
+        return [format %.2f $value]
+    }
+    return [format %.3g $value]
+}
+
+# ENC SHARES: every enc_<group>_e of the enc bench, largest at tt first
+if {$mode eq "shares"} {
+    set by_corner [dict create]
+    foreach corner $corners {
+        dict set by_corner $corner [figures_of [folder_of enc $corner]]
+    }
+    set groups {}
+    dict for {name value} [dict get $by_corner tt] {
+        if {[regexp {^enc_(\w+)_e$} $name -> group] && $group ne "other"} {
+            lappend groups [list $group $value]
+        }
+    }
+    if {![llength $groups]} {
+        fail "no ENC shares in the enc run at tt"
+    }
+    puts "| share | [join $corners { | }] |"
+    puts "|---|[string repeat ---| [llength $corners]]"
+    foreach item [lsort -real -decreasing -index 1 $groups] {
+        set group [lindex $item 0]
+        set cells {}
+        foreach corner $corners {
+            if {![dict exists $by_corner $corner enc_${group}_e]} {
+                fail "no enc_${group}_e at $corner"
+            }
+            lappend cells [show [dict get $by_corner $corner enc_${group}_e]]
+        }
+        puts "| $group | [join $cells { | }] |"
+    }
+    exit 0
+} elseif {$mode ne "table"} {
+    fail "unknown mode $mode"
+}
+
+puts "| parameter | conditions | min | typ | max | unit | bench |"
+puts "|---|---|---|---|---|---|---|"
+foreach {bench figure parameter conditions unit where} $rows {
+    set list [expr {$where eq "all" ? $corners : $where}]
+    set values {}
+    set typ ""
+    foreach corner $list {
+        set got [figures_of [folder_of $bench $corner]]
+        if {![dict exists $got $figure]} {
+            fail "no $figure in the $bench run at $corner"
+        }
+        set value [dict get $got $figure]
+        lappend values $value
+        if {$corner eq "tt"} {
+            set typ $value
+        }
+    }
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    if {[llength $values] == 1} {
+        set low ""
+        set high ""
+    }
+    puts "| $parameter | $conditions | [show $low] | [show $typ] | [show $high] | $unit | $bench |"
+}
