@@ -73,6 +73,16 @@ crossings: all
 	  if grep -qE 'not measured|[Ee]rror' build/crossings/$$corner.log; then status=1; fi; \
 	done; exit $$status
 
+# SEQUENCER LAYOUT: the stock OpenROAD flow and its timing (build/flow)
+.PHONY: flow test-flow
+flow:
+	tclsh flow/run.tcl
+
+test-flow:
+	tclsh tests/test_flow.tcl
+
+test: test-flow
+
 # TESTS
 test: all test-meas signoff
 
