@@ -74,7 +74,7 @@ crossings: all
 	done; exit $$status
 
 # SEQUENCER LAYOUT: the stock OpenROAD flow and its timing (build/flow)
-.PHONY: flow test-flow
+.PHONY: flow test-flow flow-png
 flow:
 	tclsh flow/run.tcl
 
@@ -82,6 +82,10 @@ test-flow:
 	tclsh tests/test_flow.tcl
 
 test: test-flow
+
+# The routed sequencer's picture (KLayout), from the last `make flow`
+flow-png:
+	$(PYTHON_EXE) scripts/plot_layout.py build/flow/orfs/results/sky130hd/seq/base/6_final.gds doc/seq_layout.png
 
 # TESTS
 test: all test-meas signoff

@@ -1,6 +1,6 @@
 # Timing constraints of the wake-up sequencer, for the stock flow and for the
-# final timing in flow/sta.tcl. Only ports are named: the clock reaches the
-# registers through the clock gate, whatever its cell, by propagation.
+# final timing in flow/sta.tcl. Ports are named, and the clock gate by its RTL
+# instance name; the clock reaches the registers through it by propagation.
 current_design seq
 
 # CLK is a 1 MHz bench clock; the sequencer is closed at 10 ns.
@@ -36,20 +36,32 @@ set outputs [get_ports {cfrst ready}]
 set_output_delay -max 2.0 -clock clk $outputs
 set_output_delay -min 0.0 -clock clk $outputs
 
-# The clock gate. An integrated gate cell (a latch and an AND, such as
-# sky130_fd_sc_hd__dlclkp) carries its own check on the enable in Liberty. A
-# plain AND (u_cg, CLK and the enable run) gets none from OpenSTA, so the
-# gating check is stated here as a data check on its pins: run, launched on
-# CLK's falling edge, settles before CLK rises (setup, the next rising edge)
-# and holds until CLK has fallen (hold, the same falling edge).
+# The clock gate u_cg (the RTL's own instance name). An integrated gate cell
+# (a latch and an AND, sky130_fd_sc_hd__dlclkp or sdlclkp) carries its check
+# on the enable in Liberty, and OpenSTA times it. A plain AND (CLK on A, the
+# enable run on B) gets no check from OpenSTA, so the gating check is stated
+# as a data check on its pins: the enable may change only while CLK is low,
+# after the falling edge that ends a pulse (hold) and before the next rising
+# edge (setup). Any other cell, or no u_cg, stops the flow here until its
+# check is written.
 set cg [get_cells -quiet u_cg]
-if {[llength $cg] == 1 && [string match *__and2_* [get_property $cg ref_name]]} {
+if {[llength $cg] != 1} {
+  error "seq.sdc: no clock gate u_cg"
+}
+set cg_cell [get_property $cg ref_name]
+if {[string match sky130_fd_sc_hd__and2_* $cg_cell]} {
   set cg_clk [get_pins u_cg/A]
   set cg_en  [get_pins u_cg/B]
   set_data_check -rise_from $cg_clk -to $cg_en -setup 0.0
   set_data_check -fall_from $cg_clk -to $cg_en -hold 0.0
-  # the data check's default edges are zero-cycle: setup against the next
-  # rising edge, hold against the falling edge that launched run
+  # A data check's default edges are zero-cycle. Setup: against the next
+  # rising edge. Hold: against the falling edge that ends the pulse before
+  # that rising edge, which is the launching edge for an enable launched on
+  # CLK's fall (as run is), and the next falling edge for one launched on
+  # CLK's rise (which would cut the pulse short, and so fails).
   set_multicycle_path -setup 1 -to $cg_en
-  set_multicycle_path -hold -1 -to $cg_en
+  set_multicycle_path -hold -1 -fall_from [get_clocks clk] -to $cg_en
+  set_multicycle_path -hold -2 -rise_from [get_clocks clk] -to $cg_en
+} elseif {![string match sky130_fd_sc_hd__*dlclkp_* $cg_cell]} {
+  error "seq.sdc: the clock gate u_cg is a $cg_cell, with no gating check stated here"
 }

@@ -137,3 +137,17 @@ Each entry is a failure met in simulation, its cause and the fix.
 - **INL of 3.9 to 4.4 % with an 18 pF Miller cap and a 20 uA second stage** (tt and ss_cold).
   OUT slewed at 50 fC, since the second stage also carries the Miller and C3 currents. Fix:
   35 uA and 14.4 pF.
+
+## Sequencer flow (constraints)
+
+- **The clock gate's enable was untimed.** OpenSTA infers no gating check on a plain
+  AND2, so `u_cg/B` was an unconstrained pin and neither the flow nor its timing saw
+  the enable (notes/flow.md, run 1). Fix: a data check on the gate's pins in
+  `flow/seq.sdc`.
+- **The data check failed by 7.15 ns at the slow corner.** Its default edges are
+  zero-cycle: setup was taken against the rising edge before the launching fall. Fix:
+  a setup multicycle of 1 (the next rising edge).
+- **A gate that cuts its pulse still passed.** With one hold multicycle for both
+  launching edges, an enable launched on CLK's rise was held against the fall before
+  it. Fix: the hold edge per launching edge (-1 from the fall, -2 from the rise); an
+  enable on the rising edge then fails hold by 2.9 ns at the fast corner (run 6).
