@@ -75,7 +75,7 @@ if {[catch {
     fail $msg
 }
 
-# One OpenSTA session for each corner, with that corner's Liberty alone.
+# One OpenSTA run for each corner, with that corner's Liberty alone.
 set figures [dict create]
 foreach {corner lib} [list slow $SLOW_LIB_FILES fast $FAST_LIB_FILES] {
     if {[llength $lib] != 1} { fail "the $corner corner has [llength $lib] Liberty files" }

@@ -55,7 +55,7 @@ test antenna-5 {a missing antenna report fails} -body {
     flowrpt::antenna_violations $cases/no_such.log $cases/flow_route_clean.log
 } -returnCodes error -match glob -result {cannot read*}
 
-# FIGURES: "name = number" from the timing session
+# FIGURES: "name = number" from the timing run
 
 test figures-1 {reads each figure, sign kept} -body {
     set d [flowrpt::figures [flowrpt::slurp $cases/flow_sta_slow.txt] \

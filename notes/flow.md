@@ -30,7 +30,7 @@ OpenSTA one corner at a time. It is the command bench `flow` of
   `$SIGNOFF_DIR/orfs` or `build/flow/orfs`; route_violations from the router's final DRC
   report, equal to the last "Number of violations" of its log; antenna_violations from
   the last `check_antennas` of the routing log, and again on the final layout.
-- `flow/sta.tcl`: per corner, one OpenROAD session with that corner's Liberty alone,
+- `flow/sta.tcl`: per corner, one OpenROAD run with that corner's Liberty alone,
   `6_final.odb`, the committed SDC, clocks propagated and the flow's OpenRCX SPEF
   (`6_final.spef`). It fails if a register is unclocked or a loaded net lacks
   parasitics, and gives the worst setup and hold slack over every path (registers,
@@ -76,9 +76,9 @@ layout), at the flow's slow and fast Liberty corners with the 5 % derate; slacks
 Run 3 met all six rows (flow_route, flow_antenna, flow_setup_slow, flow_hold_slow,
 flow_setup_fast, flow_hold_fast); `dogwood:spec:flow_*` left `signoff/pending`. The
 worst setup path at the slow corner is the gate's check (run launched on CLK's fall, 5 ns before the
-next rise); the worst hold is sync1 to sync2 at the fast corner. The router left 2
-violations after its first iterations and 0 at the end; the layout is 582 um2 of
-cells (39 % of the core), 205 instances with fill, 11 registers.
+next rise); the worst hold is sync1 to sync2 at the fast corner. In run 1 the router had 2
+violations after its first iteration and 0 at its end; in runs 2 to 4 it had none after
+its first. The layout is 582 um2 of cells (39 % of the core), 205 instances with fill, 11 registers.
 
 Scratch checks on copies of `rtl/seq.sv` under build/ (not committed), final SDC:
 
