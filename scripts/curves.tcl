@@ -44,7 +44,7 @@ proc sim {name bench args} {
             fail "$bench run failed:\n$text"
         }
     }
-    puts $record "- `$command`"
+    puts $record "\n- `$command`"
     return $text
 }
 
@@ -169,10 +169,14 @@ for {set k 1} {$k <= [dict get $par runs]} {incr k} {
 set series_g {}
 set series_r {}
 set i 0
-puts $record "\n| I_DET (nA) | gain at 1, 10, 50 fC (mV/fC) | INL (% FS) |\n|---|---|---|"
+set header 0
 dict for {idet points} $by_leak {
     set qs {}; set as {}
     foreach p $points { lappend qs [lindex $p 0]; lappend as [lindex $p 1] }
+    if {!$header} {
+        puts $record "\n| I_DET (nA) | gain at [join [lmap q $qs {format %g $q}] {, }] fC (mV/fC) | INL (% FS) |\n|---|---|---|"
+        set header 1
+    }
     set residuals [lindex [meas::inl_fit $qs $as] 2]
     set rows {}
     set gains {}
@@ -227,7 +231,7 @@ set table $out/wake/spec/wake/tt/wake.dat
 if {![file readable $table]} { fail "no $table" }
 plot $doc/curve_wake.png [list \
     "set title 'Wake-up at tt: power-down released at 0, 10 fC pulses (extracted core)'" \
-    "set xlabel 'time from release (us)'" "set ylabel 'OUT (mV)'" "set key top right" \
+    "set xlabel 'time from release (us)'" "set ylabel 'OUT (mV)'" "set key center right" "set xrange \[-5:300\]" \
     "set y2label 'DVDD logic (V)'" "set y2tics" "set ytics nomirror" \
     "plot '$table' every ::1 using (\$1*1e6-5):(\$3*1e3) with lines lw 3 lc rgb '#bbbbbb' title 'always-on channel', \
           '' every ::1 using (\$1*1e6-5):(\$2*1e3) with lines lw 1 lc rgb '#1f77b4' title 'OUT', \
