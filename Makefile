@@ -11,7 +11,7 @@ CORNER   ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists seq layout layout-png pulse bench crossings test test-meas signoff clean
+.PHONY: all netlists seq seq-test layout layout-png pulse bench crossings test test-meas signoff clean
 
 all: netlists seq layout
 
@@ -33,6 +33,11 @@ build/seq/seq_syn.v: rtl/seq.sv scripts/synth_seq.tcl
 
 $(SEQ): build/seq/seq_syn.v scripts/seq_spice.tcl
 	tclsh scripts/seq_spice.tcl
+
+# the sequencer's logic benches in Icarus, and the tests of their log reader
+seq-test: seq
+	tclsh tests/test_seq_bench.tcl
+	tclsh scripts/seq_bench.tcl build/seq_test
 
 # LAYOUT: the core, drawn by a Magic script
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

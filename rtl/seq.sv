@@ -16,21 +16,30 @@ module seq (
   logic       arst_n;
   logic       sync1, sync2;
   logic [5:0] count;
-  logic       run, gclk;
+  logic       run, gclk, set_n;
 
   assign arst_n = rst_n & ~pd;
 
-  // clock gate: run falls only after gclk has fallen, so gclk cannot glitch;
-  // once stopped, clk reaches only the NAND input of one AND2
+  // CLOCK GATE
+  // Shut in reset and after READY, so that CLK then reaches only two gate inputs.
+  // run is set asynchronously while CLK is low after a release (set_n low), so
+  // the first rising CLK edge after the release is the first gated edge, and it
+  // falls on a falling gated edge once READY is high. It changes only while CLK
+  // is low, so gclk cannot glitch.
 `ifdef SYNTHESIS
-  sky130_fd_sc_hd__and2_4 u_cg (.A(clk), .B(run), .X(gclk));
+  sky130_fd_sc_hd__or3b_1  u_set (.A(clk), .B(ready), .C_N(arst_n), .X(set_n));
+  sky130_fd_sc_hd__dfbbn_1 u_run (.CLK_N(gclk), .D(~ready), .SET_B(set_n), .RESET_B(arst_n),
+                                  .Q(run), .Q_N());
+  sky130_fd_sc_hd__and2_4  u_cg  (.A(clk), .B(run), .X(gclk));
 `else
-  assign gclk = clk & run;
-`endif
+  assign set_n = clk | ready | ~arst_n;
+  assign gclk  = clk & run;
 
-  always_ff @(negedge gclk or negedge arst_n)
-    if (!arst_n) run <= 1'b1;
-    else         run <= ~ready;
+  always_ff @(negedge gclk or negedge arst_n or negedge set_n)
+    if (!arst_n)     run <= 1'b0;
+    else if (!set_n) run <= 1'b1;
+    else             run <= ~ready;
+`endif
 
   // release synchroniser
   always_ff @(posedge gclk or negedge arst_n)

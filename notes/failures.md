@@ -47,6 +47,14 @@ Each entry is a failure met in simulation, its cause and the fix.
   cure it. Fix: the bench clock gives each edge in four PWL steps, which are time-step
   breakpoints; the count is then right with trap and gear and with 50 ns steps between
   edges (CFRST opens 15.5 us and READY rises 59.5 us after the release).
+- **The clock ran through the flops in power-down.** The gate's enable flop was set by the
+  reset, so all eleven flops saw the 1 MHz clock: 160.6 nA of DVDD current at ff_hot, of
+  which 1.3 nA is leakage. Fix: the enable is cleared by the reset and set asynchronously
+  in the first CLK-low half after the release (a dfbbn and an or3b), 1.4 nA at ff_hot
+  (`sequencer.md`).
+- **Yosys' read_slang refused the enable flop** ("multiple asynchronous loads
+  unsupported"), a flop with both an asynchronous set and reset. Fix: the dfbbn is a kit
+  instance under `SYNTHESIS`, beside the clock gate, with the behavioural flop otherwise.
 
 ## Charge amplifier
 

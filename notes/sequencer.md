@@ -1,0 +1,92 @@
+# Sequencer
+
+The sequencer (`rtl/seq.sv`) runs on DVDD from the 1 MHz bench clock. PD high or RST_N low
+resets it at once: CFRST = 1, READY = 0, count = 0. We count the clock edges from the release,
+the last of PD falling and RST_N rising. Edge 1 is the first rising CLK edge after it. Edges 1
+and 2 pass the two-flop synchroniser, CFRST falls on edge 16 and READY rises on edge 60. With
+the first edge 0.5 us after the release (the benches' clock), CFRST opens 15.5 us and READY
+rises 59.5 us after it.
+
+The clock gate is three kit cells, instantiated under `SYNTHESIS`:
+
+| cell | instance | function |
+|---|---|---|
+| sky130_fd_sc_hd__and2_4 | u_cg | gclk = CLK and run |
+| sky130_fd_sc_hd__dfbbn_1 | u_run | run: cleared by the reset, set while set_n is low, takes ~READY on a falling gclk |
+| sky130_fd_sc_hd__or3b_1 | u_set | set_n = CLK or READY or not (RST_N and not PD) |
+
+In reset and after READY, run is 0 and CLK reaches only an input of u_cg and one of u_set,
+whose output is held by its other inputs. After a release, set_n goes low in the first
+CLK-low half and sets run, so the first gated edge is the first rising CLK edge after the
+release, as before. run changes only while CLK is low, so gclk cannot glitch. A release
+within a gate delay of a rising CLK edge can leave run late or metastable and give a short
+first gclk pulse. Only sync1 then has a D input that differs from its output, and the second
+synchroniser stage absorbs it, as it would a late release.
+
+Yosys' `read_slang` does not take a flop with both an asynchronous set and reset, so run is
+written behaviourally only outside `SYNTHESIS`.
+
+## Logic benches
+
+`signoff sim signoff/dogwood.toml seq` (or `make seq-test`) runs `scripts/seq_bench.tcl`, which
+builds the synthesised netlist with `make seq` and runs two benches in Icarus:
+
+- `benches/seq_tb.sv` drives the model `model/dogwood_fe.sv`, with the sequencer's RTL inside,
+  and counts edges after each release. It checks CFRST on edge 16 and READY on edge 60, each once
+  and within 2 ns of a rising CLK edge; PD before CFRST falls, between CFRST and READY, after
+  READY and as a 10 ns pulse, each in both clock halves; RST_N low in both clock halves and with
+  the clock stopped low and high; a release while the clock is stopped, counted from its first
+  edge once it runs; PD at power-up with no clock; PD and RST_N overlapping. Outputs must reach
+  their reset levels within 2 ns and stay there while a reset is held, and no gated clock edge
+  may reach the flops in reset or after READY (posedges of `u_seq.gclk`, and any change of the
+  count and synchroniser flops). It prints `failures = N` over 249 checks.
+- `benches/seq_reset_tb.sv` holds PD or RST_N from power-up with the clock stopped low, stopped
+  high or running, then runs through a release, READY, the clock stopping and the other reset.
+  It samples CFRST and READY 282 times and counts each X or Z. It runs on the RTL and on
+  `build/seq/seq_syn.v` with the kit's Verilog models (`primitives.v` and `sky130_fd_sc_hd.v`,
+  `-DFUNCTIONAL -DUNIT_DELAY=#1`), whose flops start at X. A netlist that has no READY 70 us after
+  the release also counts as a failure.
+
+The script prints `failures` and `unknown_outputs`, which signoff reads as `seq.failures` and
+`seq.unknown_outputs`. It exits non-zero when a compile or a run fails or a count is missing,
+repeated or garbled (tests in `tests/test_seq_bench.tcl`).
+
+Results from `signoff sim signoff/dogwood.toml seq --out build/sim_seq` on the present RTL:
+0 failures and 0 unknown outputs.
+
+The planted fault `tests/faults/seq_ready_early.patch` raises READY on edge 59. On a patched
+copy the bench gives 22 failures (`tclsh scripts/seq_bench.tcl` after `make seq`).
+
+## Power-down current on DVDD
+
+Until now run was set by the reset, so in power-down the gated clock reached all eleven
+flops, and their clock inverters switched at 1 MHz. We split the DVDD current of the ipd bench
+(whole macro in power-down, clock running, average over 20 to 30 us) into leakage, measured
+with CLK held low (a scratch copy of `benches/ipd.sp` with the clock source replaced by a
+grounded driver), and clocking, the difference. The kit cells are simulated as transistors
+(schematic, no extraction). tt runs at 70 C, as the ipd row does.
+
+| RTL | corner | DVDD current, nA | CLK held low (leakage), nA | clocking, nA |
+|---|---|---|---|---|
+| run set in reset | ff_hot (DVDD 1.62 V) | 160.62 | 1.26 | 159.36 |
+| run set in reset | tt (DVDD 1.8 V) | 174.03 | 0.57 | 173.46 |
+| run set in reset | ss_cold (DVDD 1.98 V) | 187.42 | | |
+| run cleared in reset | ff_hot | 1.375 | 1.328 | 0.05 |
+| run cleared in reset | tt | 0.621 | 0.591 | 0.03 |
+| run cleared in reset | ss_cold | 0.853 | | |
+
+Runs: the old RTL in a scratch copy of the tree, `signoff sim signoff/dogwood.toml ipd --corner
+C` into `build/sim_ipd_{ff,tt,ss}_old`, and the clock-held-low deck into
+`build/sim_ipdnoclk_ff_old` and `build/sim_ipdnoclk_tt70_old` (`--at temp=70`). The present
+RTL: `build/sim_ipd_ff_new`, `build/sim_ipd_tt_new`, `build/sim_ipd_ss_new`,
+`build/sim_ipdnoclk_ff_new` and `build/sim_ipdnoclk_tt70_new`. The clocking figures are
+differences of two runs. The dfbbn and or3b cells leak 0.07 nA more than the dfstp and
+clkinv that they replace, at ff_hot.
+
+Closing the gate in reset removes 99 % of the sequencer's power-down current, so we keep it.
+
+## Whole-macro benches after the change
+
+| bench | corner | result | run |
+|---|---|---|---|
+| startup | tt | baseline within 2 mV at 38.4 us, READY at 79.505 us (chip reset released at 20 us, clock from 12 us) | build/sim_startup_tt_new |
