@@ -5,7 +5,11 @@ module seq_tb;
   localparam real HALF      = 500.0;
   localparam int  HOLD_EDGE = 16;   // CFRST falls on this edge after release
   localparam int  READY_EDGE = 60;  // READY rises on this edge after release
+`ifdef GATES
+  localparam real SETTLE    = 5.0;  // ns allowed for an output to follow, unit cell delays
+`else
   localparam real SETTLE    = 2.0;  // ns allowed for an output to follow
+`endif
 
   real  in_current = 0.0;
   real  avdd = 1.8;
@@ -82,7 +86,13 @@ module seq_tb;
   int gclk_edges = 0;
   int flop_changes = 0;
   always @(posedge dut.u_seq.gclk) gclk_edges++;
-  always @(dut.u_seq.count or dut.u_seq.sync1 or dut.u_seq.sync2) flop_changes++;
+`ifdef GATES
+  wire [5:0] count = {dut.u_seq.\count[5] , dut.u_seq.\count[4] , dut.u_seq.\count[3] ,
+                      dut.u_seq.\count[2] , dut.u_seq.\count[1] , dut.u_seq.\count[0] };
+`else
+  wire [5:0] count = dut.u_seq.count;
+`endif
+  always @(count or dut.u_seq.sync1 or dut.u_seq.sync2) flop_changes++;
 
   // HELPERS
   task automatic wait_edges(input int n);
@@ -130,12 +140,12 @@ module seq_tb;
     logic [5:0] start_count;
     start_gclk = gclk_edges;
     start_flops = flop_changes;
-    start_count = dut.u_seq.count;
+    start_count = count;
     wait_edges(cycles);
     #(HALF / 2);
     check(gclk_edges == start_gclk,
           $sformatf("%0d gated clock edges after READY %s", gclk_edges - start_gclk, where));
-    check(flop_changes == start_flops && dut.u_seq.count === start_count,
+    check(flop_changes == start_flops && count === start_count,
           {"flops changed after READY ", where});
     check(ready === 1'b1 && dut.cfrst === 1'b0, {"outputs moved after READY ", where});
   endtask

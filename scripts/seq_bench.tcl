@@ -1,5 +1,6 @@
 # The sequencer's logic benches in Icarus: the self-checking bench around the model,
-# and the reset test on the RTL and on the synthesised netlist of kit cells.
+# with the RTL and with the synthesised netlist of kit cells inside it, and the reset
+# test on both.
 # Run from the repository root: tclsh scripts/seq_bench.tcl [DIR]
 # DIR defaults to $SIGNOFF_DIR. Prints failures = N and unknown_outputs = N.
 
@@ -74,24 +75,31 @@ proc seqbench::main {argv} {
 
     # COMPILE
     set sv {iverilog -g2012}
-    run $dir/compile_tb.log {*}$sv -o $dir/seq_tb.vvp \
+    set cells [list $gates $kit/primitives.v $kit/sky130_fd_sc_hd.v]
+    set unit {-DFUNCTIONAL -DUNIT_DELAY=#1}
+    run $dir/compile_tb_rtl.log {*}$sv -o $dir/tb_rtl.vvp \
         $root/benches/seq_tb.sv $root/model/dogwood_fe.sv $root/rtl/seq.sv
+    run $dir/compile_tb_gates.log {*}$sv -DGATES {*}$unit -o $dir/tb_gates.vvp \
+        $root/benches/seq_tb.sv $root/model/dogwood_fe.sv {*}$cells
     run $dir/compile_reset_rtl.log {*}$sv -o $dir/reset_rtl.vvp \
         $root/benches/seq_reset_tb.sv $root/rtl/seq.sv
-    run $dir/compile_reset_gates.log {*}$sv -DFUNCTIONAL -DUNIT_DELAY=#1 -o $dir/reset_gates.vvp \
-        $root/benches/seq_reset_tb.sv $gates $kit/primitives.v $kit/sky130_fd_sc_hd.v
+    run $dir/compile_reset_gates.log {*}$sv {*}$unit -o $dir/reset_gates.vvp \
+        $root/benches/seq_reset_tb.sv {*}$cells
 
     # SELF-CHECKING BENCH AROUND THE MODEL
-    set log $dir/seq_tb.log
-    set out [run $log vvp -n $dir/seq_tb.vvp]
-    if {[catch {read_counts $out {checks failures} "seq_tb: done"} counts]} {
-        die "$log: $counts"
+    set failures 0
+    foreach netlist {rtl gates} {
+        set log $dir/tb_$netlist.log
+        set out [run $log vvp -n $dir/tb_$netlist.vvp]
+        if {[catch {read_counts $out {checks failures} "seq_tb: done"} counts]} {
+            die "$log: $counts"
+        }
+        if {[dict get $counts checks] < 200} {
+            die "$log: only [dict get $counts checks] checks made"
+        }
+        incr failures [dict get $counts failures]
+        puts "bench $netlist: [dict get $counts checks] checks, [dict get $counts failures] failures"
     }
-    if {[dict get $counts checks] < 200} {
-        die "$log: only [dict get $counts checks] checks made"
-    }
-    set failures [dict get $counts failures]
-    puts "seq_tb: [dict get $counts checks] checks, $failures failures"
 
     # RESET TEST, EVERY POWER-UP CASE ON BOTH NETLISTS
     set unknown 0

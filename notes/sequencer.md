@@ -29,7 +29,9 @@ written behaviourally only outside `SYNTHESIS`.
 ## Logic benches
 
 `signoff sim signoff/dogwood.toml seq` (or `make seq-test`) runs `scripts/seq_bench.tcl`, which
-builds the synthesised netlist with `make seq` and runs two benches in Icarus:
+builds the synthesised netlist with `make seq` and runs two benches in Icarus, each on the RTL
+and on `build/seq/seq_syn.v` with the kit's Verilog models (`primitives.v` and
+`sky130_fd_sc_hd.v`, `-DFUNCTIONAL -DUNIT_DELAY=#1`), whose flops start at X:
 
 - `benches/seq_tb.sv` drives the model `model/dogwood_fe.sv`, with the sequencer's RTL inside,
   and counts edges after each release. It checks CFRST on edge 16 and READY on edge 60, each once
@@ -39,15 +41,14 @@ builds the synthesised netlist with `make seq` and runs two benches in Icarus:
   edge once it runs; PD at power-up with no clock; PD and RST_N overlapping. Outputs must reach
   their reset levels within 2 ns and stay there while a reset is held, and no gated clock edge
   may reach the flops in reset or after READY (posedges of `u_seq.gclk`, and any change of the
-  count and synchroniser flops). It prints `failures = N` over 249 checks.
+  count and synchroniser flops). It prints `failures = N` over 259 checks (261 on the netlist,
+  where an output may take 5 ns instead of 2 ns to follow).
 - `benches/seq_reset_tb.sv` holds PD or RST_N from power-up with the clock stopped low, stopped
   high or running, then runs through a release, READY, the clock stopping and the other reset.
-  It samples CFRST and READY 282 times and counts each X or Z. It runs on the RTL and on
-  `build/seq/seq_syn.v` with the kit's Verilog models (`primitives.v` and `sky130_fd_sc_hd.v`,
-  `-DFUNCTIONAL -DUNIT_DELAY=#1`), whose flops start at X. A netlist that has no READY 70 us after
-  the release also counts as a failure.
+  It samples CFRST and READY 282 times in each of the six cases and counts each X or Z. A
+  netlist that has no READY 70 us after the release also counts as a failure.
 
-The script prints `failures` and `unknown_outputs`, which signoff reads as `seq.failures` and
+The script prints `failures` (both benches, both netlists) and `unknown_outputs`, which signoff reads as `seq.failures` and
 `seq.unknown_outputs`. It exits non-zero when a compile or a run fails or a count is missing,
 repeated or garbled (tests in `tests/test_seq_bench.tcl`).
 
@@ -55,7 +56,10 @@ Results from `signoff sim signoff/dogwood.toml seq --out build/sim_seq` on the p
 0 failures and 0 unknown outputs.
 
 The planted fault `tests/faults/seq_ready_early.patch` raises READY on edge 59. On a patched
-copy the bench gives 22 failures (`tclsh scripts/seq_bench.tcl` after `make seq`).
+copy of the tree, `signoff sim signoff/dogwood.toml seq` gave 22 failures and missed the
+seq_bench row (with the bench on the RTL alone, before the netlist run was added to it). A
+scratch configuration holding only the seq bench, the seq_bench row and this fault gave
+`PASS faults` with `signoff run --only faults,spec`.
 
 ## Power-down current on DVDD
 
