@@ -56,8 +56,8 @@ Results from `signoff sim signoff/dogwood.toml seq --out build/sim_seq` on the p
 0 failures and 0 unknown outputs.
 
 The planted fault `tests/faults/seq_ready_early.patch` raises READY on edge 59. On a patched
-copy of the tree, `signoff sim signoff/dogwood.toml seq` gave 22 failures and missed the
-seq_bench row (with the bench on the RTL alone, before the netlist run was added to it). A
+copy of the tree, `signoff sim signoff/dogwood.toml seq --out build/sim_seq_fault` gave 44
+failures (22 on the RTL, 22 on the netlist) and missed the seq_bench row. A
 scratch configuration holding only the seq bench, the seq_bench row and this fault gave
 `PASS faults` with `signoff run --only faults,spec`.
 
@@ -68,7 +68,8 @@ flops, and their clock inverters switched at 1 MHz. We split the DVDD current of
 (whole macro in power-down, clock running, average over 20 to 30 us) into leakage, measured
 with CLK held low (a scratch copy of `benches/ipd.sp` with the clock source replaced by a
 grounded driver), and clocking, the difference. The kit cells are simulated as transistors
-(schematic, no extraction). tt runs at 70 C, as the ipd row does.
+(their schematics, no extraction), the core extracted and the other analog blocks as
+schematics. tt runs at 70 C, as the ipd row does.
 
 | RTL | corner | DVDD current, nA | CLK held low (leakage), nA | clocking, nA |
 |---|---|---|---|---|
@@ -93,4 +94,10 @@ Closing the gate in reset removes 99 % of the sequencer's power-down current, so
 
 | bench | corner | result | run |
 |---|---|---|---|
+| wake | tt | CFRST at the AVDD level opens 15.5 us after the release (wake_swf_open, 15 to 17 us), READY at 59.5 us, gain error 0.313 % (wake_gain), baseline error 0.041 mV (wake_baseline) | build/sim_wake_tt_new |
 | startup | tt | baseline within 2 mV at 38.4 us, READY at 79.505 us (chip reset released at 20 us, clock from 12 us) | build/sim_startup_tt_new |
+| ipd | ff_hot, tt, ss_cold | AVDD 0.691, 0.354 and 0.208 nA (at most 50) | build/sim_ipd_{ff,tt,ss}_new |
+
+The runs are `signoff sim signoff/dogwood.toml BENCH --corner C --out RUN`, with the core
+extracted, every other analog block its schematic and the sequencer the kit cells'
+transistors from `build/seq/seq.sp`.
