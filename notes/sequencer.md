@@ -95,7 +95,11 @@ Closing the gate in reset removes 99 % of the sequencer's power-down current, so
 | bench | corner | result | run |
 |---|---|---|---|
 | wake | tt | CFRST at the AVDD level opens 15.5 us after the release (wake_swf_open, 15 to 17 us), READY at 59.5 us, gain error 0.313 % (wake_gain), baseline error 0.041 mV (wake_baseline) | build/sim_wake_tt_new |
+| wake | ss_cold | 15.504 us, READY at 59.5 us, 0.242 %, 0.037 mV | build/sim_wake_ss_new |
+| wake | ff_hot | 15.5 us, READY at 59.5 us, 0.410 %, 0.035 mV | build/sim_wake_ff_new |
 | startup | tt | baseline within 2 mV at 38.4 us, READY at 79.505 us (chip reset released at 20 us, clock from 12 us) | build/sim_startup_tt_new |
+| startup | ss_cold | 39.14 us, READY at 79.505 us | build/sim_startup_ss_new |
+| startup | ff_hot | 37.54 us, READY at 79.505 us | build/sim_startup_ff_new |
 | ipd | ff_hot, tt, ss_cold | AVDD 0.691, 0.354 and 0.208 nA (at most 50) | build/sim_ipd_{ff,tt,ss}_new |
 
 The runs are `signoff sim signoff/dogwood.toml BENCH --corner C --out RUN`, with the core
