@@ -11,7 +11,7 @@ CORNER   ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists seq layout layout-png pulse bench curves crossings test test-meas signoff clean
+.PHONY: all netlists seq seq-test layout layout-png pulse bench curves crossings test test-meas signoff clean
 
 all: netlists seq layout
 
@@ -33,6 +33,11 @@ build/seq/seq_syn.v: rtl/seq.sv scripts/synth_seq.tcl
 
 $(SEQ): build/seq/seq_syn.v scripts/seq_spice.tcl
 	tclsh scripts/seq_spice.tcl
+
+# the sequencer's logic benches in Icarus, and the tests of their log reader
+seq-test: seq
+	tclsh tests/test_seq_bench.tcl
+	tclsh scripts/seq_bench.tcl build/seq_test
 
 # LAYOUT: the core, drawn by a Magic script
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -86,8 +91,6 @@ flow:
 test-flow:
 	tclsh tests/test_flow.tcl
 
-test: test-flow
-
 # The routed sequencer's picture (KLayout), from the last `make flow`
 flow-png:
 	$(PYTHON_EXE) scripts/plot_layout.py build/flow/orfs/results/sky130hd/seq/base/6_final.gds doc/seq_layout.png
@@ -95,8 +98,9 @@ flow-png:
 # TESTS
 test: all test-meas signoff
 
+# every Tcl test file: measurements, the sequencer bench's and the flow's readers
 test-meas:
-	tclsh tests/test_meas.tcl
+	@for t in tests/test_*.tcl; do echo "== $$t"; tclsh $$t || exit 1; done
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
