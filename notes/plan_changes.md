@@ -55,3 +55,25 @@ plates. Every unit has the same skirt, so C_O/C_F holds at 24 within 0.22 %.
 ENC 204 / 209 / 228 e- at ss_cold / tt / ff_hot. Ripple 268 e- at ss_cold. Gain shift 0.42 %.
 INL 0.115 % FS. Phase margins are at least 69 deg (shaper, ff_hot). Wake-up gain error is 0.41 %
 and baseline error 0.04 mV. Start-up takes 39 us.
+
+## The sequencer's clock gate
+The plan gates the sequencer's clock off once READY is high. Its first cut set the gate's
+enable in reset, so in power-down CLK still reached all eleven flops, and their clock
+inverters drew about 160 nA from DVDD at ff_hot (99 % of the DVDD current in power-down).
+The gate is now also shut in reset:
+
+- gclk = CLK and run (sky130_fd_sc_hd__and2_4, as before).
+- run is a flop on the falling edge of gclk (sky130_fd_sc_hd__dfbbn_1) with D = not READY,
+  cleared asynchronously by the reset (PD high or RST_N low) and set asynchronously while
+  set_n is low.
+- set_n = CLK or READY or not (RST_N and not PD) (sky130_fd_sc_hd__or3b_1): after a release,
+  run is set in the first CLK-low half, so the first rising CLK edge after the release is the
+  first gated edge, and the counts (CFRST falls on edge 16, READY rises on edge 60) are as
+  before.
+- Once READY is high, run falls on the next falling gclk edge and set_n stays high.
+
+In reset and after READY, CLK reaches only one input of u_cg and one of u_set. run changes
+only while CLK is low. A release within a gate delay of a rising CLK edge can leave run late
+or metastable and give a short first gclk pulse. Only sync1 then has a D input that differs
+from its output, and the synchroniser's second stage absorbs it as it would a late release.
+The sequencer is 32 cells. DVDD current in power-down at 70 C falls to 1.4 nA at ff_hot.
