@@ -1,7 +1,38 @@
-// dogwood_fe: timed real-number model of the macro (skeleton: pins and the
-// sequencer; the analog equations follow).
+// dogwood_fe: timed real-number model of the macro, for the chip's own
+// simulations.
+//
+// The channel is a chain of the blocks' laws, stepped every H_NS ns:
+//
+//   IN --[charge amplifier: closed-loop rise K_csa]--> i_fb into IN's node
+//        C_eff dv/dt = i_fb - I_M1(v) - i_sw(v)            (v: CSAOUT)
+//   SHIN current  i_shin = C_O dv/dt + I_M2(v)             (N-fold copy)
+//   SHOUT = -R_F2 i_shin / ((1 + tau2 s) R(s))               (transimpedance shaper)
+//   OA    = -A_I SHOUT / ((1 + tau3 s) R'(s))                (active integrator)
+//   OUT   = OA / (1 + tau_out s) + AVDD ripple              (R_OUT (C_OUT + 2 pF))
+//
+// Each stage is its feedback network around an op-amp of finite
+// gain-bandwidth: the network's pole (tau2 = R_F2 C_F2, tau3 = R4 C3, moved a
+// little by the loop) times the stage's closed-loop rise R(s) = 1 + a1 s +
+// a2 s^2 (its poles real or complex). The charge amplifier's loop likewise
+// passes the detector's current on through 1/(1 + a1 s + a2 s^2). Each is
+// fitted to its block's AC response at the corner (driven and loaded as in
+// the channel); the output pole is the integrator's passives'. The rises
+// (about 80 to 100 ns in the charge amplifier and the shaper) set 0.2 us of
+// the 1 us peaking time; the passives alone peak at 0.8 us.
+//
+// Parameters: +params=FILE reads "name value" lines written by the model bench
+// (scripts/model.tcl) from block simulations of the extracted core and the
+// other blocks' schematics at one corner. Without a file the defaults below
+// hold; they are that bench's parameters at tt (signoff sim
+// signoff/dogwood.toml model --corner tt --out build/sim_model_tt).
+// Noise: +noise turns it on, +seed=N sets the seed of $dist_normal (default
+// SEED). Off by default.
 `timescale 1ns/1ps
-module dogwood_fe (
+module dogwood_fe #(
+  parameter real    H_NS   = 1.0,   // time step, ns
+  parameter integer SEED   = 1,     // seed of the noise generators
+  parameter bit     NOISE  = 1'b0   // noise on without the plusarg
+) (
   input  real  IN,     // current drawn out of IN by the detector, A: I_DET plus signal pulses
   output real  OUT,    // shaped output, V
   input  real  AVDD,   // analog supply, V
@@ -15,5 +46,357 @@ module dogwood_fe (
   // the sequencer's own RTL
   seq u_seq (.clk(CLK), .rst_n(RST_N), .pd(PD), .cfrst(cfrst), .ready(READY));
 
-  initial OUT = 0.0;
+  localparam real K_B = 1.380649e-23;
+  localparam real Q_E = 1.602176634e-19;
+  localparam real PI  = 3.14159265358979;
+
+  // ---------------------------------------------------------------------
+  // PARAMETERS (defaults: the model bench at tt, see the header)
+  // ---------------------------------------------------------------------
+  real temp_c    = 27;             // temperature, C
+  real avdd_nom  = 1.8;            // AVDD of the corner, V
+  real v_in      = 0.535346;       // IN's level (the charge amplifier's input), V
+  real vgg       = 0;              // VGG, V
+  // M1, the reset: EKV law, body on the source (continuous-reset theory,
+  // section 2.2 uses its strong-inversion square law)
+  //   I_M1 = I_S [ F((V_SG - V_T) / (n U_T)) - F((V_SG - V_T) / (n U_T) - V_SD / U_T) ],
+  //   F(x) = ln^2(1 + e^(x/2))
+  real ekv_is    = 6.79829e-09;    // specific current, A
+  real ekv_vt    = 0.966293;       // threshold, V
+  real ekv_n     = 1.9137;         // slope factor
+  real n_i       = 24.0128;        // I_M2 / I_M1: the 24 units of M2
+  real c_f       = 3.13215e-13;    // C_F with its wiring, F
+  real n_c       = 23.9681;        // C_O / C_F
+  real r_sw      = 998586;         // SWF + RSW when closed, ohm
+  // charge amplifier: share of the charge passed on (relative to C_O/C_F) and rise
+  real csa_k0    = 1.00243;
+  real csa_a1    = 4.56129e-08;    // s
+  real csa_a2    = 6.80289e-16;    // s^2
+  // shaper: R_F2, its pole tau2 and its rise
+  real sh_r      = 167596;         // ohm
+  real sh_tau    = 9.5418e-07;     // s
+  real sh_a1     = 2.35685e-08;    // s
+  real sh_a2     = 7.40447e-16;    // s^2
+  // integrator: A_I = R4/R3, its pole tau3 and its rise (first order when
+  // int_a2 is 0), and the output pole R_OUT (C_OUT + 2 pF), with the op-amp's
+  // output resistance in series with R_OUT
+  real int_a     = 4.23889;
+  real int_tau   = 6.80524e-07;    // s
+  real int_a1    = 3.01931e-08;    // s
+  real int_a2    = 0;              // s^2
+  real int_tauo  = 9.75485e-08;    // s
+  // OUT: level with no current into SHIN (baseline = out0 + the chain's DC
+  // gain times N I_DET), and in power-down
+  real out0      = 0.537131;       // V
+  real out_pd    = 3.01168e-08;    // V
+  // AVDD to OUT at rip_f: in phase and in quadrature
+  real rip_re    = 0.00985899;
+  real rip_im    = -0.00523826;
+  real rip_f     = 1e+06;          // Hz
+  // noise: the channel's .noise density at OUT (total over 10 Hz to 100 MHz)
+  // referred to IN as a white current, less M1's stationary share, which the
+  // model makes itself from g_m1(t)
+  real noise_sin = 1.1594e-27;     // A^2/Hz, one-sided
+  real m1_aeta   = 0.956849;       // alpha_1 eta_1 of M1's white noise, 4kT alpha eta g_m1
+
+  // ---------------------------------------------------------------------
+  // STATE
+  // ---------------------------------------------------------------------
+  real h;                     // step, s
+  real u_t;                   // kT/q
+  real c_eff;                 // C_F / csa_k0: finite loop gain seen as a larger C_F
+  real csaout;                // CSAOUT, V
+  real i_m1, i_shin;          // M1's current and the current into SHIN, A
+  real shout_dev;             // SHOUT less its level at no current, V
+  real oa_dev;                // integrator op-amp output less its level, V
+  real x_sh, x_int, x_out;    // the three first-order states
+  real a_sh, a_int, a_out;    // their exact step factors 1 - e^(-h/tau)
+  real avdd_prev;
+  bit  noise_on;
+  integer seed;
+  bit  was_down;
+
+  // three second-order sections (0 charge amplifier, 1 shaper, 2 integrator),
+  // k0 / (1 + a1 s + a2 s^2), stepped exactly for an input held over the step
+  // (real or complex poles alike):
+  // state (y, y'/w0) with x[n+1] = Phi x[n] + Gam u[n], Phi = e^(A h) by its series
+  real p11 [0:2], p12 [0:2], p21 [0:2], p22 [0:2], g1 [0:2], g2 [0:2];
+  real s1 [0:2], s2 [0:2], sk [0:2];
+
+  // ---------------------------------------------------------------------
+  // LAWS
+  // ---------------------------------------------------------------------
+  function automatic real softplus(input real x);   // ln(1 + e^x)
+    if (x > 40.0) softplus = x;
+    else if (x < -40.0) softplus = $exp(x);
+    else softplus = $ln(1.0 + $exp(x));
+  endfunction
+
+  function automatic real sigm(input real x);       // e^x / (1 + e^x)
+    sigm = 1.0 / (1.0 + $exp(-x));
+  endfunction
+
+  // M1's drain current with CSAOUT at v (source) and IN at v_in (drain)
+  function automatic real m1_current(input real v);
+    real xf, xr, lf, lr;
+    xf = (v - vgg - ekv_vt) / (ekv_n * u_t);
+    xr = xf - (v - v_in) / u_t;
+    lf = softplus(xf / 2.0);
+    lr = softplus(xr / 2.0);
+    m1_current = ekv_is * (lf * lf - lr * lr);
+  endfunction
+
+  // its conductance dI/dv: the transconductance g_m1 that the signal charge
+  // raises (section 2.2: the discharge speeds up with the charge)
+  function automatic real m1_conductance(input real v);
+    real xf, xr;
+    xf = (v - vgg - ekv_vt) / (ekv_n * u_t);
+    xr = xf - (v - v_in) / u_t;
+    m1_conductance = ekv_is * (softplus(xf / 2.0) * sigm(xf / 2.0) / (ekv_n * u_t)
+                   - softplus(xr / 2.0) * sigm(xr / 2.0) * (1.0 / (ekv_n * u_t) - 1.0 / u_t));
+  endfunction
+
+  // CSAOUT at which M1 carries i (the operating point for a leakage), by Newton
+  // from the saturated law's inverse
+  function automatic real m1_level(input real i);
+    real v, f, g;
+    integer k;
+    if (i < 1e-15) i = 1e-15;
+    v = vgg + ekv_vt + 2.0 * ekv_n * u_t * $ln($exp($sqrt(i / ekv_is)) - 1.0);
+    for (k = 0; k < 30; k++) begin
+      f = m1_current(v) - i;
+      g = m1_conductance(v);
+      if (g > 0.0) v = v - f / g;
+    end
+    m1_level = v;
+  endfunction
+
+  // ---------------------------------------------------------------------
+  // SECOND-ORDER SECTIONS
+  // ---------------------------------------------------------------------
+  task automatic section_init(input integer s, input real k0, input real a1, input real a2);
+    real w0, m11, m12, m21, m22, t11, t12, t21, t22, q11, q12, q21, q22, e11, e12, e21, e22;
+    real f;
+    integer k;
+    sk[s] = k0;
+    s1[s] = 0.0; s2[s] = 0.0;
+    if (a1 <= 0.0 || a2 < 0.0) $fatal(1, "dogwood_fe: unstable section %0d: a1 %g, a2 %g", s, a1, a2);
+    if (a2 < 1e-6 * a1 * a1) begin
+      // first order, k0 / (1 + a1 s), stepped exactly
+      p11[s] = $exp(-h / a1); p12[s] = 0.0; p21[s] = 0.0; p22[s] = 0.0;
+      g1[s] = k0 * (1.0 - p11[s]); g2[s] = 0.0;
+      return;
+    end
+    w0 = 1.0 / $sqrt(a2);
+    // A in the scaled state (y, y'/w0): [0 w0; -w0 -a1/a2]
+    m11 = 0.0;  m12 = w0 * h;  m21 = -w0 * h;  m22 = -a1 / a2 * h;
+    // Phi = sum (Ah)^k / k!, Q = sum (Ah)^k / (k+1)!  (so Gam = h Q B)
+    e11 = 1.0; e12 = 0.0; e21 = 0.0; e22 = 1.0;       // running term (Ah)^k / k!
+    p11[s] = 1.0; p12[s] = 0.0; p21[s] = 0.0; p22[s] = 1.0;
+    q11 = 1.0; q12 = 0.0; q21 = 0.0; q22 = 1.0;
+    for (k = 1; k < 30; k++) begin
+      t11 = (e11 * m11 + e12 * m21) / k;  t12 = (e11 * m12 + e12 * m22) / k;
+      t21 = (e21 * m11 + e22 * m21) / k;  t22 = (e21 * m12 + e22 * m22) / k;
+      e11 = t11; e12 = t12; e21 = t21; e22 = t22;
+      p11[s] += e11; p12[s] += e12; p21[s] += e21; p22[s] += e22;
+      f = 1.0 / (k + 1);
+      q11 += e11 * f; q12 += e12 * f; q21 += e21 * f; q22 += e22 * f;
+    end
+    // B = [0; k0 w0] in the scaled state (y'' = (k0 u - y - a1 y') / a2)
+    g1[s] = q12 * k0 * w0 * h;
+    g2[s] = q22 * k0 * w0 * h;
+  endtask
+
+  task automatic section_settle(input integer s, input real u);
+    s1[s] = sk[s] * u;
+    s2[s] = 0.0;
+  endtask
+
+  task automatic section_step(input integer s, input real u);
+    real n1, n2;
+    n1 = p11[s] * s1[s] + p12[s] * s2[s] + g1[s] * u;
+    n2 = p21[s] * s1[s] + p22[s] * s2[s] + g2[s] * u;
+    s1[s] = n1;
+    s2[s] = n2;
+  endtask
+
+  // ---------------------------------------------------------------------
+  // PARAMETER FILE
+  // ---------------------------------------------------------------------
+  task automatic read_params(input string path);
+    integer fd, count;
+    string name;
+    real value;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "dogwood_fe: cannot read parameter file %s", path);
+    count = 0;
+    while ($fscanf(fd, "%s %f\n", name, value) == 2) begin
+      count++;
+      if      (name == "temp_c")    temp_c = value;
+      else if (name == "avdd_nom")  avdd_nom = value;
+      else if (name == "v_in")      v_in = value;
+      else if (name == "vgg")       vgg = value;
+      else if (name == "ekv_is")    ekv_is = value;
+      else if (name == "ekv_vt")    ekv_vt = value;
+      else if (name == "ekv_n")     ekv_n = value;
+      else if (name == "n_i")       n_i = value;
+      else if (name == "c_f")       c_f = value;
+      else if (name == "n_c")       n_c = value;
+      else if (name == "r_sw")      r_sw = value;
+      else if (name == "csa_k0")    csa_k0 = value;
+      else if (name == "csa_a1")    csa_a1 = value;
+      else if (name == "csa_a2")    csa_a2 = value;
+      else if (name == "sh_r")      sh_r = value;
+      else if (name == "sh_tau")    sh_tau = value;
+      else if (name == "sh_a1")     sh_a1 = value;
+      else if (name == "sh_a2")     sh_a2 = value;
+      else if (name == "int_a")     int_a = value;
+      else if (name == "int_tau")   int_tau = value;
+      else if (name == "int_a1")    int_a1 = value;
+      else if (name == "int_a2")    int_a2 = value;
+      else if (name == "int_tauo")  int_tauo = value;
+      else if (name == "out0")      out0 = value;
+      else if (name == "out_pd")    out_pd = value;
+      else if (name == "rip_re")    rip_re = value;
+      else if (name == "rip_im")    rip_im = value;
+      else if (name == "rip_f")     rip_f = value;
+      else if (name == "noise_sin") noise_sin = value;
+      else if (name == "m1_aeta")   m1_aeta = value;
+      else $fatal(1, "dogwood_fe: unknown parameter %s in %s", name, path);
+    end
+    if (!$feof(fd)) $fatal(1, "dogwood_fe: unreadable line in %s after %0d parameters", path, count);
+    $fclose(fd);
+    if (count == 0) $fatal(1, "dogwood_fe: no parameters in %s", path);
+  endtask
+
+  // ---------------------------------------------------------------------
+  // OPERATING POINT: every state settled for the current in IN
+  // ---------------------------------------------------------------------
+  task automatic settle(input real i_det, input bit switch_closed);
+    if (switch_closed) csaout = v_in + i_det * r_sw;
+    else               csaout = m1_level(i_det);
+    i_m1 = m1_current(csaout);
+    i_shin = n_i * i_m1;
+    section_settle(0, i_det);
+    section_settle(1, i_shin);
+    x_sh = s1[1];
+    shout_dev = -x_sh;
+    section_settle(2, -shout_dev);
+    x_int = s1[2];
+    oa_dev = x_int;
+    x_out = oa_dev;
+  endtask
+
+  // ---------------------------------------------------------------------
+  // START
+  // ---------------------------------------------------------------------
+  string params_path;
+  integer seed_arg;
+
+  initial begin
+    if ($value$plusargs("params=%s", params_path)) read_params(params_path);
+    seed = SEED;
+    if ($value$plusargs("seed=%d", seed_arg)) seed = seed_arg;
+    noise_on = NOISE || $test$plusargs("noise");
+    h = H_NS * 1e-9;
+    u_t = K_B * (temp_c + 273.15) / Q_E;
+    c_eff = c_f / csa_k0;
+    a_sh = 1.0 - $exp(-h / sh_tau);
+    a_int = 1.0 - $exp(-h / int_tau);
+    a_out = 1.0 - $exp(-h / int_tauo);
+    section_init(0, 1.0, csa_a1, csa_a2);   // its share csa_k0 is in C_eff
+    section_init(1, sh_r, sh_a1, sh_a2);
+    section_init(2, int_a, int_a1, int_a2);
+    // like a .op of the active channel: settled for IN at time 0, switch open
+    #0;
+    settle(IN, 1'b0);
+    avdd_prev = AVDD;
+    was_down = 1'b0;
+    OUT = out0 + x_out;
+  end
+
+  // ---------------------------------------------------------------------
+  // THE STEP
+  // ---------------------------------------------------------------------
+  real i_in, i_fb, i_sw_g, f, g, dv, v_old, i_m1_avg, i_n1, i_nr, ripple, sigma;
+
+  always begin
+    #(H_NS);
+    if (PD !== 1'b0 || AVDD < 0.5 * avdd_nom) begin
+      // power-down (or no supply): the amplifiers are off, OUT at its
+      // power-down level; CSAOUT collapses to IN, the filters to no current
+      csaout = v_in;
+      i_m1 = 0.0;
+      i_shin = 0.0;
+      section_settle(0, 0.0);
+      section_settle(1, 0.0);
+      section_settle(2, 0.0);
+      x_sh = 0.0; x_int = 0.0;
+      x_out = out_pd - out0;           // OUT starts from here at release
+      shout_dev = 0.0; oa_dev = 0.0;
+      OUT = out_pd;
+      was_down = 1'b1;
+    end else begin
+      // NOISE: white at IN (sized from .noise) and M1's own, 4kT alpha eta
+      // g_m1(t): non-stationary, as the signal's reset current raises g_m1
+      // (continuous-reset theory, section 2.4.2). A one-sided density S over
+      // a step h is a sample of variance S / (2 h).
+      i_nr = 0.0; i_n1 = 0.0;
+      if (noise_on) begin
+        sigma = $sqrt(noise_sin / (2.0 * h));
+        i_nr = sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
+        g = m1_conductance(csaout);
+        if (g < 0.0) g = 0.0;
+        sigma = $sqrt(4.0 * K_B * (temp_c + 273.15) * m1_aeta * g / (2.0 * h));
+        i_n1 = sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
+      end
+
+      // CHARGE AMPLIFIER: the loop delivers into IN's node the current drawn
+      // out of it, through its closed-loop rise
+      i_in = IN + i_nr;
+      section_step(0, i_in);
+      i_fb = s1[0];
+
+      // RESET (continuous-reset theory, section 2.2): C_F is discharged by the
+      // saturated M1, C_eff dv/dt = i_fb - I_M1(v) - i_sw(v). For small charges
+      // this is an exponential of C_F / g_m1; larger ones raise g_m1 and speed
+      // the discharge up (the Riccati equation of the square law). Each step
+      // solves the equation linearised at v exactly. The switch SWF + RSW,
+      // closed while cfrst is high, holds CSAOUT at IN.
+      i_sw_g = (cfrst !== 1'b0) ? 1.0 / r_sw : 0.0;
+      v_old = csaout;
+      f = i_fb - m1_current(csaout) - i_sw_g * (csaout - v_in) - i_n1;
+      g = m1_conductance(csaout) + i_sw_g;
+      if (g * h / c_eff > 1e-9) dv = f / g * (1.0 - $exp(-g * h / c_eff));
+      else                      dv = f * h / c_eff;
+      csaout = v_old + dv;
+      // the step's mean M1 current, from its charge balance
+      i_m1_avg = i_fb - i_n1 - i_sw_g * (0.5 * (v_old + csaout) - v_in) - c_eff * dv / h;
+      i_m1 = m1_current(csaout);
+
+      // COMPENSATION (section 2.3): C_O = n_c C_F follows CSAOUT and M2 =
+      // n_i M1 follows M1, so SHIN receives n_c csa_k0 times the signal
+      // charge; the part of the reset current left over by n_i - n_c csa_k0 is
+      // the tail, spread over the reset's time
+      i_shin = n_c * c_f * dv / h + n_i * i_m1_avg;
+
+      // SHAPER: -R_F2 / ((1 + tau2 s) R(s)), each pole stepped exactly
+      section_step(1, i_shin);
+      x_sh = x_sh + a_sh * (s1[1] - x_sh);
+      shout_dev = -x_sh;
+
+      // INTEGRATOR: -A_I / ((1 + tau3 s) R'(s)) on SHOUT, then the output
+      // pole R_OUT (C_OUT + load)
+      section_step(2, -shout_dev);
+      x_int = x_int + a_int * (s1[2] - x_int);
+      oa_dev = x_int;
+      x_out = x_out + a_out * (oa_dev - x_out);
+
+      // AVDD RIPPLE through the coefficient measured at rip_f
+      ripple = rip_re * (AVDD - avdd_nom) + rip_im / (2.0 * PI * rip_f) * (AVDD - avdd_prev) / h;
+      OUT = out0 + x_out + ripple;
+      was_down = 1'b0;
+    end
+    avdd_prev = AVDD;
+  end
 endmodule

@@ -1,0 +1,57 @@
+dogwood-drain model block: the charge amplifier with the reset and its compensation, detector to SHIN
+* The detector (2 pF, I_DET) drives IN; fe_core and csa_amp with the bias and
+* the level shifters as in dogwood_afe; the shaper and the integrator load
+* SHIN as in the channel. VSHIN, a 0 V source between the core's SHIN and the
+* shaper's, reads the current that the core passes on. AC 1 A drawn out of IN:
+* i(VSHIN) is the charge gain, N C_O/C_F times the charge amplifier's share,
+* with its closed-loop rise.
+.include $ROOT/benches/fixture.sp
+.include $ROOT/spice/shaper.sp
+.include $ROOT/spice/integ.sp
+
+.param idet=1n
+
+* SUPPLIES AND REFERENCE
+VAVDD AVDD 0 {vdd}
+VDVDD DVDD 0 {dvdd}
+VREFSUP refsup 0 {vdd}
+IREF refsup IREF 1u
+
+* CONTROLS: active, reset switch open
+VPD pdsrc 0 0
+XPD PD pdsrc driver
+VRST rstsrc 0 0
+XRST CFRST rstsrc driver
+
+* DETECTOR AND THE AC SIGNAL, drawn out of IN
+VMARK mark 0 0
+XDET IN mark detector idet={idet} q=0
+IAC IN 0 DC 0 AC 1
+
+* THE CHANNEL'S FRONT, AS IN dogwood_afe
+xlspd PD pd_a pdb_a DVDD 0 AVDD 0 lvlshift
+xlsrst CFRST cfrst_a cfrstb_a DVDD 0 AVDD 0 lvlshift
+xbias IREF vinrep vgg ibcsa ibtia ibint pd_a pdb_a AVDD 0 bias
+xfe IN csaout fold vgg shin_core cfrst_a 0 fe_core
+xcsa fold csaout ibcsa pd_a pdb_a AVDD 0 csa_amp
+VSHIN shin_core shin 0
+
+* THE LOAD: SHAPER AND INTEGRATOR, 2 pF AT OUT
+xsh shin shout vinrep ibtia pd_a pdb_a AVDD 0 shaper
+xint shout out vinrep ibint pd_a pdb_a AVDD 0 integ
+CWVINREP vinrep 0 50f
+CWSHOUT shout 0 30f
+CWOUT out 0 30f
+CWCTL cfrst_a 0 20f
+COUT out 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 20 10k 30meg
+let h_re = real(i(VSHIN))
+let h_im = imag(i(VSHIN))
+wrdata csa_ac.dat h_re h_im
+.endc
+.end

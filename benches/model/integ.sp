@@ -1,0 +1,61 @@
+dogwood-drain model block: the integrator with its output pole, SHOUT to OUT, and its passives alone
+* The integrator as in the channel: driven by the shaper (itself fed by N I_DET
+* and AC 1 A into SHIN through C_O, as in the shaper's deck), its bias from
+* the bias cell, 2 pF and the wire at OUT. v(out)/v(shout) is its response
+* with the real source and load. Beside it, integ_fb (R3, R4 || C3, R_OUT,
+* C_OUT) around an ideal amplifier (gain 1e6), driven by 1 V AC and loaded the
+* same: the passives' response, by which the real one is divided to give the
+* op-amp's share.
+.include $ROOT/benches/fixture.sp
+.include $ROOT/spice/shaper.sp
+.include $ROOT/spice/integ.sp
+
+* SUPPLIES AND REFERENCE
+VAVDD AVDD 0 {vdd}
+VDVDD DVDD 0 {dvdd}
+VREFSUP refsup 0 {vdd}
+IREF refsup IREF 1u
+
+* CONTROLS: active
+VPD pdsrc 0 0
+XPD PD pdsrc driver
+xlspd PD pd_a pdb_a DVDD 0 AVDD 0 lvlshift
+xbias IREF vinrep vgg ibcsa ibtia ibint pd_a pdb_a AVDD 0 bias
+* the charge amplifier's 40 uA bias leg, its mirror diode stood in for by a
+* resistor that holds IBCSA about a V_SG below AVDD
+RIBCSA AVDD ibcsa 18k
+
+* SOURCE: the shaper, fed as in the channel
+ISRC 0 shin DC {nidet} AC 1
+CO shin cso {c_o}
+VCSO cso 0 {vcs}
+xsh shin shout vinrep ibtia pd_a pdb_a AVDD 0 shaper
+
+* THE INTEGRATOR, 2 pF AT OUT
+xint shout out vinrep ibint pd_a pdb_a AVDD 0 integ
+CWVINREP vinrep 0 50f
+CWSHOUT shout 0 30f
+CWOUT out 0 30f
+COUT out 0 2p
+
+* THE PASSIVES ALONE: integ_fb around an ideal amplifier, the same load
+VSI shi 0 DC {vshout} AC 1
+VREFI vrefi 0 {vshin}
+EOPI oai 0 vrefi sumi 1e6
+XFBI shi sumi oai outi 0 integ_fb
+CWOUTI outi 0 30f
+COUTI outi 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 20 10k 30meg
+let h = v(out) / v(shout)
+let h_re = real(h)
+let h_im = imag(h)
+let hi_re = real(v(outi))
+let hi_im = imag(v(outi))
+wrdata integ_ac.dat h_re h_im hi_re hi_im
+.endc
+.end

@@ -1,0 +1,39 @@
+dogwood-drain model block: the channel's output noise and its gain from IN, for the model's noise
+* The channel as in benches/enc.sp: .noise at OUT over 10 Hz to 100 MHz with
+* the detector's shot noise, input VMARK, whose 1 V drives q/10 ns = 1 uA/V
+* out of IN (q 10 fC). onoise over inoise is |v(out)/v(mark)|.
+.include $ROOT/benches/fixture.sp
+.include $ROOT/spice/shaper.sp
+.include $ROOT/spice/integ.sp
+.include $ROOT/spice/dogwood_fe.sp
+
+.param idet=1n q=10f
+
+* SUPPLIES AND REFERENCE
+VAVDD AVDD 0 {vdd}
+VDVDD DVDD 0 {dvdd}
+VREFSUP refsup 0 {vdd}
+IREF refsup IREF 1u
+
+* CONTROLS: active, reset switch open
+VPD pdsrc 0 0
+XPD PD pdsrc driver
+VRST rstsrc 0 0
+XRST CFRST rstsrc driver
+
+* DETECTOR AND THE AC INPUT
+VMARK mark 0 DC 0 AC 1
+XDET IN mark detector idet={idet} q={q}
+
+XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST dogwood_afe
+COUT OUT 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(OUT) VMARK dec 20 10 100meg 1
+setplot noise1
+wrdata noise.dat onoise_spectrum inoise_spectrum
+.endc
+.end

@@ -1,0 +1,57 @@
+dogwood-drain model block: the transimpedance shaper, SHIN to SHOUT, and its passives alone
+* The shaper as in the channel: its bias from the bias cell behind the PD level
+* shifter, SHIN fed by a current source (N I_DET at DC, nidet) through the
+* source impedance of C_O (c_o) to CSAOUT's level (vcs), and the integrator
+* with 2 pF at OUT as its load. Beside it, its feedback network shaper_fb
+* around an ideal amplifier (gain 1e6) on the same current: the passives'
+* response, by which the real one is divided to give the op-amp's share.
+.include $ROOT/benches/fixture.sp
+.include $ROOT/spice/shaper.sp
+.include $ROOT/spice/integ.sp
+
+* SUPPLIES AND REFERENCE
+VAVDD AVDD 0 {vdd}
+VDVDD DVDD 0 {dvdd}
+VREFSUP refsup 0 {vdd}
+IREF refsup IREF 1u
+
+* CONTROLS: active
+VPD pdsrc 0 0
+XPD PD pdsrc driver
+xlspd PD pd_a pdb_a DVDD 0 AVDD 0 lvlshift
+xbias IREF vinrep vgg ibcsa ibtia ibint pd_a pdb_a AVDD 0 bias
+* the charge amplifier's 40 uA bias leg, its mirror diode stood in for by a
+* resistor that holds IBCSA about a V_SG below AVDD
+RIBCSA AVDD ibcsa 18k
+
+* SOURCE: N I_DET and AC 1 A into SHIN, C_O to CSAOUT's level
+ISRC 0 shin DC {nidet} AC 1
+CO shin cso {c_o}
+VCSO cso 0 {vcs}
+
+* THE SHAPER, LOADED BY THE INTEGRATOR
+xsh shin shout vinrep ibtia pd_a pdb_a AVDD 0 shaper
+xint shout out vinrep ibint pd_a pdb_a AVDD 0 integ
+CWVINREP vinrep 0 50f
+CWSHOUT shout 0 30f
+CWOUT out 0 30f
+COUT out 0 2p
+
+* THE PASSIVES ALONE: shaper_fb around an ideal amplifier
+ISRCI 0 shini DC {nidet} AC 1
+VREFI vrefi 0 {vshin}
+EOPI shouti 0 vrefi shini 1e6
+XFBI shouti shini 0 shaper_fb
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 20 10k 30meg
+let z_re = real(v(shout))
+let z_im = imag(v(shout))
+let zi_re = real(v(shouti))
+let zi_im = imag(v(shouti))
+wrdata shaper_ac.dat z_re z_im zi_re zi_im
+.endc
+.end

@@ -1,0 +1,245 @@
+# The model bench: block simulations at one corner give the real-number model's
+# parameters; the model (model/dogwood_fe.sv, in Icarus) and the whole channel
+# on transistors (benches/pulse.sp) then each give the peak for 10 fC at 1 nA.
+#   tclsh scripts/model.tcl      (as signoff's command bench 'model', from the root)
+# Prints "name = number" lines; exits non-zero when a simulation or a measure
+# fails. Writes model.par, the model's parameters, in $SIGNOFF_DIR.
+
+source [file join [file dirname [file normalize [info script]]] model_lib.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "model: $name is not set"
+        exit 2
+    }
+}
+set dir $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set temp $env(SIGNOFF_TEMP)
+set vdd $env(SIGNOFF_VDD)
+set decks [file join $model::root benches model]
+set u_t [expr {$model::k_b * ($temp + 273.15) / $model::q_e}]
+set q_signal 10e-15
+# the band of the fits: the 1 us pulse's content
+set f_lo 10e3
+set f_hi 3e6
+set i_det 1e-9
+
+proc deck {name {params {}}} {
+    global dir decks header netlist
+    return [model::run_deck $dir $name [file join $decks $name.sp] $header $netlist $params]
+}
+
+proc table {deck file} {
+    global dir
+    return [meas::read_table [file join $dir $deck $file]]
+}
+
+proc main {} {
+    global dir u_t q_signal i_det temp vdd
+    set par [dict create temp_c $temp avdd_nom $vdd]
+
+    # LEVELS: the channel's operating point against I_DET, ripple, power-down
+    set log [deck levels]
+    set ops [dict create]
+    foreach op [model::echoed $log level_op 1] {
+        dict set ops [format %g [lindex [dict get $op key] 1]] $op
+    }
+    if {![dict exists $ops 1e-09]} {
+        error "levels: no operating point at 1 nA"
+    }
+    set op1 [dict get $ops 1e-09]
+    set ripple [lindex [model::echoed $log level_ripple 1] 0]
+    set pd [lindex [model::echoed $log level_pd 0] 0]
+    dict set par v_in [dict get $op1 in]
+    dict set par vgg [dict get $op1 vgg]
+    dict set par out_pd [dict get $pd out]
+    dict set par rip_re [dict get $ripple re]
+    dict set par rip_im [dict get $ripple im]
+    dict set par rip_f [lindex [dict get $ripple key] 1]
+
+    # CORE: M1's and M2's law, C_F and C_O, the switch
+    set v_in [dict get $op1 in]
+    set log [deck core [dict create vin $v_in vshin [dict get $op1 shin] vgg [dict get $op1 vgg] \
+                            vfold [dict get $op1 fold] vcs [dict get $op1 csaout]]]
+    set caps [lindex [model::echoed $log core_caps 1] 0]
+    set c_f [dict get $caps c_f]
+    set n_c [expr {[dict get $caps c_o] / $c_f}]
+    dict set par c_f $c_f
+    dict set par n_c $n_c
+    set law [table core law.dat]
+    set vsgs {}; set ims {}
+    set n_i ""
+    set prev ""
+    foreach vsd [meas::column $law v-sweep] i1 [meas::column $law i_m1] i2 [meas::column $law i_m2] {
+        set vsg [expr {$vsd + $v_in - [dict get $op1 vgg]}]
+        if {$vsd >= 0.15 && $i1 >= 30e-12 && $i1 <= 5e-6} {
+            lappend vsgs $vsg
+            lappend ims $i1
+        }
+        # I_M2 / I_M1 where M1 carries 1 nA
+        if {$prev ne "" && [lindex $prev 0] < $i_det && $i1 >= $i_det} {
+            lassign $prev p1 p2
+            set u [expr {($i_det - $p1) / ($i1 - $p1)}]
+            set n_i [expr {($p2 + $u * ($i2 - $p2)) / $i_det}]
+        }
+        set prev [list $i1 $i2]
+    }
+    if {$n_i eq ""} {
+        error "core: M1 never reaches 1 nA in the sweep"
+    }
+    lassign [model::fit_ekv $vsgs $ims $u_t] i_s v_t n worst
+    dict set par ekv_is $i_s
+    dict set par ekv_vt $v_t
+    dict set par ekv_n $n
+    dict set par n_i $n_i
+    dict set par m1_aeta [expr {$n / 2.0}]
+    set sw [table core switch.dat]
+    dict set par r_sw [expr {1.0 / [model::slope [meas::column $sw v-sweep] [meas::column $sw i_sw]]}]
+    meas::say c_f_ff [expr {$c_f * 1e15}]
+    meas::say n_c $n_c
+    meas::say n_i $n_i
+    meas::say m1_vt_v $v_t
+    meas::say m1_n $n
+    meas::say m1_fit_err_mv [expr {$worst * 1e3}]
+    meas::say r_sw_mohm [expr {[dict get $par r_sw] * 1e-6}]
+
+    # CHARGE AMPLIFIER: detector current to SHIN current, N k0 / (1 + a1 s +
+    # a2 s^2) over the band that the 1 us pulse uses (10 kHz to 3 MHz)
+    deck csa
+    set t [table csa csa_ac.dat]
+    lassign [model::band [meas::column $t frequency] [meas::column $t h_re] [meas::column $t h_im] $::f_lo $::f_hi] fs rs is
+    set fit [model::fit_lowpass $fs $rs $is 2]
+    lassign $fit k a1 a2
+    dict set par csa_k0 [expr {$k / $n_c}]
+    dict set par csa_a1 $a1
+    dict set par csa_a2 $a2
+    meas::say csa_charge_gain $k
+    meas::say csa_rise_ns [expr {$a1 * 1e9}]
+    meas::say csa_fit_err_pct [expr {100 * [model::fit_error $fs $rs $is $fit]}]
+
+    # SHAPER: SHIN current to SHOUT, -R_F2 / ((1 + tau2 s)(1 + a1 s + a2 s^2))
+    # fitted to the real response; its passives alone around an ideal
+    # amplifier give R_F2 and tau2 = R_F2 C_F2 for comparison
+    set blocks [dict create nidet [expr {$n_i * $i_det}] c_o [dict get $caps c_o] \
+                    vcs [dict get $op1 csaout] vshin [dict get $op1 shin] vshout [dict get $op1 shout]]
+    deck shaper $blocks
+    set t [table shaper shaper_ac.dat]
+    set freqs [meas::column $t frequency]
+    set zi_re [lmap x [meas::column $t zi_re] {expr {-$x}}]
+    set zi_im [lmap x [meas::column $t zi_im] {expr {-$x}}]
+    lassign [model::band $freqs $zi_re $zi_im $::f_lo $::f_hi] fs rs is
+    lassign [model::fit_lowpass $fs $rs $is 1] r_f2 tau2
+    set z_re [lmap x [meas::column $t z_re] {expr {-$x}}]
+    set z_im [lmap x [meas::column $t z_im] {expr {-$x}}]
+    lassign [model::band $freqs $z_re $z_im $::f_lo $::f_hi] fs rs is
+    set fit [model::fit_lowpass $fs $rs $is 3]
+    lassign [model::split_cubic {*}[lrange $fit 1 end]] tau a1 a2
+    dict set par sh_r [lindex $fit 0]
+    dict set par sh_tau $tau
+    dict set par sh_a1 $a1
+    dict set par sh_a2 $a2
+    meas::say r_f2_kohm [expr {$r_f2 * 1e-3}]
+    meas::say tau2_us [expr {$tau2 * 1e6}]
+    meas::say sh_r_kohm [expr {[lindex $fit 0] * 1e-3}]
+    meas::say sh_tau_us [expr {$tau * 1e6}]
+    meas::say sh_rise_ns [expr {$a1 * 1e9}]
+    meas::say sh_fit_err_pct [expr {100 * [model::fit_error $fs $rs $is $fit]}]
+
+    # INTEGRATOR: SHOUT to OUT, fitted as A_I / ((1 + tau3 s)(1 + tau_out s)
+    # (1 + tau_r s)): the network's pole, the output pole (R_OUT and the
+    # op-amp's output resistance into C_OUT and the load) and the rise. Its
+    # passives alone around an ideal amplifier give A_I, tau3 and R_OUT
+    # (C_OUT + load) for comparison.
+    deck integ $blocks
+    set t [table integ integ_ac.dat]
+    set freqs [meas::column $t frequency]
+    set hi_re [lmap x [meas::column $t hi_re] {expr {-$x}}]
+    set hi_im [lmap x [meas::column $t hi_im] {expr {-$x}}]
+    lassign [model::band $freqs $hi_re $hi_im $::f_lo $::f_hi] fs rs is
+    lassign [model::fit_lowpass $fs $rs $is 2] a_i p1 p2
+    lassign [model::two_poles $p1 $p2] tau3 tau_out
+    set h_re [lmap x [meas::column $t h_re] {expr {-$x}}]
+    set h_im [lmap x [meas::column $t h_im] {expr {-$x}}]
+    lassign [model::band $freqs $h_re $h_im $::f_lo $::f_hi] fs rs is
+    set fit [model::fit_lowpass $fs $rs $is 3]
+    lassign [model::split_cubic {*}[lrange $fit 1 end]] tau a1 a2
+    lassign [model::two_poles $a1 $a2] tau_o tau_r
+    dict set par int_a [lindex $fit 0]
+    dict set par int_tau $tau
+    dict set par int_tauo $tau_o
+    dict set par int_a1 $tau_r
+    dict set par int_a2 0.0
+    meas::say a_i $a_i
+    meas::say tau3_us [expr {$tau3 * 1e6}]
+    meas::say tau_out_passive_ns [expr {$tau_out * 1e9}]
+    meas::say int_a [lindex $fit 0]
+    meas::say int_tau_us [expr {$tau * 1e6}]
+    meas::say tau_out_ns [expr {$tau_o * 1e9}]
+    meas::say int_rise_ns [expr {$tau_r * 1e9}]
+    meas::say int_fit_err_pct [expr {100 * [model::fit_error $fs $rs $is $fit]}]
+
+    # OUT'S BASELINE: the level with no current into SHIN, from 1 nA, and the
+    # chain's prediction at the other leakages against the channel's
+    set chain [expr {[dict get $par sh_r] * [dict get $par int_a]}]
+    set out0 [expr {[dict get $op1 out] - $chain * $n_i * $i_det}]
+    dict set par out0 $out0
+    set worst 0.0
+    dict for {leak op} $ops {
+        set predicted [expr {$out0 + $chain * $n_i * $leak}]
+        set worst [expr {max($worst, abs($predicted - [dict get $op out]))}]
+    }
+    meas::say out0_mv [expr {$out0 * 1e3}]
+    meas::say baseline_err_mv [expr {$worst * 1e3}]
+
+    # NOISE: the channel's output noise referred to IN as a white current
+    deck noise
+    set t [table noise noise.dat]
+    set freqs [meas::column $t frequency]
+    set onoise [meas::column $t onoise_spectrum]
+    set inoise [meas::column $t inoise_spectrum]
+    set rms [meas::rms_from_density $freqs $onoise]
+    # |v(out)/i(IN)|^2: the marker's 1 V is q/10 ns of current
+    set g_mark [expr {$q_signal / 10e-9}]
+    set h2 [lmap o $onoise i $inoise {expr {($o / $i / $g_mark) ** 2}}]
+    set h2_int [meas::trapz $freqs $h2]
+    set s_eq [expr {$rms * $rms / $h2_int}]
+    # M1's conductance at the model's own operating point
+    set law [dict merge $par [dict create u_t $u_t]]
+    set g_m1 [model::ekv_conductance $law [model::ekv_level $law $i_det]]
+    set s_m1 [expr {4.0 * $model::k_b * ($temp + 273.15) * [dict get $par m1_aeta] * $g_m1}]
+    dict set par noise_sin [expr {max(0.0, $s_eq - $s_m1)}]
+    meas::say noise_out_uv [expr {$rms * 1e6}]
+    meas::say noise_in_fa [expr {sqrt($s_eq) * 1e15}]
+    meas::say noise_m1_fa [expr {sqrt($s_m1) * 1e15}]
+
+    set par_path [file join $dir model.par]
+    model::write_params $par_path $par
+
+    # THE CHANNEL ON TRANSISTORS: benches/pulse.sp, 10 fC at 1 nA
+    model::run_deck $dir channel [file join $model::root benches pulse.sp] \
+        $::header $::netlist
+    lassign [model::pulse_figures [file join $dir channel pulse.dat]] t_peak t_tpeak t_base
+
+    # THE MODEL, in Icarus, on the same pulse
+    set exe [file join $dir tb_pulse.vvp]
+    model::compile tb_pulse $exe
+    set table [file join $dir model_pulse.dat]
+    model::simulate $exe +params=$par_path +idet=$i_det +q=$q_signal +table=$table
+    lassign [model::pulse_figures $table] m_peak m_tpeak m_base
+
+    meas::say trans_peak_mv [expr {$t_peak * 1e3}]
+    meas::say trans_tpeak_us [expr {$t_tpeak * 1e6}]
+    meas::say trans_baseline_mv [expr {$t_base * 1e3}]
+    meas::say baseline_mv [expr {$m_base * 1e3}]
+    meas::say tpeak_us [expr {$m_tpeak * 1e6}]
+    meas::say peak_mv [expr {$m_peak * 1e3}]
+    meas::say gain_mv_fc [expr {$m_peak * 1e3 / ($q_signal * 1e15)}]
+    meas::say peak_err_pct [model::peak_err_pct $m_peak $t_peak]
+}
+
+if {[catch main message]} {
+    puts stderr "model: $message"
+    exit 1
+}

@@ -1,0 +1,470 @@
+# Procedures of the model bench (scripts/model.tcl) and the model's sweep
+# (scripts/model_sweep.tcl): running block decks, fitting the blocks' laws and
+# responses, writing the model's parameters, and the figures of a pulse.
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] meas measure.tcl]
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable k_b 1.380649e-23
+    variable q_e 1.602176634e-19
+}
+
+# DECKS
+
+# Runs one plain ngspice deck in DIR/NAME. The run's header (models, corner,
+# temperature, supplies) and the cells' netlist go in after the title line,
+# then the lines of PARAMS (a dict of .param name -> value); $ROOT stands for
+# the project's root as in the channel's decks. Returns ngspice's output; a
+# non-zero exit or an error line in the output fails.
+proc model::run_deck {dir name deck header netlist {params {}}} {
+    variable root
+    set run [file join $dir $name]
+    file mkdir $run
+    set f [open $deck r]
+    set text [read $f]
+    close $f
+    set lines [split [string map [list {$ROOT} $root] $text] \n]
+    set head [list [lindex $lines 0] ".include $header" ".include $netlist"]
+    dict for {key value} $params {
+        lappend head ".param $key=$value"
+    }
+    set out [open [file join $run run.sp] w]
+    puts $out [join [concat $head [lrange $lines 1 end]] \n]
+    close $out
+    set status [catch {exec -ignorestderr sh -c "cd '$run' && ngspice -b run.sp" 2>@1} log]
+    set f [open [file join $run run.log] w]
+    puts $f $log
+    close $f
+    if {$status} {
+        error "ngspice failed on $name (see [file join $run run.log])"
+    }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [string match -nocase "*simulation*aborted*" $line]
+                || [string match -nocase "*no such vector*" $line] || [string match "*measure*failed*" $line]} {
+            error "ngspice on $name: [string trim $line] (see [file join $run run.log])"
+        }
+    }
+    return $log
+}
+
+# Lines "KEY word value word value ..." that a deck echoed, as a list of dicts
+# (the words before the first pair are the dict's 'key' entries: op 1e-09 out
+# 0.55 ... gives {key {op 1e-09} out 0.55 ...}). Every value must be a number.
+proc model::echoed {log key {nkey 1}} {
+    set found {}
+    foreach line [split $log \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne $key} {
+            continue
+        }
+        set rest [lrange $words [expr {$nkey + 1}] end]
+        if {[llength $rest] % 2} {
+            error "ragged line: $line"
+        }
+        set d [dict create key [lrange $words 0 $nkey]]
+        foreach {name value} $rest {
+            if {![string is double -strict $value]} {
+                error "not a number for $name: $line"
+            }
+            dict set d $name $value
+        }
+        lappend found $d
+    }
+    if {[llength $found] == 0} {
+        error "no line '$key ...' in the output"
+    }
+    return $found
+}
+
+# FITS
+
+# A complex response {re im} at each frequency, fitted with an all-pole
+#   H = k0 / (1 + c1 s + ... + cN s^N),  s = j 2 pi f,  N = order (1 to 3),
+# by least squares on 1/H = d0 + d1 s + ... + dN s^N, whose real part holds
+# the even and whose imaginary part the odd terms; each point is weighted by
+# |H| so that the error is relative, and s is scaled by 2 pi 1 MHz for the
+# conditioning. Returns {k0 c1 ... cN}.
+proc model::fit_lowpass {freqs res ims {order 2}} {
+    if {[llength $freqs] != [llength $res] || [llength $freqs] != [llength $ims] || [llength $freqs] < $order + 2} {
+        error "fit needs equal lists of at least [expr {$order + 2}] points"
+    }
+    if {$order < 1 || $order > 3} {
+        error "order must be 1, 2 or 3"
+    }
+    set pi [expr {acos(-1)}]
+    set w_ref [expr {2 * $pi * 1e6}]
+    set n [expr {$order + 1}]
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j <= $n} {incr j} {
+            set m($i,$j) 0.0
+        }
+    }
+    foreach f $freqs re $res im $ims {
+        set m2 [expr {double($re) * $re + double($im) * $im}]
+        if {$m2 == 0} {
+            error "response is zero at $f Hz"
+        }
+        set x [expr {2 * $pi * $f / $w_ref}]
+        set wt [expr {sqrt($m2)}]
+        # rows of the real and the imaginary part: s^k = (j x)^k
+        set row_re {}; set row_im {}
+        for {set k 0} {$k < $n} {incr k} {
+            set p [expr {$x ** $k}]
+            switch [expr {$k % 4}] {
+                0 { lappend row_re $p; lappend row_im 0.0 }
+                1 { lappend row_re 0.0; lappend row_im $p }
+                2 { lappend row_re [expr {-$p}]; lappend row_im 0.0 }
+                3 { lappend row_re 0.0; lappend row_im [expr {-$p}] }
+            }
+        }
+        set y_re [expr {$wt * $re / $m2}]
+        set y_im [expr {-$wt * $im / $m2}]
+        foreach row [list $row_re $row_im] y [list $y_re $y_im] {
+            for {set i 0} {$i < $n} {incr i} {
+                set ri [expr {$wt * [lindex $row $i]}]
+                for {set j 0} {$j < $n} {incr j} {
+                    set m($i,$j) [expr {$m($i,$j) + $ri * $wt * [lindex $row $j]}]
+                }
+                set m($i,$n) [expr {$m($i,$n) + $ri * $y}]
+            }
+        }
+    }
+    # Gaussian elimination with partial pivoting
+    for {set c 0} {$c < $n} {incr c} {
+        set piv $c
+        for {set r [expr {$c + 1}]} {$r < $n} {incr r} {
+            if {abs($m($r,$c)) > abs($m($piv,$c))} {
+                set piv $r
+            }
+        }
+        if {$m($piv,$c) == 0} {
+            error "singular fit"
+        }
+        if {$piv != $c} {
+            for {set j 0} {$j <= $n} {incr j} {
+                set tmp $m($c,$j); set m($c,$j) $m($piv,$j); set m($piv,$j) $tmp
+            }
+        }
+        for {set r 0} {$r < $n} {incr r} {
+            if {$r == $c} continue
+            set factor [expr {$m($r,$c) / $m($c,$c)}]
+            for {set j $c} {$j <= $n} {incr j} {
+                set m($r,$j) [expr {$m($r,$j) - $factor * $m($c,$j)}]
+            }
+        }
+    }
+    set d0 [expr {$m(0,$n) / $m(0,0)}]
+    if {$d0 == 0} {
+        error "no gain at low frequency"
+    }
+    set result [list [expr {1.0 / $d0}]]
+    for {set k 1} {$k < $n} {incr k} {
+        lappend result [expr {$m($k,$n) / $m($k,$k) / $d0 / ($w_ref ** $k)}]
+    }
+    return $result
+}
+
+# 1 + c1 s + c2 s^2 + c3 s^3 as (1 + tau s)(1 + a1 s + a2 s^2), tau the
+# largest real root's time constant (Newton from c1, the sum of the time
+# constants). Returns {tau a1 a2}.
+proc model::split_cubic {c1 c2 c3} {
+    if {$c3 == 0} {
+        error "not a cubic"
+    }
+    # roots in p = 1/tau of c3 p^3 ... : with t = tau, 1 + c1 (-1/t) ... use
+    # the reversed polynomial in t: t^3 - c1 t^2 + c2 t - c3 = 0
+    set t $c1
+    for {set k 0} {$k < 100} {incr k} {
+        set f [expr {$t * $t * $t - $c1 * $t * $t + $c2 * $t - $c3}]
+        set g [expr {3 * $t * $t - 2 * $c1 * $t + $c2}]
+        if {$g == 0} break
+        set step [expr {$f / $g}]
+        set t [expr {$t - $step}]
+        if {abs($step) < 1e-15 * abs($t)} break
+    }
+    if {!($t > 0)} {
+        error "no positive real time constant in the cubic"
+    }
+    # (1 + t s)(1 + a1 s + a2 s^2) = 1 + (t + a1) s + (a2 + t a1) s^2 + t a2 s^3
+    set a2 [expr {$c3 / $t}]
+    set a1 [expr {$c1 - $t}]
+    return [list $t $a1 $a2]
+}
+
+# Worst relative error |H_fit / H - 1| of a fit over the points.
+proc model::fit_error {freqs res ims fit} {
+    set k0 [lindex $fit 0]
+    set pi [expr {acos(-1)}]
+    set worst 0.0
+    foreach f $freqs re $res im $ims {
+        set w [expr {2 * $pi * $f}]
+        set den {1.0 0.0}
+        set p {1.0 0.0}
+        foreach c [lrange $fit 1 end] {
+            set p [meas::cmul $p [list 0.0 $w]]
+            set den [meas::cadd $den [meas::cscale $c $p]]
+        }
+        set ratio [meas::cdiv [meas::cdiv [list $k0 0.0] $den] [list $re $im]]
+        set err [expr {hypot([lindex $ratio 0] - 1.0, [lindex $ratio 1])}]
+        set worst [expr {max($worst, $err)}]
+    }
+    return $worst
+}
+
+# The two time constants of 1 + a1 s + a2 s^2 with real roots, larger first.
+proc model::two_poles {a1 a2} {
+    set disc [expr {$a1 * $a1 - 4.0 * $a2}]
+    if {$a1 <= 0 || $a2 <= 0 || $disc < 0} {
+        error "no two real poles in 1 + $a1 s + $a2 s^2"
+    }
+    set root [expr {sqrt($disc)}]
+    return [list [expr {0.5 * ($a1 + $root)}] [expr {0.5 * ($a1 - $root)}]]
+}
+
+# The points of a response within fmin..fmax, as three lists.
+proc model::band {freqs res ims fmin fmax} {
+    set fs {}; set rs {}; set is {}
+    foreach f $freqs re $res im $ims {
+        if {$f >= $fmin && $f <= $fmax} {
+            lappend fs $f; lappend rs $re; lappend is $im
+        }
+    }
+    if {[llength $fs] < 3} {
+        error "fewer than three points between $fmin and $fmax Hz"
+    }
+    return [list $fs $rs $is]
+}
+
+# Point-by-point ratio of two complex responses.
+proc model::ratio {res1 ims1 res2 ims2} {
+    set rs {}; set is {}
+    foreach a $res1 b $ims1 c $res2 d $ims2 {
+        lassign [meas::cdiv [list $a $b] [list $c $d]] r i
+        lappend rs $r; lappend is $i
+    }
+    return [list $rs $is]
+}
+
+# M1's law from (V_SG, I) points in saturation, fitted with the EKV form
+#   I = I_S ln^2(1 + exp((V_SG - V_T) / (2 n U_T))),
+# whose strong-inversion limit is the square law of the continuous-reset
+# theory's section 2.2: for each I_S on a grid, ln(exp(sqrt(I/I_S)) - 1) is a
+# straight line in V_SG, fitted by least squares; the I_S with the least
+# squared error in V_SG wins. Returns {I_S V_T n worst_error_V}.
+proc model::fit_ekv {vsgs currents u_t} {
+    if {[llength $vsgs] != [llength $currents] || [llength $vsgs] < 4} {
+        error "EKV fit needs at least four (V_SG, I) points"
+    }
+    foreach i $currents {
+        if {$i <= 0} {
+            error "EKV fit needs positive currents, got $i"
+        }
+    }
+    set best ""
+    set lo [expr {log(1e-12)}]
+    set hi [expr {log(1e-4)}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set steps 200
+        for {set k 0} {$k <= $steps} {incr k} {
+            set i_s [expr {exp($lo + ($hi - $lo) * $k / $steps)}]
+            set fit [fit_ekv_at $vsgs $currents $i_s $u_t]
+            if {$fit ne "" && ($best eq "" || [lindex $fit 3] < [lindex $best 3])} {
+                set best $fit
+            }
+        }
+        if {$best eq ""} {
+            error "EKV fit found no specific current"
+        }
+        set c [expr {log([lindex $best 0])}]
+        set span [expr {($hi - $lo) / 20.0}]
+        set lo [expr {$c - $span}]
+        set hi [expr {$c + $span}]
+    }
+    lassign $best i_s v_t n sse
+    set worst 0.0
+    foreach v $vsgs i $currents {
+        set y [expr {log(exp(sqrt($i / $i_s)) - 1.0)}]
+        set v_fit [expr {$v_t + 2.0 * $n * $u_t * $y}]
+        set worst [expr {max($worst, abs($v_fit - $v))}]
+    }
+    return [list $i_s $v_t $n $worst]
+}
+
+proc model::fit_ekv_at {vsgs currents i_s u_t} {
+    set n 0; set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    set ys {}
+    foreach v $vsgs i $currents {
+        set r [expr {sqrt($i / $i_s)}]
+        if {$r > 600} {
+            return ""
+        }
+        set y [expr {log(exp($r) - 1.0)}]
+        lappend ys $y
+        incr n
+        set sx [expr {$sx + $v}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $v * $v}]; set sxy [expr {$sxy + $v * $y}]
+    }
+    set det [expr {$n * $sxx - $sx * $sx}]
+    if {$det == 0} {
+        return ""
+    }
+    set a [expr {($n * $sxy - $sx * $sy) / $det}]
+    set b [expr {($sy - $a * $sx) / $n}]
+    if {$a <= 0} {
+        return ""
+    }
+    set sse 0.0
+    foreach v $vsgs y $ys {
+        set dv [expr {($y - $b) / $a - $v}]
+        set sse [expr {$sse + $dv * $dv}]
+    }
+    return [list $i_s [expr {-$b / $a}] [expr {1.0 / (2.0 * $a * $u_t)}] $sse]
+}
+
+# Linear least-squares slope of y on x.
+proc model::slope {xs ys} {
+    set n [llength $xs]
+    if {$n < 2 || $n != [llength $ys]} {
+        error "slope needs two equal lists of at least two points"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
+    }
+    set det [expr {$n * $sxx - $sx * $sx}]
+    if {$det == 0} {
+        error "slope needs two distinct abscissae"
+    }
+    return [expr {($n * $sxy - $sx * $sy) / $det}]
+}
+
+# PULSES AND THE AGREEMENT
+
+# Amplitude (V), peaking time (s) and baseline (V) of the pulse in a table
+# "time v(out) v(mark)": the pulse starts at the marker's first rising edge.
+proc model::pulse_figures {path} {
+    set t [meas::read_table $path]
+    set ts [meas::column $t time]
+    set t0 [meas::edge $ts [meas::column $t v(mark)] rise]
+    return [meas::pulse_peak $ts [meas::column $t v(out)] $t0 5e-6]
+}
+
+# |100 (model - transistors) / transistors|, for two positive peaks.
+proc model::peak_err_pct {model_peak transistor_peak} {
+    foreach value [list $model_peak $transistor_peak] {
+        if {![string is double -strict $value]} {
+            error "not a number: '$value'"
+        }
+    }
+    if {$transistor_peak <= 0} {
+        error "transistor peak must be positive, got $transistor_peak"
+    }
+    if {$model_peak <= 0} {
+        error "model peak must be positive, got $model_peak"
+    }
+    return [expr {abs(100.0 * ($model_peak - $transistor_peak) / $transistor_peak)}]
+}
+
+# PARAMETER FILES: "name value" lines
+
+proc model::write_params {path params} {
+    set f [open $path w]
+    dict for {name value} $params {
+        if {![string is double -strict $value]} {
+            close $f
+            error "parameter $name is not a number: '$value'"
+        }
+        puts $f [format "%s %.10g" $name $value]
+    }
+    close $f
+}
+
+proc model::read_params {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set f [open $path r]
+    set params [dict create]
+    foreach line [split [read $f] \n] {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            close $f
+            error "$path: bad line: $line"
+        }
+        dict set params [lindex $line 0] [lindex $line 1]
+    }
+    close $f
+    return $params
+}
+
+# ICARUS
+
+# Compiles the model with the sequencer's RTL and a bench of model/ into EXE.
+proc model::compile {bench exe} {
+    variable root
+    if {[catch {exec iverilog -g2012 -o $exe [file join $root model $bench.sv] \
+                    [file join $root model dogwood_fe.sv] [file join $root rtl seq.sv] 2>@1} log]} {
+        error "iverilog failed on $bench: $log"
+    }
+}
+
+# Runs a compiled bench with plusargs; fails on a non-zero exit or a fatal line.
+proc model::simulate {exe args} {
+    if {[catch {exec vvp -n $exe {*}$args 2>@1} log]} {
+        error "vvp failed: $log"
+    }
+    if {[regexp -line {^(FATAL|ERROR|.*\$fatal).*$} $log line]} {
+        error "vvp: $line"
+    }
+    return $log
+}
+
+# M1'S LAW as the model evaluates it (EKV, body on the source): current and
+# conductance with CSAOUT at v and IN at v_in, and the level for a current.
+proc model::ekv_current {law v} {
+    lassign [ekv_args $law $v] i_s xf xr
+    return [expr {$i_s * ([softplus [expr {$xf / 2.0}]] ** 2 - [softplus [expr {$xr / 2.0}]] ** 2)}]
+}
+
+proc model::ekv_conductance {law v} {
+    lassign [ekv_args $law $v] i_s xf xr n u_t
+    set df [expr {[softplus [expr {$xf / 2.0}]] / (1.0 + exp(-$xf / 2.0)) / ($n * $u_t)}]
+    set dr [expr {[softplus [expr {$xr / 2.0}]] / (1.0 + exp(-$xr / 2.0)) * (1.0 / ($n * $u_t) - 1.0 / $u_t)}]
+    return [expr {$i_s * ($df - $dr)}]
+}
+
+proc model::ekv_level {law i} {
+    set d $law
+    set v [expr {[dict get $d vgg] + [dict get $d ekv_vt]
+                 + 2.0 * [dict get $d ekv_n] * [dict get $d u_t] * log(exp(sqrt($i / [dict get $d ekv_is])) - 1.0)}]
+    for {set k 0} {$k < 30} {incr k} {
+        set v [expr {$v - ([ekv_current $law $v] - $i) / [ekv_conductance $law $v]}]
+    }
+    return $v
+}
+
+# law: a dict with ekv_is ekv_vt ekv_n vgg v_in u_t
+proc model::ekv_args {law v} {
+    foreach key {ekv_is ekv_vt ekv_n vgg v_in u_t} {
+        if {![dict exists $law $key]} {
+            error "M1's law has no $key"
+        }
+    }
+    set n [dict get $law ekv_n]
+    set u_t [dict get $law u_t]
+    set xf [expr {($v - [dict get $law vgg] - [dict get $law ekv_vt]) / ($n * $u_t)}]
+    set xr [expr {$xf - ($v - [dict get $law v_in]) / $u_t}]
+    return [list [dict get $law ekv_is] $xf $xr $n $u_t]
+}
+
+proc model::softplus {x} {
+    if {$x > 40} {
+        return $x
+    }
+    return [expr {log(1.0 + exp($x))}]
+}
