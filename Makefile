@@ -11,7 +11,7 @@ CORNER   ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists seq layout layout-png pulse bench crossings test test-meas signoff clean
+.PHONY: all netlists seq layout layout-png pulse bench crossings test test-meas signoff clean model-sweep
 
 all: netlists seq layout
 
@@ -73,11 +73,21 @@ crossings: all
 	  if grep -qE 'not measured|[Ee]rror' build/crossings/$$corner.log; then status=1; fi; \
 	done; exit $$status
 
+# THE MODEL'S LONG RECORD, outside CI: the model bench at tt gives the model's
+# parameters, then the model runs 1 to 50 fC at 0.1, 1, 3, 10 and 30 nA and
+# plots gain and INL against charge (notes/model_sweep.md)
+MODEL_PAR := build/sim_model_tt/spec/model/tt/model.par
+
+model-sweep: all
+	signoff sim $(CONFIG) model --corner tt --out build/sim_model_tt
+	tclsh scripts/model_sweep.tcl $(MODEL_PAR) build/model_sweep doc/model_gain_inl.png
+
 # TESTS
 test: all test-meas signoff
 
 test-meas:
 	tclsh tests/test_meas.tcl
+	tclsh tests/test_model.tcl
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -96,7 +96,7 @@ module dogwood_fe #(
   // noise: the channel's .noise density at OUT (total over 10 Hz to 100 MHz)
   // referred to IN as a white current, less M1's stationary share, which the
   // model makes itself from g_m1(t)
-  real noise_sin = 1.1594e-27;     // A^2/Hz, one-sided
+  real noise_sin = 1.21369e-27;     // A^2/Hz, one-sided
   real m1_aeta   = 0.956849;       // alpha_1 eta_1 of M1's white noise, 4kT alpha eta g_m1
 
   // ---------------------------------------------------------------------
@@ -303,7 +303,9 @@ module dogwood_fe #(
     c_eff = c_f / csa_k0;
     a_sh = 1.0 - $exp(-h / sh_tau);
     a_int = 1.0 - $exp(-h / int_tau);
-    a_out = 1.0 - $exp(-h / int_tauo);
+    // int_tauo 0: the output pole and the rise form a complex pair and the
+    // integrator's section carries both
+    a_out = (int_tauo > 0.0) ? 1.0 - $exp(-h / int_tauo) : 1.0;
     section_init(0, 1.0, csa_a1, csa_a2);   // its share csa_k0 is in C_eff
     section_init(1, sh_r, sh_a1, sh_a2);
     section_init(2, int_a, int_a1, int_a2);

@@ -165,12 +165,21 @@ proc main {} {
     lassign [model::band $freqs $h_re $h_im $::f_lo $::f_hi] fs rs is
     set fit [model::fit_lowpass $fs $rs $is 3]
     lassign [model::split_cubic {*}[lrange $fit 1 end]] tau a1 a2
-    lassign [model::two_poles $a1 $a2] tau_o tau_r
     dict set par int_a [lindex $fit 0]
     dict set par int_tau $tau
-    dict set par int_tauo $tau_o
-    dict set par int_a1 $tau_r
-    dict set par int_a2 0.0
+    if {[catch {model::two_poles $a1 $a2} poles]} {
+        # a complex pair: the output pole and the rise stay one section
+        set tau_o 0.0
+        dict set par int_tauo 0.0
+        dict set par int_a1 $a1
+        dict set par int_a2 $a2
+        set tau_r $a1
+    } else {
+        lassign $poles tau_o tau_r
+        dict set par int_tauo $tau_o
+        dict set par int_a1 $tau_r
+        dict set par int_a2 0.0
+    }
     meas::say a_i $a_i
     meas::say tau3_us [expr {$tau3 * 1e6}]
     meas::say tau_out_passive_ns [expr {$tau_out * 1e9}]

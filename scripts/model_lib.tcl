@@ -351,10 +351,15 @@ proc model::pulse_figures {path} {
     return [meas::pulse_peak $ts [meas::column $t v(out)] $t0 5e-6]
 }
 
+# A finite number: not empty, not garbled, not NaN or infinite.
+proc model::is_number {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+}
+
 # |100 (model - transistors) / transistors|, for two positive peaks.
 proc model::peak_err_pct {model_peak transistor_peak} {
     foreach value [list $model_peak $transistor_peak] {
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             error "not a number: '$value'"
         }
     }
@@ -372,7 +377,7 @@ proc model::peak_err_pct {model_peak transistor_peak} {
 proc model::write_params {path params} {
     set f [open $path w]
     dict for {name value} $params {
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             close $f
             error "parameter $name is not a number: '$value'"
         }

@@ -1,0 +1,252 @@
+package require tcltest
+namespace import ::tcltest::*
+
+# Tests of the model bench's procedures (scripts/model_lib.tcl): the peak of a
+# pulse and the agreement, the fits that make the model's parameters, the
+# parameter files, and the model's own pulse from its defaults in Icarus.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/scripts/model_lib.tcl
+set cases $root/tests/cases
+set tmp [file join [::tcltest::temporaryDirectory] test_model_[pid]]
+file mkdir $tmp
+
+proc near {value expected rel} {
+    expr {abs($value - $expected) <= $rel * abs($expected)}
+}
+
+# A copy of a table with v(out) turned about its baseline: the same pulse,
+# negative.
+proc inverted {path out} {
+    set t [meas::read_table $path]
+    set f [open $out w]
+    puts $f "time v(out) v(mark)"
+    foreach ts [meas::column $t time] v [meas::column $t v(out)] m [meas::column $t v(mark)] {
+        puts $f "$ts [expr {1.0 - $v}] $m"
+    }
+    close $f
+}
+
+# A response k0 / (1 + c1 s + ... ) at log-spaced frequencies, as three lists.
+proc response {k0 coeffs} {
+    set pi [expr {acos(-1)}]
+    set fs {}; set rs {}; set is {}
+    for {set i 0} {$i <= 50} {incr i} {
+        set f [expr {1e4 * pow(10, $i / 20.0)}]
+        set w [expr {2 * $pi * $f}]
+        set den {1.0 0.0}
+        set p {1.0 0.0}
+        foreach c $coeffs {
+            set p [meas::cmul $p [list 0.0 $w]]
+            set den [meas::cadd $den [meas::cscale $c $p]]
+        }
+        lassign [meas::cdiv [list $k0 0.0] $den] r im
+        lappend fs $f; lappend rs $r; lappend is $im
+    }
+    return [list $fs $rs $is]
+}
+
+# PEAK AND AGREEMENT
+
+test peak-1 {a known CR-RC pulse: 80 mV, 1 us, on 0.5 V} -body {
+    lassign [model::pulse_figures $cases/crrc.dat] peak tpeak base
+    list [near $peak 0.080 1e-3] [near $tpeak 1e-6 0.01] [near $base 0.5 1e-6]
+} -result {1 1 1}
+
+test peak-2 {the same pulse turned negative reads negative} -body {
+    inverted $cases/crrc.dat $tmp/neg.dat
+    lassign [model::pulse_figures $tmp/neg.dat] peak
+    near $peak -0.080 1e-3
+} -result 1
+
+test peak-3 {a missing table fails} -body {
+    model::pulse_figures $cases/no_such_file.dat
+} -returnCodes error -match glob -result {cannot read*}
+
+test peak-4 {a garbled table fails} -body {
+    model::pulse_figures $cases/garbled.dat
+} -returnCodes error -match glob -result {*not a number*}
+
+test err-1 {3 % high} -body {
+    near [model::peak_err_pct 0.0773 0.0750] 3.0666667 1e-6
+} -result 1
+
+test err-2 {3 % low reads the same size} -body {
+    near [model::peak_err_pct 0.0727 0.0750] 3.0666667 1e-6
+} -result 1
+
+test err-3 {the transistors are the reference: swapped arguments differ} -body {
+    set a [model::peak_err_pct 0.0773 0.0750]
+    set b [model::peak_err_pct 0.0750 0.0773]
+    list [near $b 2.9754204 1e-6] [expr {$a > $b}]
+} -result {1 1}
+
+test err-4 {a factor of 2 is 100 %} -body {
+    model::peak_err_pct 0.150 0.075
+} -result 100.0
+
+test err-5 {a negative model peak fails} -body {
+    model::peak_err_pct -0.075 0.075
+} -returnCodes error -match glob -result {model peak must be positive*}
+
+test err-6 {a zero transistor peak fails} -body {
+    model::peak_err_pct 0.075 0.0
+} -returnCodes error -match glob -result {transistor peak must be positive*}
+
+test err-7 {a missing value fails} -body {
+    model::peak_err_pct "" 0.075
+} -returnCodes error -match glob -result {not a number*}
+
+test err-8 {a NaN from a diverged model fails} -body {
+    model::peak_err_pct -nan 0.075
+} -returnCodes error -match glob -result {not a number*}
+
+# FITS
+
+test fit-1 {second order recovered} -body {
+    lassign [response 24.0 {45e-9 7e-16}] fs rs is
+    lassign [model::fit_lowpass $fs $rs $is 2] k a1 a2
+    list [near $k 24.0 1e-9] [near $a1 45e-9 1e-9] [near $a2 7e-16 1e-9]
+} -result {1 1 1}
+
+test fit-2 {third order recovered, the slow pole split off} -body {
+    # (1 + 1 us s)(1 + 25 ns s + 7e-16 s^2)
+    lassign [response 168e3 [list [expr {1e-6 + 25e-9}] [expr {7e-16 + 1e-6 * 25e-9}] [expr {1e-6 * 7e-16}]]] fs rs is
+    set fit [model::fit_lowpass $fs $rs $is 3]
+    lassign [model::split_cubic {*}[lrange $fit 1 end]] tau a1 a2
+    list [near [lindex $fit 0] 168e3 1e-9] [near $tau 1e-6 1e-9] [near $a1 25e-9 1e-6] [near $a2 7e-16 1e-6]
+} -result {1 1 1 1}
+
+test fit-3 {a first-order fit of a single pole, and its error is nil} -body {
+    lassign [response 1.0 {1e-6}] fs rs is
+    set fit [model::fit_lowpass $fs $rs $is 1]
+    list [near [lindex $fit 1] 1e-6 1e-9] [expr {[model::fit_error $fs $rs $is $fit] < 1e-9}]
+} -result {1 1}
+
+test fit-4 {the fit's worst error is found wherever it lies} -body {
+    lassign [response 1.0 {1e-6}] fs rs is
+    # 2 % off at the first point, 5 % at the last
+    lset rs 0 [expr {[lindex $rs 0] * 1.02}]; lset is 0 [expr {[lindex $is 0] * 1.02}]
+    lset rs end [expr {[lindex $rs end] * 1.05}]; lset is end [expr {[lindex $is end] * 1.05}]
+    set e1 [model::fit_error $fs $rs $is {1.0 1e-6}]
+    set e2 [model::fit_error [lreverse $fs] [lreverse $rs] [lreverse $is] {1.0 1e-6}]
+    list [near $e1 [expr {1 - 1/1.05}] 1e-6] [near $e2 $e1 1e-12]
+} -result {1 1}
+
+test fit-5 {too few points fail} -body {
+    model::fit_lowpass {1e4 2e4} {1 1} {0 0} 2
+} -returnCodes error -match glob -result {fit needs*}
+
+test fit-6 {a zero response fails} -body {
+    model::fit_lowpass {1e4 2e4 3e4 4e4} {1 0 1 1} {0 0 0 0} 2
+} -returnCodes error -match glob -result {response is zero*}
+
+test poles-1 {two poles, larger first, whichever way they were made} -body {
+    lassign [model::two_poles [expr {100e-9 + 30e-9}] [expr {100e-9 * 30e-9}]] a b
+    list [near $a 100e-9 1e-9] [near $b 30e-9 1e-9]
+} -result {1 1}
+
+test poles-2 {complex poles are not two poles} -body {
+    model::two_poles 20e-9 7e-16
+} -returnCodes error -match glob -result {no two real poles*}
+
+test band-1 {the band keeps its ends} -body {
+    lassign [model::band {1e3 1e4 1e5 1e6 1e7} {1 2 3 4 5} {0 0 0 0 0} 1e4 1e6] fs rs
+    list $fs $rs
+} -result {{1e4 1e5 1e6} {2 3 4}}
+
+# M1'S LAW
+
+test ekv-1 {an EKV law recovered from its own points} -body {
+    set law [dict create ekv_is 7e-9 ekv_vt 0.95 ekv_n 1.6 vgg 0.0 v_in 0.0 u_t 0.025852]
+    set vs {}; set is {}
+    for {set v 0.70} {$v <= 1.40} {set v [expr {$v + 0.02}]} {
+        lappend vs $v
+        lappend is [model::ekv_current $law $v]
+    }
+    lassign [model::fit_ekv $vs $is 0.025852] i_s v_t n worst
+    list [near $i_s 7e-9 1e-3] [near $v_t 0.95 1e-4] [near $n 1.6 1e-4] [expr {$worst < 1e-4}]
+} -result {1 1 1 1}
+
+test ekv-2 {the level for a current gives that current back} -body {
+    set law [dict create ekv_is 7e-9 ekv_vt 0.95 ekv_n 1.6 vgg 0.0 v_in 0.55 u_t 0.025852]
+    set v [model::ekv_level $law 1e-9]
+    list [near [model::ekv_current $law $v] 1e-9 1e-9] [expr {$v > 0.55}]
+} -result {1 1}
+
+test ekv-3 {the conductance is the current's slope} -body {
+    set law [dict create ekv_is 7e-9 ekv_vt 0.95 ekv_n 1.6 vgg 0.0 v_in 0.55 u_t 0.025852]
+    set v 0.9
+    set numeric [expr {([model::ekv_current $law [expr {$v + 1e-6}]] - [model::ekv_current $law [expr {$v - 1e-6}]]) / 2e-6}]
+    near [model::ekv_conductance $law $v] $numeric 1e-5
+} -result 1
+
+test ekv-4 {a negative current fails the fit} -body {
+    model::fit_ekv {0.8 0.9 1.0 1.1} {1e-10 -1e-9 1e-8 1e-7} 0.025852
+} -returnCodes error -match glob -result {*positive currents*}
+
+test ekv-5 {a law with a key missing fails} -body {
+    model::ekv_current [dict create ekv_is 7e-9 ekv_vt 0.95] 0.9
+} -returnCodes error -match glob -result {M1's law has no ekv_n}
+
+# PARAMETERS AND ECHOED LINES
+
+test par-1 {parameters written are read back} -body {
+    model::write_params $tmp/p.par [dict create c_f 3.13e-13 n_c 23.97]
+    model::read_params $tmp/p.par
+} -result {c_f 3.13e-13 n_c 23.97}
+
+test par-2 {a parameter that is no number is not written} -body {
+    model::write_params $tmp/q.par [dict create c_f nan]
+} -returnCodes error -match glob -result {parameter c_f is not a number*}
+
+test par-3 {a garbled parameter file fails} -body {
+    set f [open $tmp/g.par w]; puts $f "c_f 3e-13\nn_c oops"; close $f
+    model::read_params $tmp/g.par
+} -returnCodes error -match glob -result {*bad line: n_c oops}
+
+test echo-1 {echoed lines become dicts} -body {
+    set d [lindex [model::echoed "x\nlevel_op 1e-9 out 0.55 in 0.53\n" level_op 1] 0]
+    list [dict get $d key] [dict get $d out] [dict get $d in]
+} -result {{level_op 1e-9} 0.55 0.53}
+
+test echo-2 {a missing line fails} -body {
+    model::echoed "nothing here" level_op 1
+} -returnCodes error -match glob -result {no line 'level_op ...'*}
+
+test echo-3 {a garbled value fails} -body {
+    model::echoed "level_op 1e-9 out oops" level_op 1
+} -returnCodes error -match glob -result {not a number for out*}
+
+# DECKS AND THE MODEL
+
+test deck-1 {an ngspice error fails the run} -body {
+    set f [open $tmp/bad.sp w]
+    puts $f "bad deck\nR1 a 0 1k\n.control\nlet x = nosuchvector\n.endc\n.end"
+    close $f
+    model::run_deck $tmp bad $tmp/bad.sp /dev/null /dev/null
+} -returnCodes error -match glob -result {*bad*}
+
+test model-1 {the model's defaults (tt) give the tt pulse: 76.5 mV at 1.016 us} -body {
+    model::compile tb_pulse $tmp/tb_pulse.vvp
+    model::simulate $tmp/tb_pulse.vvp +table=$tmp/model.dat
+    lassign [model::pulse_figures $tmp/model.dat] peak tpeak
+    list [near $peak 0.07648 0.005] [near $tpeak 1.016e-6 0.01]
+} -result {1 1}
+
+test model-2 {a parameter file with an unknown name stops the model} -body {
+    set f [open $tmp/u.par w]; puts $f "c_f 3e-13\nnosuch 1"; close $f
+    model::simulate $tmp/tb_pulse.vvp +params=$tmp/u.par +table=$tmp/u.dat
+} -returnCodes error -match glob -result {*unknown parameter nosuch*}
+
+test model-3 {twice the charge gives twice the peak} -body {
+    model::simulate $tmp/tb_pulse.vvp +q=20e-15 +table=$tmp/q20.dat
+    lassign [model::pulse_figures $tmp/q20.dat] peak
+    near $peak [expr {2 * 0.07648}] 0.01
+} -result 1
+
+file delete -force $tmp
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
