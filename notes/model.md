@@ -73,6 +73,16 @@ with the passives' tau2 and tau3 as well, 84.84 mV at 0.805 us (11.7 % high). So
 shift of the networks' poles, more than the rises, carries the ballistic deficit; the
 passives alone peak at 0.80 us, as `notes/plan_changes.md` says.
 
+## The planted fault
+
+`tests/faults/r4_at_r3_length.patch` draws R4 in spice/integ.sp at R3's length (29.2 um). On
+a patched copy (`signoff sim signoff/dogwood.toml model --corner C`), model_gain misses at
+every corner: 2.81 (tt), 2.51 (ss_cold), 3.14 (ff_hot) mV/fC against at least 6.2, while the
+model still agrees with the faulty transistors (model_agree 0.70 / 0.66 / 0.78 %).
+`signoff run signoff/dogwood.toml --only faults -j 2` on commit 984c480's tree: PASS, 1 of 1
+items (1189 s, about 39 min of CPU, as the check runs its row at every corner on the clean
+and the patched copy).
+
 ## Wake-up, power-down and noise in the model
 
 `model/tb_wake.sv` with the tt parameters (by hand): CFRST falls 15.5 us and READY rises
