@@ -11,7 +11,7 @@ CORNER   ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists seq seq-test layout layout-png pulse bench curves crossings test test-meas signoff clean
+.PHONY: all netlists seq seq-test layout layout-png pulse bench curves crossings test test-meas signoff clean model-sweep
 
 all: netlists seq layout
 
@@ -95,10 +95,19 @@ test-flow:
 flow-png:
 	$(PYTHON_EXE) scripts/plot_layout.py build/flow/orfs/results/sky130hd/seq/base/6_final.gds doc/seq_layout.png
 
+# THE MODEL'S LONG RECORD, outside CI: the model bench at tt gives the model's
+# parameters, then the model runs 1 to 50 fC at 0.1, 1, 3, 10 and 30 nA and
+# plots gain and INL against charge (notes/model_sweep.md)
+MODEL_PAR := build/sim_model_tt/spec/model/tt/model.par
+
+model-sweep: all
+	signoff sim $(CONFIG) model --corner tt --out build/sim_model_tt
+	tclsh scripts/model_sweep.tcl $(MODEL_PAR) build/model_sweep doc/model_gain_inl.png
+
 # TESTS
 test: all test-meas signoff
 
-# every Tcl test file: measurements, the sequencer bench's and the flow's readers
+# every Tcl test file: measurements, the model, the sequencer bench's and the flow's readers
 test-meas:
 	@for t in tests/test_*.tcl; do echo "== $$t"; tclsh $$t || exit 1; done
 
