@@ -93,7 +93,7 @@ test-flow:
 
 # The routed sequencer's picture (KLayout), from the last `make flow`
 flow-png:
-	$(PYTHON_EXE) scripts/plot_layout.py build/flow/orfs/results/sky130hd/seq/base/6_final.gds doc/seq_layout.png
+	$(PYTHON_EXE) scripts/plot_layout.py build/flow/orfs/results/sky130hd/seq/base/6_final.gds doc/seq_layout.png 560 560
 
 # THE MODEL'S LONG RECORD, outside CI: the model bench at tt gives the model's
 # parameters, then the model runs 1 to 50 fC at 0.1, 1, 3, 10 and 30 nA and

@@ -26,6 +26,11 @@ export DIE_AREA  = 0 0 50 50
 export CORE_AREA = 5 5 45 45
 export PLACE_DENSITY = 0.5
 
+# The tree is built on the gated clock alone. Buffers on CLK ahead of the gate
+# would toggle at 1 MHz in power-down and after READY, when the gate is shut,
+# and draw hundreds of nA from DVDD.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets gclk
+
 # Repair to a little past zero, so that the script's own timing of the final
 # layout, one corner at a time, keeps some margin.
 export SETUP_SLACK_MARGIN = 0.1
