@@ -2,7 +2,11 @@ dogwood-drain model block: the transimpedance shaper, SHIN to SHOUT, and its pas
 * The shaper as in the channel: its bias from the bias cell behind the PD level
 * shifter, SHIN fed by a current source (N I_DET at DC, nidet) through the
 * source impedance of C_O (c_o) to CSAOUT's level (vcs), and the integrator
-* with 2 pF at OUT as its load. Beside it, its feedback network shaper_fb
+* with 2 pF at OUT as its load. VSHIN, a 0 V source between the source with
+* C_O and the shaper's SHIN, reads the current that enters the shaper, as the
+* charge amplifier's deck reads it: v(shout)/i(VSHIN) is the transimpedance
+* that the model chains after that deck's current (v(shout) over the source's
+* 1 A would count the share lost into C_O twice). Beside it, its feedback network shaper_fb
 * around an ideal amplifier (gain 1e6) on the same current: the passives'
 * response, by which the real one is divided to give the op-amp's share.
 .include $ROOT/benches/fixture.sp
@@ -25,8 +29,9 @@ xbias IREF vinrep vgg ibcsa ibtia ibint pd_a pdb_a AVDD 0 bias
 RIBCSA AVDD ibcsa 18k
 
 * SOURCE: N I_DET and AC 1 A into SHIN, C_O to CSAOUT's level
-ISRC 0 shin DC {nidet} AC 1
-CO shin cso {c_o}
+ISRC 0 src DC {nidet} AC 1
+CO src cso {c_o}
+VSHIN src shin 0
 VCSO cso 0 {vcs}
 
 * THE SHAPER, LOADED BY THE INTEGRATOR
@@ -48,8 +53,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac dec 20 10k 30meg
-let z_re = real(v(shout))
-let z_im = imag(v(shout))
+let z_re = real(v(shout) / i(VSHIN))
+let z_im = imag(v(shout) / i(VSHIN))
 let zi_re = real(v(shouti))
 let zi_im = imag(v(shouti))
 wrdata shaper_ac.dat z_re z_im zi_re zi_im
