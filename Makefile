@@ -11,7 +11,7 @@ CORNER   ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists seq seq-test layout layout-png pulse bench curves crossings test test-meas signoff clean model-sweep
+.PHONY: all netlists seq seq-test layout layout-png pulse bench curves crossings test test-meas signoff clean model-sweep model-noise
 
 all: netlists seq layout
 
@@ -103,6 +103,13 @@ MODEL_PAR := build/sim_model_tt/spec/model/tt/model.par
 model-sweep: all
 	signoff sim $(CONFIG) model --corner tt --out build/sim_model_tt
 	tclsh scripts/model_sweep.tcl $(MODEL_PAR) build/model_sweep doc/model_gain_inl.png
+
+# THE MODEL'S NOISE, outside CI: the model bench at tt, then 300 pulses a case
+# (fixed seeds, two runs at once): ENC at 0.1, 1 and 10 nA against the
+# channel's .noise ENC, and at 1 nA under 1, 10 and 50 fC (notes/model.md)
+model-noise: all
+	signoff sim $(CONFIG) model --corner tt --out build/sim_model_tt
+	tclsh scripts/model_noise.tcl $(MODEL_PAR) $(dir $(MODEL_PAR))command.log build/model_noise 300
 
 # TESTS
 test: all test-meas signoff

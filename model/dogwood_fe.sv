@@ -49,6 +49,9 @@ module dogwood_fe #(
   localparam real K_B = 1.380649e-23;
   localparam real Q_E = 1.602176634e-19;
   localparam real PI  = 3.14159265358979;
+  // the leakage's mean is taken over 1 ms, so that a 10 fC pulse raises it
+  // by 10 pA at most
+  localparam real TAU_LK = 1e-3;
 
   // ---------------------------------------------------------------------
   // PARAMETERS (defaults: the model bench at tt, see the header)
@@ -94,8 +97,9 @@ module dogwood_fe #(
   real rip_im    = -0.00523826;
   real rip_f     = 1e+06;          // Hz
   // noise: the channel's .noise density at OUT (total over 10 Hz to 100 MHz)
-  // referred to IN as a white current, less M1's stationary share, which the
-  // model makes itself from g_m1(t)
+  // referred to IN as a white current, less the detector's shot noise 2 q I_DET
+  // and M1's stationary share, which the model makes itself from the leakage
+  // and g_m1(t): what is left (the amplifiers, M2, R_F2) stays fixed
   real noise_sin = 1.21369e-27;     // A^2/Hz, one-sided
   real m1_aeta   = 0.956849;       // alpha_1 eta_1 of M1's white noise, 4kT alpha eta g_m1
 
@@ -112,6 +116,7 @@ module dogwood_fe #(
   real x_sh, x_int, x_out;    // the three first-order states
   real a_sh, a_int, a_out;    // their exact step factors 1 - e^(-h/tau)
   real avdd_prev;
+  real i_lk;                  // IN's mean over TAU_LK: the leakage whose shot noise the detector adds
   bit  noise_on;
   integer seed;
   bit  was_down;
@@ -273,6 +278,7 @@ module dogwood_fe #(
   // OPERATING POINT: every state settled for the current in IN
   // ---------------------------------------------------------------------
   task automatic settle(input real i_det, input bit switch_closed);
+    i_lk = i_det;
     if (switch_closed) csaout = v_in + i_det * r_sw;
     else               csaout = m1_level(i_det);
     i_m1 = m1_current(csaout);
@@ -339,13 +345,16 @@ module dogwood_fe #(
       OUT = out_pd;
       was_down = 1'b1;
     end else begin
-      // NOISE: white at IN (sized from .noise) and M1's own, 4kT alpha eta
+      // NOISE: white at IN (sized from .noise, with the detector's shot
+      // noise on IN's slow mean) and M1's own, 4kT alpha eta
       // g_m1(t): non-stationary, as the signal's reset current raises g_m1
       // (continuous-reset theory, section 2.4.2). A one-sided density S over
       // a step h is a sample of variance S / (2 h).
       i_nr = 0.0; i_n1 = 0.0;
+      i_lk = i_lk + (IN - i_lk) * h / TAU_LK;
       if (noise_on) begin
-        sigma = $sqrt(noise_sin / (2.0 * h));
+        // the amplifiers' share, fixed, and the detector's shot noise
+        sigma = $sqrt((noise_sin + 2.0 * Q_E * (i_lk > 0.0 ? i_lk : 0.0)) / (2.0 * h));
         i_nr = sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
         g = m1_conductance(csaout);
         if (g < 0.0) g = 0.0;

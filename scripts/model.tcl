@@ -218,10 +218,22 @@ proc main {} {
     set law [dict merge $par [dict create u_t $u_t]]
     set g_m1 [model::ekv_conductance $law [model::ekv_level $law $i_det]]
     set s_m1 [expr {4.0 * $model::k_b * ($temp + 273.15) * [dict get $par m1_aeta] * $g_m1}]
-    dict set par noise_sin [expr {max(0.0, $s_eq - $s_m1)}]
+    # the detector's shot noise, which the model adds from the leakage
+    set s_det [expr {2.0 * $model::q_e * $i_det}]
+    if {$s_eq <= $s_m1 + $s_det} {
+        error "noise: the channel's noise at IN ([expr {sqrt($s_eq) * 1e15}] fA/rtHz) is under M1's and the detector's"
+    }
+    dict set par noise_sin [expr {$s_eq - $s_m1 - $s_det}]
+    # the output noise at 0.1 and 10 nA, for the model's ENC runs (make model-noise)
+    set noise_rms [dict create 1 $rms]
+    foreach tag {0p1 10} {
+        set t [table noise noise_${tag}n.dat]
+        dict set noise_rms $tag [meas::rms_from_density [meas::column $t frequency] [meas::column $t onoise_spectrum]]
+    }
     meas::say noise_out_uv [expr {$rms * 1e6}]
     meas::say noise_in_fa [expr {sqrt($s_eq) * 1e15}]
     meas::say noise_m1_fa [expr {sqrt($s_m1) * 1e15}]
+    meas::say noise_rest_fa [expr {sqrt([dict get $par noise_sin]) * 1e15}]
 
     set par_path [file join $dir model.par]
     model::write_params $par_path $par
@@ -246,6 +258,11 @@ proc main {} {
     meas::say peak_mv [expr {$m_peak * 1e3}]
     meas::say gain_mv_fc [expr {$m_peak * 1e3 / ($q_signal * 1e15)}]
     meas::say peak_err_pct [model::peak_err_pct $m_peak $t_peak]
+    # the channel's .noise ENC at 0.1, 1 and 10 nA, on the gain of the 1 nA pulse
+    set per_e [expr {$t_peak / ($q_signal / $model::q_e)}]
+    dict for {tag value} $noise_rms {
+        meas::say trans_enc_e_${tag}n [expr {$value / $per_e}]
+    }
 }
 
 if {[catch main message]} {

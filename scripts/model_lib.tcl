@@ -473,3 +473,83 @@ proc model::softplus {x} {
     }
     return [expr {log(1.0 + exp($x))}]
 }
+
+# NOISE OF THE MODEL (scripts/model_noise.tcl)
+
+# The ENC of a set of samples of OUT, each read at the same time of its own
+# pulse (or of a baseline with no pulse): their spread, the sample standard
+# deviation (n - 1), over the gain in V per electron. Returns electrons.
+proc model::enc_of_samples {values volts_per_electron} {
+    if {![is_number $volts_per_electron] || $volts_per_electron <= 0} {
+        error "gain must be a positive number of V per electron, got '$volts_per_electron'"
+    }
+    set n [llength $values]
+    if {$n < 10} {
+        error "an ENC needs at least ten samples, got $n"
+    }
+    set sum 0.0
+    foreach v $values {
+        if {![is_number $v]} {
+            error "sample is not a number: '$v'"
+        }
+        set sum [expr {$sum + $v}]
+    }
+    set mean [expr {$sum / $n}]
+    set ss 0.0
+    foreach v $values {
+        set ss [expr {$ss + ($v - $mean) ** 2}]
+    }
+    return [expr {sqrt($ss / ($n - 1)) / $volts_per_electron}]
+}
+
+# The gain in V per electron of a noiseless pulse: (peak - baseline) over the
+# charge q (C) in electrons. A pulse at or under its baseline fails.
+proc model::volts_per_electron {peak baseline q} {
+    foreach value [list $peak $baseline $q] {
+        if {![is_number $value]} {
+            error "not a number: '$value'"
+        }
+    }
+    if {$q <= 0} {
+        error "charge must be positive, got $q"
+    }
+    if {$peak <= $baseline} {
+        error "pulse $peak V is not above its baseline $baseline V"
+    }
+    variable q_e
+    return [expr {($peak - $baseline) / ($q / $q_e)}]
+}
+
+# The table of model/tb_noise.sv, "pulse out_tpk out_max t_max", as a dict of
+# columns; fails on a missing or garbled table, or fewer than COUNT rows.
+proc model::noise_table {path count} {
+    set t [meas::read_table $path]
+    foreach name {pulse out_tpk out_max t_max} {
+        meas::column $t $name
+    }
+    set n [llength [dict get $t pulse]]
+    if {$n < $count} {
+        error "$path: $n pulses, $count asked for"
+    }
+    return $t
+}
+
+# The figures printed by a bench's command.log, "name = value" lines, as a dict.
+proc model::said {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set f [open $path r]
+    set said [dict create]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![is_number $value]} {
+                close $f
+                error "$path: $name is not a number: '$value'"
+            }
+            dict set said $name $value
+        }
+    }
+    close $f
+    return $said
+}

@@ -1,7 +1,9 @@
 dogwood-drain model block: the channel's output noise and its gain from IN, for the model's noise
 * The channel as in benches/enc.sp: .noise at OUT over 10 Hz to 100 MHz with
 * the detector's shot noise, input VMARK, whose 1 V drives q/10 ns = 1 uA/V
-* out of IN (q 10 fC). onoise over inoise is |v(out)/v(mark)|.
+* out of IN (q 10 fC). onoise over inoise is |v(out)/v(mark)|. The totals at
+* 0.1 and 10 nA are the .noise ENC that the model's own noise runs are set
+* against (make model-noise).
 .include $ROOT/benches/fixture.sp
 .include $ROOT/spice/shaper.sp
 .include $ROOT/spice/integ.sp
@@ -35,5 +37,17 @@ set wr_vecnames
 noise v(OUT) VMARK dec 20 10 100meg 1
 setplot noise1
 wrdata noise.dat onoise_spectrum inoise_spectrum
+destroy all
+alterparam idet = 0.1e-9
+reset
+noise v(OUT) VMARK dec 20 10 100meg 1
+setplot noise1
+wrdata noise_0p1n.dat onoise_spectrum inoise_spectrum
+destroy all
+alterparam idet = 10e-9
+reset
+noise v(OUT) VMARK dec 20 10 100meg 1
+setplot noise1
+wrdata noise_10n.dat onoise_spectrum inoise_spectrum
 .endc
 .end
