@@ -67,7 +67,8 @@ module dogwood_fe #(
   real ekv_is    = 6.79829e-09;    // specific current, A
   real ekv_vt    = 0.966293;       // threshold, V
   real ekv_n     = 1.9137;         // slope factor
-  real n_i       = 24.0128;        // I_M2 / I_M1: the 24 units of M2
+  real n_i       = 23.9999;        // dI_M2 / dI_M1: the 24 units of M2
+  real i_m2_off  = 1.28301e-11;    // what M2 carries beyond n_i I_M1 (its drains' leakage), A
   real c_f       = 3.13215e-13;    // C_F with its wiring, F
   real n_c       = 23.9681;        // C_O / C_F
   real r_sw      = 998586;         // SWF + RSW when closed, ohm
@@ -75,11 +76,22 @@ module dogwood_fe #(
   real csa_k0    = 1.00243;
   real csa_a1    = 4.56129e-08;    // s
   real csa_a2    = 6.80289e-16;    // s^2
+  // the share against CSAOUT's level, relative to csa_k0: at the levels of
+  // 0.1, 1, 10 and 30 nA (kv_v0..3), through a cubic, carried on by its end
+  // slopes beyond the ends
+  real kv_v0 = 0.763522, kv_v1 = 0.891012, kv_v2 = 1.05142, kv_v3 = 1.16133;   // V
+  real kv_k0 = 1.00222,  kv_k1 = 1,  kv_k2 = 1.00046,  kv_k3 = 1.00706;
+  // the shaper's and the integrator's gain at the operating point that the
+  // leakage sets, relative to 1 nA: at st_i0..3 (0.1, 1, 10, 30 nA),
+  // interpolated linearly in ln I_DET and carried on beyond the ends; it
+  // scales the current into SHIN beyond its steady part
+  real st_i0 = 1e-10, st_i1 = 1e-09, st_i2 = 1e-08, st_i3 = 3e-08;   // A
+  real st_k0 = 0.999977,    st_k1 = 1,  st_k2 = 1.00021,   st_k3 = 1.00065;
   // shaper: R_F2, its pole tau2 and its rise
-  real sh_r      = 167596;         // ohm
-  real sh_tau    = 9.5418e-07;     // s
-  real sh_a1     = 2.35685e-08;    // s
-  real sh_a2     = 7.40447e-16;    // s^2
+  real sh_r      = 167518;         // ohm
+  real sh_tau    = 9.64215e-07;     // s
+  real sh_a1     = 1.15192e-08;    // s
+  real sh_a2     = 3.49149e-16;    // s^2
   // integrator: A_I = R4/R3, its pole tau3 and its rise (first order when
   // int_a2 is 0), and the output pole R_OUT (C_OUT + 2 pF), with the op-amp's
   // output resistance in series with R_OUT
@@ -90,7 +102,7 @@ module dogwood_fe #(
   real int_tauo  = 9.75485e-08;    // s
   // OUT: level with no current into SHIN (baseline = out0 + the chain's DC
   // gain times N I_DET), and in power-down
-  real out0      = 0.537131;       // V
+  real out0      = 0.537139;       // V
   real out_pd    = 3.01168e-08;    // V
   // AVDD to OUT at rip_f: in phase and in quadrature
   real rip_re    = 0.00985899;
@@ -100,7 +112,7 @@ module dogwood_fe #(
   // referred to IN as a white current, less the detector's shot noise 2 q I_DET
   // and M1's stationary share, which the model makes itself from the leakage
   // and g_m1(t): what is left (the amplifiers, M2, R_F2) stays fixed
-  real noise_sin = 1.21369e-27;     // A^2/Hz, one-sided
+  real noise_sin = 8.93253e-28;     // A^2/Hz, one-sided
   real m1_aeta   = 0.956849;       // alpha_1 eta_1 of M1's white noise, 4kT alpha eta g_m1
 
   // ---------------------------------------------------------------------
@@ -108,7 +120,7 @@ module dogwood_fe #(
   // ---------------------------------------------------------------------
   real h;                     // step, s
   real u_t;                   // kT/q
-  real c_eff;                 // C_F / csa_k0: finite loop gain seen as a larger C_F
+  real c_eff;                 // C_F / (csa_k0 kv(v)): finite loop gain seen as a larger C_F
   real csaout;                // CSAOUT, V
   real i_m1, i_shin;          // M1's current and the current into SHIN, A
   real shout_dev;             // SHOUT less its level at no current, V
@@ -159,6 +171,32 @@ module dogwood_fe #(
     xr = xf - (v - v_in) / u_t;
     m1_conductance = ekv_is * (softplus(xf / 2.0) * sigm(xf / 2.0) / (ekv_n * u_t)
                    - softplus(xr / 2.0) * sigm(xr / 2.0) * (1.0 / (ekv_n * u_t) - 1.0 / u_t));
+  endfunction
+
+  // the charge amplifier's share against CSAOUT's level, relative to csa_k0:
+  // the cubic through the four levels, carried on by its end slopes beyond
+  function automatic real lagrange(input real v);
+    lagrange = kv_k0 * (v - kv_v1) * (v - kv_v2) * (v - kv_v3) / ((kv_v0 - kv_v1) * (kv_v0 - kv_v2) * (kv_v0 - kv_v3))
+             + kv_k1 * (v - kv_v0) * (v - kv_v2) * (v - kv_v3) / ((kv_v1 - kv_v0) * (kv_v1 - kv_v2) * (kv_v1 - kv_v3))
+             + kv_k2 * (v - kv_v0) * (v - kv_v1) * (v - kv_v3) / ((kv_v2 - kv_v0) * (kv_v2 - kv_v1) * (kv_v2 - kv_v3))
+             + kv_k3 * (v - kv_v0) * (v - kv_v1) * (v - kv_v2) / ((kv_v3 - kv_v0) * (kv_v3 - kv_v1) * (kv_v3 - kv_v2));
+  endfunction
+
+  function automatic real share(input real v);
+    real e;
+    e = 1e-4;
+    if (v < kv_v0)      share = lagrange(kv_v0) + (lagrange(kv_v0 + e) - lagrange(kv_v0)) / e * (v - kv_v0);
+    else if (v > kv_v3) share = lagrange(kv_v3) + (lagrange(kv_v3) - lagrange(kv_v3 - e)) / e * (v - kv_v3);
+    else                share = lagrange(v);
+  endfunction
+
+  // the shaper's and the integrator's gain at the leakage i, relative to 1 nA
+  function automatic real stages(input real i);
+    real x;
+    x = $ln((i > 1e-15) ? i : 1e-15);
+    if (x < $ln(st_i1))      stages = st_k0 + (st_k1 - st_k0) * (x - $ln(st_i0)) / ($ln(st_i1) - $ln(st_i0));
+    else if (x < $ln(st_i2)) stages = st_k1 + (st_k2 - st_k1) * (x - $ln(st_i1)) / ($ln(st_i2) - $ln(st_i1));
+    else                     stages = st_k2 + (st_k3 - st_k2) * (x - $ln(st_i2)) / ($ln(st_i3) - $ln(st_i2));
   endfunction
 
   // CSAOUT at which M1 carries i (the operating point for a leakage), by Newton
@@ -245,6 +283,23 @@ module dogwood_fe #(
       else if (name == "ekv_vt")    ekv_vt = value;
       else if (name == "ekv_n")     ekv_n = value;
       else if (name == "n_i")       n_i = value;
+      else if (name == "i_m2_off")  i_m2_off = value;
+      else if (name == "st_i0")     st_i0 = value;
+      else if (name == "st_i1")     st_i1 = value;
+      else if (name == "st_i2")     st_i2 = value;
+      else if (name == "st_i3")     st_i3 = value;
+      else if (name == "st_k0")     st_k0 = value;
+      else if (name == "st_k1")     st_k1 = value;
+      else if (name == "st_k2")     st_k2 = value;
+      else if (name == "st_k3")     st_k3 = value;
+      else if (name == "kv_v0")     kv_v0 = value;
+      else if (name == "kv_v1")     kv_v1 = value;
+      else if (name == "kv_v2")     kv_v2 = value;
+      else if (name == "kv_v3")     kv_v3 = value;
+      else if (name == "kv_k0")     kv_k0 = value;
+      else if (name == "kv_k1")     kv_k1 = value;
+      else if (name == "kv_k2")     kv_k2 = value;
+      else if (name == "kv_k3")     kv_k3 = value;
       else if (name == "c_f")       c_f = value;
       else if (name == "n_c")       n_c = value;
       else if (name == "r_sw")      r_sw = value;
@@ -282,7 +337,7 @@ module dogwood_fe #(
     if (switch_closed) csaout = v_in + i_det * r_sw;
     else               csaout = m1_level(i_det);
     i_m1 = m1_current(csaout);
-    i_shin = n_i * i_m1;
+    i_shin = n_i * i_m1 + i_m2_off;
     section_settle(0, i_det);
     section_settle(1, i_shin);
     x_sh = s1[1];
@@ -306,7 +361,10 @@ module dogwood_fe #(
     noise_on = NOISE || $test$plusargs("noise");
     h = H_NS * 1e-9;
     u_t = K_B * (temp_c + 273.15) / Q_E;
-    c_eff = c_f / csa_k0;
+    if (!(kv_v0 < kv_v1 && kv_v1 < kv_v2 && kv_v2 < kv_v3))
+      $fatal(1, "dogwood_fe: the share's levels kv_v0..3 do not rise");
+    if (!(0.0 < st_i0 && st_i0 < st_i1 && st_i1 < st_i2 && st_i2 < st_i3))
+      $fatal(1, "dogwood_fe: the stages' leakages st_i0..3 do not rise");
     a_sh = 1.0 - $exp(-h / sh_tau);
     a_int = 1.0 - $exp(-h / int_tau);
     // int_tauo 0: the output pole and the rise form a complex pair and the
@@ -326,6 +384,7 @@ module dogwood_fe #(
   // ---------------------------------------------------------------------
   // THE STEP
   // ---------------------------------------------------------------------
+  real i_ss;
   real i_in, i_fb, i_sw_g, f, g, dv, v_old, i_m1_avg, i_n1, i_nr, ripple, sigma;
 
   always begin
@@ -376,6 +435,7 @@ module dogwood_fe #(
       // closed while cfrst is high, holds CSAOUT at IN.
       i_sw_g = (cfrst !== 1'b0) ? 1.0 / r_sw : 0.0;
       v_old = csaout;
+      c_eff = c_f / (csa_k0 * share(v_old));
       f = i_fb - m1_current(csaout) - i_sw_g * (csaout - v_in) - i_n1;
       g = m1_conductance(csaout) + i_sw_g;
       if (g * h / c_eff > 1e-9) dv = f / g * (1.0 - $exp(-g * h / c_eff));
@@ -386,10 +446,14 @@ module dogwood_fe #(
       i_m1 = m1_current(csaout);
 
       // COMPENSATION (section 2.3): C_O = n_c C_F follows CSAOUT and M2 =
-      // n_i M1 follows M1, so SHIN receives n_c csa_k0 times the signal
+      // n_i M1 follows M1, so SHIN receives n_c csa_k0 kv(v) times the signal
       // charge; the part of the reset current left over by n_i - n_c csa_k0 is
       // the tail, spread over the reset's time
-      i_shin = n_c * c_f * dv / h + n_i * i_m1_avg;
+      i_shin = n_c * c_f * dv / h + n_i * i_m1_avg + i_m2_off;
+      // the stages' gain at the leakage's operating point, on what goes
+      // beyond the steady current
+      i_ss = n_i * i_lk + i_m2_off;
+      i_shin = i_ss + stages(i_lk) * (i_shin - i_ss);
 
       // SHAPER: -R_F2 / ((1 + tau2 s) R(s)), each pole stepped exactly
       section_step(1, i_shin);

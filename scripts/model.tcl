@@ -78,11 +78,16 @@ proc main {} {
             lappend vsgs $vsg
             lappend ims $i1
         }
-        # I_M2 / I_M1 where M1 carries 1 nA
+        # where M1 carries 1 nA: M2's copy of a change of M1's current,
+        # dI_M2/dI_M1, and what M2 carries beyond it (a leakage of its
+        # drains), I_M2 - n_i I_M1
         if {$prev ne "" && [lindex $prev 0] < $i_det && $i1 >= $i_det} {
             lassign $prev p1 p2
             set u [expr {($i_det - $p1) / ($i1 - $p1)}]
-            set n_i [expr {($p2 + $u * ($i2 - $p2)) / $i_det}]
+            set i2_at [expr {$p2 + $u * ($i2 - $p2)}]
+            set n_i [expr {($i2 - $p2) / ($i1 - $p1)}]
+            set i_m2_off [expr {$i2_at - $n_i * $i_det}]
+            set n_ratio [expr {$i2_at / $i_det}]
         }
         set prev [list $i1 $i2]
     }
@@ -94,12 +99,15 @@ proc main {} {
     dict set par ekv_vt $v_t
     dict set par ekv_n $n
     dict set par n_i $n_i
+    dict set par i_m2_off $i_m2_off
     dict set par m1_aeta [expr {$n / 2.0}]
     set sw [table core switch.dat]
     dict set par r_sw [expr {1.0 / [model::slope [meas::column $sw v-sweep] [meas::column $sw i_sw]]}]
     meas::say c_f_ff [expr {$c_f * 1e15}]
     meas::say n_c $n_c
     meas::say n_i $n_i
+    meas::say n_i_ratio $n_ratio
+    meas::say i_m2_off_pa [expr {$i_m2_off * 1e12}]
     meas::say m1_vt_v $v_t
     meas::say m1_n $n
     meas::say m1_fit_err_mv [expr {$worst * 1e3}]
@@ -108,6 +116,7 @@ proc main {} {
     # CHARGE AMPLIFIER: detector current to SHIN current, N k0 / (1 + a1 s +
     # a2 s^2) over the band that the 1 us pulse uses (10 kHz to 3 MHz)
     deck csa
+    set csa_runs [dict create 0.1e-9 csa_ac_0p1n.dat 1e-9 csa_ac.dat 10e-9 csa_ac_10n.dat 30e-9 csa_ac_30n.dat]
     set t [table csa csa_ac.dat]
     lassign [model::band [meas::column $t frequency] [meas::column $t h_re] [meas::column $t h_im] $::f_lo $::f_hi] fs rs is
     set fit [model::fit_lowpass $fs $rs $is 2]
@@ -133,6 +142,8 @@ proc main {} {
     lassign [model::fit_lowpass $fs $rs $is 1] r_f2 tau2
     set z_re [lmap x [meas::column $t z_re] {expr {-$x}}]
     set z_im [lmap x [meas::column $t z_im] {expr {-$x}}]
+    set sh_freqs $freqs
+    set sh_h [lmap r $z_re i $z_im {list $r $i}]
     lassign [model::band $freqs $z_re $z_im $::f_lo $::f_hi] fs rs is
     set fit [model::fit_lowpass $fs $rs $is 3]
     lassign [model::split_cubic {*}[lrange $fit 1 end]] tau a1 a2
@@ -162,6 +173,10 @@ proc main {} {
     lassign [model::two_poles $p1 $p2] tau3 tau_out
     set h_re [lmap x [meas::column $t h_re] {expr {-$x}}]
     set h_im [lmap x [meas::column $t h_im] {expr {-$x}}]
+    if {$freqs ne $sh_freqs} {
+        error "integ and shaper decks ran on different frequencies"
+    }
+    set int_h [lmap r $h_re i $h_im {list $r $i}]
     lassign [model::band $freqs $h_re $h_im $::f_lo $::f_hi] fs rs is
     set fit [model::fit_lowpass $fs $rs $is 3]
     lassign [model::split_cubic {*}[lrange $fit 1 end]] tau a1 a2
@@ -189,14 +204,95 @@ proc main {} {
     meas::say int_rise_ns [expr {$tau_r * 1e9}]
     meas::say int_fit_err_pct [expr {100 * [model::fit_error $fs $rs $is $fit]}]
 
+    # THE STAGES' STATIC LAWS on their loads (DC sweep of the current into
+    # SHIN): the incremental transimpedance against SHOUT's level over what the
+    # pulses use (SHOUT 0.30 to 0.54 V), and the integrator's incremental gain
+    # against OUT's level (up to 1.4 V), each as its largest deviation from
+    # its value at the 1 nA level
+    set t [table integ integ_dc.dat]
+    lassign [model::static_law_dev [meas::column $t i-sweep] [meas::column $t v(shout)] \
+                 [expr {$n_i * $i_det + $i_m2_off}] 0.30 0.54] sh_dev
+    lassign [model::static_law_dev [meas::column $t v(shout)] [meas::column $t v(out)] \
+                 [dict get $op1 shout] 0.5 1.4] int_dev
+    meas::say sh_law_dev_pct [expr {100 * $sh_dev}]
+    meas::say int_law_dev_pct [expr {100 * $int_dev}]
+
+    # THE CHARGE AMPLIFIER'S SHARE AGAINST CSAOUT'S LEVEL: its response at
+    # 0.1, 1, 10 and 30 nA with the reset's doublet that the model makes itself
+    # divided out, (n_i g + n_c C_F s) / (g + C_F s / k0) with g = g_m1 at the
+    # model's level for the leakage, then chained with the shaper and the
+    # integrator as they are at 1 nA: the peak for an impulse, relative to 1
+    # nA's, is the share at that level
+    set law [dict merge $par [dict create u_t $u_t]]
+    set pi [expr {acos(-1)}]
+    set kv [dict create]
+    dict for {leak file} $csa_runs {
+        set t [table csa $file]
+        if {[meas::column $t frequency] ne $sh_freqs} {
+            error "csa deck $file ran on other frequencies than the shaper's"
+        }
+        set level [model::ekv_level $law $leak]
+        set g [model::ekv_conductance $law $level]
+        set hs {}
+        foreach f $sh_freqs hr [meas::column $t h_re] hi [meas::column $t h_im] zs $sh_h zi $int_h {
+            set w [expr {2 * $pi * $f}]
+            set pole [list $g [expr {$w * $c_f / [dict get $par csa_k0]}]]
+            set zero [list [expr {$n_i * $g}] [expr {$w * $n_c * $c_f}]]
+            set r [meas::cdiv [meas::cmul [list $hr $hi] $pole] $zero]
+            lappend hs [meas::cmul [meas::cmul $r $zs] $zi]
+        }
+        lassign [model::impulse_peak $sh_freqs $hs $q_signal 0.5e-6 2.0e-6 4e-9] peak
+        dict set kv $leak [list $level $peak]
+    }
+    set p1 [lindex [dict get $kv 1e-9] 1]
+    set k 0
+    foreach leak [lsort -real [dict keys $kv]] {
+        lassign [dict get $kv $leak] level peak
+        dict set par kv_v$k $level
+        dict set par kv_k$k [expr {$peak / $p1}]
+        meas::say [format "csa_share_%sn_pct" [string map {. p} [format %g [expr {$leak * 1e9}]]]] \
+            [expr {100.0 * ($peak / $p1 - 1.0)}]
+        incr k
+    }
+
+    # THE SHAPER'S AND THE INTEGRATOR'S GAIN AT THE LEAKAGE'S OPERATING POINT:
+    # their responses at 0.1, 10 and 30 nA, chained after the charge
+    # amplifier as it is at 1 nA: the impulse's peak relative to 1 nA's
+    set t [table csa csa_ac.dat]
+    set csa_h [lmap r [meas::column $t h_re] i [meas::column $t h_im] {list $r $i}]
+    set k 0
+    foreach leak {0.1e-9 1e-9 10e-9 30e-9} tag {_0p1n {} _10n _30n} {
+        set ts [table shaper shaper_ac$tag.dat]
+        set ti [table integ integ_ac$tag.dat]
+        if {[meas::column $ts frequency] ne $sh_freqs || [meas::column $ti frequency] ne $sh_freqs} {
+            error "shaper or integ deck at $leak A ran on other frequencies"
+        }
+        set hs {}
+        foreach hc $csa_h zr [meas::column $ts z_re] zi [meas::column $ts z_im] \
+                hr [meas::column $ti h_re] hi [meas::column $ti h_im] {
+            lappend hs [meas::cmul [meas::cmul $hc [list $zr $zi]] [list $hr $hi]]
+        }
+        lassign [model::impulse_peak $sh_freqs $hs $q_signal 0.5e-6 2.0e-6 4e-9] peak
+        dict set st $leak $peak
+    }
+    set p1 [dict get $st 1e-9]
+    set k 0
+    foreach leak {0.1e-9 1e-9 10e-9 30e-9} {
+        dict set par st_i$k $leak
+        dict set par st_k$k [expr {[dict get $st $leak] / $p1}]
+        meas::say [format "stages_gain_%sn_pct" [string map {. p} [format %g [expr {$leak * 1e9}]]]] \
+            [expr {100.0 * ([dict get $st $leak] / $p1 - 1.0)}]
+        incr k
+    }
+
     # OUT'S BASELINE: the level with no current into SHIN, from 1 nA, and the
     # chain's prediction at the other leakages against the channel's
     set chain [expr {[dict get $par sh_r] * [dict get $par int_a]}]
-    set out0 [expr {[dict get $op1 out] - $chain * $n_i * $i_det}]
+    set out0 [expr {[dict get $op1 out] - $chain * ($n_i * $i_det + $i_m2_off)}]
     dict set par out0 $out0
     set worst 0.0
     dict for {leak op} $ops {
-        set predicted [expr {$out0 + $chain * $n_i * $leak}]
+        set predicted [expr {$out0 + $chain * ($n_i * $leak + $i_m2_off)}]
         set worst [expr {max($worst, abs($predicted - [dict get $op out]))}]
     }
     meas::say out0_mv [expr {$out0 * 1e3}]

@@ -553,3 +553,123 @@ proc model::said {path} {
     close $f
     return $said
 }
+
+# THE PULSE OF A RESPONSE
+
+# The peak (V) and its time (s) of the response to a charge q (C) drawn as an
+# impulse through a transfer H (V/A) known at the frequencies of FREQS (Hz,
+# rising) as {re im} pairs in HS: v(t) = 2 q Int_0^inf Re{H(f) e^(j 2 pi f t)} df,
+# trapezoids between the points, H held at its first value below the first
+# frequency and nil above the last. The peak is searched from t_from to t_to
+# in steps of t_step.
+proc model::impulse_peak {freqs hs q t_from t_to t_step} {
+    if {[llength $freqs] < 3 || [llength $freqs] != [llength $hs]} {
+        error "impulse_peak needs equal lists of at least three points"
+    }
+    if {!($t_step > 0) || !($t_to >= $t_from) || !($t_from > 0)} {
+        error "impulse_peak needs 0 < t_from <= t_to and a positive step"
+    }
+    set prev -1
+    foreach f $freqs h $hs {
+        if {![is_number $f] || $f <= $prev} {
+            error "frequencies must be numbers rising from above 0, got $f"
+        }
+        if {[llength $h] != 2 || ![is_number [lindex $h 0]] || ![is_number [lindex $h 1]]} {
+            error "response is not a pair of numbers at $f Hz: '$h'"
+        }
+        set prev $f
+    }
+    set pi [expr {acos(-1)}]
+    set best ""
+    set n [expr {int(round(($t_to - $t_from) / $t_step))}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set t [expr {$t_from + $k * $t_step}]
+        lassign [lindex $hs 0] r0 i0
+        set w0 [expr {2 * $pi * [lindex $freqs 0] * $t}]
+        set sum [expr {($r0 * sin($w0) - $i0 * (1.0 - cos($w0))) / (2 * $pi * $t)}]
+        set pf ""
+        foreach f $freqs h $hs {
+            lassign $h r im
+            set w [expr {2 * $pi * $f * $t}]
+            set y [expr {$r * cos($w) - $im * sin($w)}]
+            if {$pf ne ""} {
+                set sum [expr {$sum + 0.5 * ($y + $py) * ($f - $pf)}]
+            }
+            set pf $f
+            set py $y
+        }
+        set v [expr {2.0 * $q * $sum}]
+        if {$best eq "" || $v > [lindex $best 0]} {
+            set best [list $v $t]
+        }
+    }
+    return $best
+}
+
+# Linear interpolation of y at x between the points (xs rising), the end
+# segments carried on beyond the ends.
+proc model::interp {xs ys x} {
+    set n [llength $xs]
+    if {$n < 2 || $n != [llength $ys]} {
+        error "interp needs two equal lists of at least two points"
+    }
+    for {set k 1} {$k < $n} {incr k} {
+        if {[lindex $xs $k] <= [lindex $xs [expr {$k - 1}]]} {
+            error "interp needs rising abscissae"
+        }
+    }
+    for {set k 1} {$k < $n - 1} {incr k} {
+        if {$x < [lindex $xs $k]} break
+    }
+    set x0 [lindex $xs [expr {$k - 1}]]; set x1 [lindex $xs $k]
+    if {$x1 <= $x0} {
+        error "interp needs rising abscissae"
+    }
+    set y0 [lindex $ys [expr {$k - 1}]]; set y1 [lindex $ys $k]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# A stage's static law y(x), from a sweep (x rising or falling): its
+# incremental gain dy/dx between neighbours, against y's level, over the
+# levels y_lo..y_hi, as its largest relative deviation from the gain at x_ref.
+# Returns {deviation gain_at_ref}.
+proc model::static_law_dev {xs ys x_ref y_lo y_hi} {
+    set n [llength $xs]
+    if {$n < 3 || $n != [llength $ys]} {
+        error "a static law needs two equal lists of at least three points"
+    }
+    set refs {}
+    set gains {}
+    for {set k 1} {$k < $n} {incr k} {
+        set x0 [lindex $xs [expr {$k - 1}]]; set x1 [lindex $xs $k]
+        set y0 [lindex $ys [expr {$k - 1}]]; set y1 [lindex $ys $k]
+        if {$x1 == $x0} {
+            error "a static law needs distinct abscissae"
+        }
+        set gain [expr {($y1 - $y0) / ($x1 - $x0)}]
+        # the gain at x_ref: the bracketing segment, or the mean of the two
+        # that meet at x_ref when it is a point of the sweep
+        if {($x_ref - $x0) * ($x_ref - $x1) <= 0} {
+            lappend refs $gain
+        }
+        set y [expr {0.5 * ($y0 + $y1)}]
+        if {$y >= $y_lo && $y <= $y_hi} {
+            lappend gains $gain
+        }
+    }
+    if {[llength $refs] == 0} {
+        error "the sweep does not reach $x_ref"
+    }
+    set ref [expr {([tcl::mathop::+ {*}$refs]) / double([llength $refs])}]
+    if {$ref == 0} {
+        error "no gain at $x_ref"
+    }
+    if {[llength $gains] < 2} {
+        error "fewer than two points between $y_lo and $y_hi"
+    }
+    set worst 0.0
+    foreach gain $gains {
+        set worst [expr {max($worst, abs($gain / $ref - 1.0))}]
+    }
+    return [list $worst $ref]
+}

@@ -62,6 +62,14 @@ dict for {idet points} $results {
         continue
     }
     set inl [meas::inl_percent $qs $peaks]
+    # the same on the lin bench's charges (benches/lin.sp), for the comparison
+    set lin_qs {}; set lin_peaks {}
+    foreach q $qs peak $peaks {
+        if {$q in {1 2 5 10 20 30 40 50}} {
+            lappend lin_qs $q; lappend lin_peaks $peak
+        }
+    }
+    set inl8 [expr {[llength $lin_qs] >= 3 ? [format %.3f [meas::inl_percent $lin_qs $lin_peaks]] : "n/a"}]
     # the line itself, for each point's residual
     set n [llength $qs]
     set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
@@ -82,14 +90,14 @@ dict for {idet points} $results {
     }
     puts $out "\n"
     set g10 [expr {[dict exists $points 10] ? [lindex [dict get $points 10] 0] * 1e2 : "n/a"}]
-    lappend summary [format "| %g | %s | %.4f | %.4f | %.4f | %.4f | %.3f |" $idet [llength $qs] \
-        [tcl::mathfunc::min {*}$gains] [tcl::mathfunc::max {*}$gains] $g10 [expr {$slope * 1e3}] $inl]
+    lappend summary [format "| %g | %s | %.4f | %.4f | %.4f | %.4f | %.3f | %s |" $idet [llength $qs] \
+        [tcl::mathfunc::min {*}$gains] [tcl::mathfunc::max {*}$gains] $g10 [expr {$slope * 1e3}] $inl $inl8]
 }
 close $out
 
 set f [open [file join $outdir summary.md] w]
-puts $f "| I_DET (nA) | pulses | lowest gain (mV/fC) | highest gain (mV/fC) | gain at 10 fC (mV/fC) | slope (mV/fC) | INL (% FS) |"
-puts $f "|---|---|---|---|---|---|---|"
+puts $f "| I_DET (nA) | pulses | lowest gain (mV/fC) | highest gain (mV/fC) | gain at 10 fC (mV/fC) | slope (mV/fC) | INL (% FS) | INL on 1, 2, 5, 10, 20, 30, 40, 50 fC (% FS) |"
+puts $f "|---|---|---|---|---|---|---|---|"
 puts $f [join $summary \n]
 puts $f ""
 if {[llength $failures]} {

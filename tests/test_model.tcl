@@ -227,11 +227,11 @@ test deck-1 {an ngspice error fails the run} -body {
     model::run_deck $tmp bad $tmp/bad.sp /dev/null /dev/null
 } -returnCodes error -match glob -result {*bad*}
 
-test model-1 {the model's defaults (tt) give the tt pulse: 76.5 mV at 1.016 us} -body {
+test model-1 {the model's defaults (tt) give the tt pulse: 76.0 mV at 1.008 us} -body {
     model::compile tb_pulse $tmp/tb_pulse.vvp
     model::simulate $tmp/tb_pulse.vvp +table=$tmp/model.dat
     lassign [model::pulse_figures $tmp/model.dat] peak tpeak
-    list [near $peak 0.07648 0.005] [near $tpeak 1.016e-6 0.01]
+    list [near $peak 0.07598 0.005] [near $tpeak 1.008e-6 0.01]
 } -result {1 1}
 
 test model-2 {a parameter file with an unknown name stops the model} -body {
@@ -242,8 +242,147 @@ test model-2 {a parameter file with an unknown name stops the model} -body {
 test model-3 {twice the charge gives twice the peak} -body {
     model::simulate $tmp/tb_pulse.vvp +q=20e-15 +table=$tmp/q20.dat
     lassign [model::pulse_figures $tmp/q20.dat] peak
-    near $peak [expr {2 * 0.07648}] 0.01
+    near $peak [expr {2 * 0.07598}] 0.01
 } -result 1
+
+# THE MODEL'S NOISE: ENC FROM A SET OF SAMPLES
+
+test enc-1 {ten samples of +-1 uV on 1 uV/e- give sqrt(10/9) e-} -body {
+    set vs {}
+    for {set k 0} {$k < 10} {incr k} {
+        lappend vs [expr {($k % 2) ? 1e-6 : -1e-6}]
+    }
+    near [model::enc_of_samples $vs 1e-6] [expr {sqrt(10.0 / 9.0)}] 1e-9
+} -result 1
+
+test enc-2 {twice the spread is twice the ENC, the offset is no noise, order does not count} -body {
+    set vs {0.50 0.52 0.47 0.51 0.49 0.53 0.48 0.50 0.46 0.54}
+    set e1 [model::enc_of_samples $vs 1e-6]
+    set e2 [model::enc_of_samples [lmap v $vs {expr {2.0 * ($v - 0.5) + 7.0}}] 1e-6]
+    set e3 [model::enc_of_samples [lreverse $vs] 1e-6]
+    list [near $e2 [expr {2.0 * $e1}] 1e-9] [near $e3 $e1 1e-12]
+} -result {1 1}
+
+test enc-3 {a larger gain gives a smaller ENC} -body {
+    set vs {0.50 0.52 0.47 0.51 0.49 0.53 0.48 0.50 0.46 0.54}
+    near [model::enc_of_samples $vs 2e-6] [expr {0.5 * [model::enc_of_samples $vs 1e-6]}] 1e-9
+} -result 1
+
+test enc-4 {fewer than ten samples fail} -body {
+    model::enc_of_samples {1 2 3} 1e-6
+} -returnCodes error -match glob -result {*at least ten samples*}
+
+test enc-5 {a garbled sample fails} -body {
+    model::enc_of_samples {1 2 3 4 5 6 7 8 9 oops} 1e-6
+} -returnCodes error -match glob -result {sample is not a number*}
+
+test enc-6 {no gain fails} -body {
+    model::enc_of_samples {1 2 3 4 5 6 7 8 9 10} 0
+} -returnCodes error -match glob -result {gain must be*}
+
+test vpe-1 {76.3 mV for 10 fC is 1.2225 uV/e-} -body {
+    near [model::volts_per_electron 0.6305 0.5542 10e-15] [expr {0.0763 / (10e-15 / 1.602176634e-19)}] 1e-9
+} -result 1
+
+test vpe-2 {peak and baseline swapped fail} -body {
+    model::volts_per_electron 0.5542 0.6305 10e-15
+} -returnCodes error -match glob -result {*not above its baseline*}
+
+test vpe-3 {a missing charge fails} -body {
+    model::volts_per_electron 0.6305 0.5542 ""
+} -returnCodes error -match glob -result {not a number*}
+
+test ntab-1 {a noise table is read, a short one fails, a garbled one fails} -body {
+    set f [open $tmp/n.dat w]
+    puts $f "pulse out_tpk out_max t_max\n0 0.63 0.631 1.0e-6\n1 0.62 0.621 1.0e-6\n2 0.64 0.641 1.0e-6"
+    close $f
+    set t [model::noise_table $tmp/n.dat 3]
+    set short [catch {model::noise_table $tmp/n.dat 4} m1]
+    set f [open $tmp/g.dat w]
+    puts $f "pulse out_tpk out_max t_max\n0 0.63 0.631 1.0e-6\n1 x 0.621 1.0e-6"
+    close $f
+    set garbled [catch {model::noise_table $tmp/g.dat 2} m2]
+    list [dict get $t out_tpk] $short [string match {*3 pulses, 4 asked*} $m1] $garbled [string match {*not a number*} $m2]
+} -result {{0.63 0.62 0.64} 1 1 1 1}
+
+test said-1 {printed figures are read; a garbled one or a missing file fails} -body {
+    set f [open $tmp/c.log w]
+    puts $f "c_f_ff = 313.2\nsome line\ntrans_enc_e_1n = 209.0"
+    close $f
+    set d [model::said $tmp/c.log]
+    set f [open $tmp/b.log w]
+    puts $f "trans_enc_e_1n = lots"
+    close $f
+    list [dict get $d trans_enc_e_1n] [catch {model::said $tmp/b.log}] [catch {model::said $tmp/none.log}]
+} -result {209.0 1 1}
+
+# THE PULSE OF A RESPONSE, THE SHARE'S TABLE, THE STATIC LAWS
+
+# K / (1 + tau s)^2 at 40 points a decade, 1 kHz to 100 MHz
+proc crrc2 {k tau} {
+    set pi [expr {acos(-1)}]
+    set fs {}; set hs {}
+    for {set i 0} {$i <= 200} {incr i} {
+        set f [expr {1e3 * pow(10, $i / 40.0)}]
+        set d [meas::cmul [list 1.0 [expr {2 * $pi * $f * $tau}]] [list 1.0 [expr {2 * $pi * $f * $tau}]]]
+        lappend fs $f
+        lappend hs [meas::cdiv [list $k 0.0] $d]
+    }
+    return [list $fs $hs]
+}
+
+test imp-1 {K/(1 + tau s)^2: peak q K/(e tau) at tau} -body {
+    lassign [crrc2 1e7 1e-6] fs hs
+    lassign [model::impulse_peak $fs $hs 1e-15 0.5e-6 2e-6 5e-9] peak t
+    list [near $peak [expr {1e-15 * 1e7 / (exp(1) * 1e-6)}] 0.005] [near $t 1e-6 0.04]
+} -result {1 1}
+
+test imp-2 {twice the charge, twice the peak; a later pole, a later peak} -body {
+    lassign [crrc2 1e7 1e-6] fs hs
+    set a [lindex [model::impulse_peak $fs $hs 1e-15 0.5e-6 2e-6 5e-9] 0]
+    set b [lindex [model::impulse_peak $fs $hs 2e-15 0.5e-6 2e-6 5e-9] 0]
+    lassign [crrc2 1e7 1.5e-6] fs2 hs2
+    set t2 [lindex [model::impulse_peak $fs2 $hs2 1e-15 0.5e-6 3e-6 5e-9] 1]
+    list [near $b [expr {2 * $a}] 1e-9] [near $t2 1.5e-6 0.04]
+} -result {1 1}
+
+test imp-3 {the response turned negative has no positive peak of that size} -body {
+    lassign [crrc2 -1e7 1e-6] fs hs
+    set peak [lindex [model::impulse_peak $fs $hs 1e-15 0.5e-6 2e-6 5e-9] 0]
+    expr {$peak < 0}
+} -result 1
+
+test imp-4 {a garbled response or falling frequencies fail} -body {
+    lassign [crrc2 1e7 1e-6] fs hs
+    set a [catch {model::impulse_peak $fs [lreplace $hs 3 3 {1.0 oops}] 1e-15 0.5e-6 2e-6 5e-9} m1]
+    set b [catch {model::impulse_peak [lreverse $fs] $hs 1e-15 0.5e-6 2e-6 5e-9} m2]
+    list $a [string match {*not a pair of numbers*} $m1] $b [string match {*rising*} $m2]
+} -result {1 1 1 1}
+
+test interp-1 {inside, on a point and beyond both ends} -body {
+    set xs {0.0 1.0 3.0}; set ys {1.0 3.0 4.0}
+    list [model::interp $xs $ys 0.5] [model::interp $xs $ys 1.0] [model::interp $xs $ys 5.0] [model::interp $xs $ys -1.0]
+} -result {2.0 3.0 5.0 -1.0}
+
+test interp-2 {abscissae that do not rise fail} -body {
+    model::interp {0.0 0.0 1.0} {1 2 3} 0.5
+} -returnCodes error -match glob -result {*rising*}
+
+test law-1 {y = 2x + 0.01 x^2: gain 2.01 at 0.5, 0.75 % off it at 1, either order} -body {
+    set xs {}; set ys {}
+    for {set k 0} {$k <= 100} {incr k} {
+        set x [expr {$k / 100.0}]
+        lappend xs $x
+        lappend ys [expr {2 * $x + 0.01 * $x * $x}]
+    }
+    lassign [model::static_law_dev $xs $ys 0.5 -1 10] dev ref
+    lassign [model::static_law_dev [lreverse $xs] [lreverse $ys] 0.5 -1 10] dev2 ref2
+    list [near $ref 2.01 1e-3] [near $dev [expr {0.0199 / 2.01 / 2}] 0.02] [near $dev2 $dev 1e-9] [near $ref2 $ref 1e-9]
+} -result {1 1 1 1}
+
+test law-2 {a sweep that misses the reference fails} -body {
+    model::static_law_dev {0 1 2} {0 2 4} 5 -1 10
+} -returnCodes error -match glob -result {*does not reach*}
 
 file delete -force $tmp
 

@@ -4,7 +4,8 @@ dogwood-drain model block: the charge amplifier with the reset and its compensat
 * SHIN as in the channel. VSHIN, a 0 V source between the core's SHIN and the
 * shaper's, reads the current that the core passes on. AC 1 A drawn out of IN:
 * i(VSHIN) is the charge gain, N C_O/C_F times the charge amplifier's share,
-* with its closed-loop rise.
+* with its closed-loop rise. The same at 0.1, 10 and 30 nA gives the charge
+* amplifier's share against CSAOUT's level, which the leakage sets.
 .include $ROOT/benches/fixture.sp
 .include $ROOT/spice/shaper.sp
 .include $ROOT/spice/integ.sp
@@ -53,5 +54,26 @@ ac dec 20 10k 30meg
 let h_re = real(i(VSHIN))
 let h_im = imag(i(VSHIN))
 wrdata csa_ac.dat h_re h_im
+destroy all
+alterparam idet = 0.1e-9
+reset
+ac dec 20 10k 30meg
+let h_re = real(i(VSHIN))
+let h_im = imag(i(VSHIN))
+wrdata csa_ac_0p1n.dat h_re h_im
+destroy all
+alterparam idet = 10e-9
+reset
+ac dec 20 10k 30meg
+let h_re = real(i(VSHIN))
+let h_im = imag(i(VSHIN))
+wrdata csa_ac_10n.dat h_re h_im
+destroy all
+alterparam idet = 30e-9
+reset
+ac dec 20 10k 30meg
+let h_re = real(i(VSHIN))
+let h_im = imag(i(VSHIN))
+wrdata csa_ac_30n.dat h_re h_im
 .endc
 .end

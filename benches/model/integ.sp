@@ -5,10 +5,16 @@ dogwood-drain model block: the integrator with its output pole, SHOUT to OUT, an
 * with the real source and load. Beside it, integ_fb (R3, R4 || C3, R_OUT,
 * C_OUT) around an ideal amplifier (gain 1e6), driven by 1 V AC and loaded the
 * same: the passives' response, by which the real one is divided to give the
-* op-amp's share.
+* op-amp's share. A DC sweep of the source gives the two stages' static laws
+* on their loads: SHOUT against the current into SHIN, OUT against SHOUT.
+* The same AC run at 0.1, 10 and 30 nA (scale) gives the stage's response at
+* the levels that each leakage sets.
 .include $ROOT/benches/fixture.sp
 .include $ROOT/spice/shaper.sp
 .include $ROOT/spice/integ.sp
+
+* the leakage relative to 1 nA: the runs at 0.1, 10 and 30 nA set it
+.param scale=1
 
 * SUPPLIES AND REFERENCE
 VAVDD AVDD 0 {vdd}
@@ -26,7 +32,7 @@ xbias IREF vinrep vgg ibcsa ibtia ibint pd_a pdb_a AVDD 0 bias
 RIBCSA AVDD ibcsa 18k
 
 * SOURCE: the shaper, fed as in the channel
-ISRC 0 shin DC {nidet} AC 1
+ISRC 0 shin DC {nidet*scale} AC 1
 CO shin cso {c_o}
 VCSO cso 0 {vcs}
 xsh shin shout vinrep ibtia pd_a pdb_a AVDD 0 shaper
@@ -57,5 +63,43 @@ let h_im = imag(h)
 let hi_re = real(v(outi))
 let hi_im = imag(v(outi))
 wrdata integ_ac.dat h_re h_im hi_re hi_im
+destroy all
+alterparam scale = 0.1
+reset
+ac dec 20 10k 30meg
+let h = v(out) / v(shout)
+let h_re = real(h)
+let h_im = imag(h)
+let hi_re = real(v(outi))
+let hi_im = imag(v(outi))
+wrdata integ_ac_0p1n.dat h_re h_im hi_re hi_im
+destroy all
+alterparam scale = 10
+reset
+ac dec 20 10k 30meg
+let h = v(out) / v(shout)
+let h_re = real(h)
+let h_im = imag(h)
+let hi_re = real(v(outi))
+let hi_im = imag(v(outi))
+wrdata integ_ac_10n.dat h_re h_im hi_re hi_im
+destroy all
+alterparam scale = 30
+reset
+ac dec 20 10k 30meg
+let h = v(out) / v(shout)
+let h_re = real(h)
+let h_im = imag(h)
+let hi_re = real(v(outi))
+let hi_im = imag(v(outi))
+wrdata integ_ac_30n.dat h_re h_im hi_re hi_im
+destroy all
+
+alterparam scale = 1
+reset
+
+* STATIC LAWS: the current into SHIN from 0 to 2 uA (SHOUT about 335 mV down)
+dc ISRC 0 2u 10n
+wrdata integ_dc.dat v(shout) v(out)
 .endc
 .end

@@ -9,9 +9,14 @@ dogwood-drain model block: the transimpedance shaper, SHIN to SHOUT, and its pas
 * 1 A would count the share lost into C_O twice). Beside it, its feedback network shaper_fb
 * around an ideal amplifier (gain 1e6) on the same current: the passives'
 * response, by which the real one is divided to give the op-amp's share.
+* The same AC run at 0.1, 10 and 30 nA (scale) gives the stage's response at
+* the levels that each leakage sets.
 .include $ROOT/benches/fixture.sp
 .include $ROOT/spice/shaper.sp
 .include $ROOT/spice/integ.sp
+
+* the leakage relative to 1 nA: the runs at 0.1, 10 and 30 nA set it
+.param scale=1
 
 * SUPPLIES AND REFERENCE
 VAVDD AVDD 0 {vdd}
@@ -29,7 +34,7 @@ xbias IREF vinrep vgg ibcsa ibtia ibint pd_a pdb_a AVDD 0 bias
 RIBCSA AVDD ibcsa 18k
 
 * SOURCE: N I_DET and AC 1 A into SHIN, C_O to CSAOUT's level
-ISRC 0 src DC {nidet} AC 1
+ISRC 0 src DC {nidet*scale} AC 1
 CO src cso {c_o}
 VSHIN src shin 0
 VCSO cso 0 {vcs}
@@ -43,7 +48,7 @@ CWOUT out 0 30f
 COUT out 0 2p
 
 * THE PASSIVES ALONE: shaper_fb around an ideal amplifier
-ISRCI 0 shini DC {nidet} AC 1
+ISRCI 0 shini DC {nidet*scale} AC 1
 VREFI vrefi 0 {vshin}
 EOPI shouti 0 vrefi shini 1e6
 XFBI shouti shini 0 shaper_fb
@@ -58,5 +63,32 @@ let z_im = imag(v(shout) / i(VSHIN))
 let zi_re = real(v(shouti))
 let zi_im = imag(v(shouti))
 wrdata shaper_ac.dat z_re z_im zi_re zi_im
+destroy all
+alterparam scale = 0.1
+reset
+ac dec 20 10k 30meg
+let z_re = real(v(shout) / i(VSHIN))
+let z_im = imag(v(shout) / i(VSHIN))
+let zi_re = real(v(shouti))
+let zi_im = imag(v(shouti))
+wrdata shaper_ac_0p1n.dat z_re z_im zi_re zi_im
+destroy all
+alterparam scale = 10
+reset
+ac dec 20 10k 30meg
+let z_re = real(v(shout) / i(VSHIN))
+let z_im = imag(v(shout) / i(VSHIN))
+let zi_re = real(v(shouti))
+let zi_im = imag(v(shouti))
+wrdata shaper_ac_10n.dat z_re z_im zi_re zi_im
+destroy all
+alterparam scale = 30
+reset
+ac dec 20 10k 30meg
+let z_re = real(v(shout) / i(VSHIN))
+let z_im = imag(v(shout) / i(VSHIN))
+let zi_re = real(v(shouti))
+let zi_im = imag(v(shouti))
+wrdata shaper_ac_30n.dat z_re z_im zi_re zi_im
 .endc
 .end
