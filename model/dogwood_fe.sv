@@ -4,8 +4,8 @@
 // The channel is a chain of the blocks' laws, stepped every H_NS ns:
 //
 //   IN --[charge amplifier: closed-loop rise K_csa]--> i_fb into IN's node
-//        C_eff dv/dt = i_fb - I_M1(v) - i_sw(v)            (v: CSAOUT)
-//   SHIN current  i_shin = C_O dv/dt + I_M2(v)             (N-fold copy)
+//        C_eff(v) dv/dt = i_fb - I_M1(v) - i_sw(v)         (v: CSAOUT)
+//   SHIN current  i_shin = C_O dv/dt + n_i I_M1(v) + I_off (N-fold copy)
 //   SHOUT = -R_F2 i_shin / ((1 + tau2 s) R(s))               (transimpedance shaper)
 //   OA    = -A_I SHOUT / ((1 + tau3 s) R'(s))                (active integrator)
 //   OUT   = OA / (1 + tau_out s) + AVDD ripple              (R_OUT (C_OUT + 2 pF))
@@ -17,8 +17,11 @@
 // passes the detector's current on through 1/(1 + a1 s + a2 s^2). Each is
 // fitted to its block's AC response at the corner (driven and loaded as in
 // the channel); the output pole is the integrator's passives'. The rises
-// (about 80 to 100 ns in the charge amplifier and the shaper) set 0.2 us of
-// the 1 us peaking time; the passives alone peak at 0.8 us.
+// set 0.2 us of the 1 us peaking time; the passives alone peak at 0.8 us.
+// C_eff(v) = C_F / (k0 kv(v)) carries the charge amplifier's share against
+// CSAOUT's level, and the stages' gain at the leakage scales the current into
+// SHIN beyond its steady part: these two set the gain against I_DET and the
+// nonlinearity against charge (measured at four leakages in the block runs).
 //
 // Parameters: +params=FILE reads "name value" lines written by the model bench
 // (scripts/model.tcl) from block simulations of the extracted core and the
@@ -26,7 +29,8 @@
 // hold; they are that bench's parameters at tt (signoff sim
 // signoff/dogwood.toml model --corner tt --out build/sim_model_tt).
 // Noise: +noise turns it on, +seed=N sets the seed of $dist_normal (default
-// SEED). Off by default.
+// SEED). Off by default. Its ENC from the model's own runs is in
+// notes/model.md (make model-noise, model/tb_noise.sv).
 `timescale 1ns/1ps
 module dogwood_fe #(
   parameter real    H_NS   = 1.0,   // time step, ns

@@ -159,3 +159,14 @@ Each entry is a failure met in simulation, its cause and the fix.
   launching edges, an enable launched on CLK's rise was held against the fall before
   it. Fix: the hold edge per launching edge (-1 from the fall, -2 from the rise); an
   enable on the rising edge then fails hold by 2.9 ns at the fast corner (run 6).
+
+## Real-number model
+
+- **The model read 0.72 to 0.74 % high at every corner.** The shaper's block deck divided
+  v(shout) by its source's 1 A, while part of that current flows into C_O, and the charge
+  amplifier's deck, chained before it, already reads the current that enters the shaper:
+  the share lost into C_O was counted twice (the product of the three block responses stood
+  0.5 to 1.6 % above the channel's from 100 kHz to 1 MHz). Fix: a 0 V source VSHIN in
+  `benches/model/shaper.sp` reads the current into the shaper, and the transimpedance is
+  v(shout)/i(VSHIN); the product then follows the channel's within 0.1 % to 2 MHz, and the
+  model reads 0.05 / 0.14 / 0.04 % off at tt / ss_cold / ff_hot (`notes/model.md`).
