@@ -473,3 +473,203 @@ proc model::softplus {x} {
     }
     return [expr {log(1.0 + exp($x))}]
 }
+
+# NOISE OF THE MODEL (scripts/model_noise.tcl)
+
+# The ENC of a set of samples of OUT, each read at the same time of its own
+# pulse (or of a baseline with no pulse): their spread, the sample standard
+# deviation (n - 1), over the gain in V per electron. Returns electrons.
+proc model::enc_of_samples {values volts_per_electron} {
+    if {![is_number $volts_per_electron] || $volts_per_electron <= 0} {
+        error "gain must be a positive number of V per electron, got '$volts_per_electron'"
+    }
+    set n [llength $values]
+    if {$n < 10} {
+        error "an ENC needs at least ten samples, got $n"
+    }
+    set sum 0.0
+    foreach v $values {
+        if {![is_number $v]} {
+            error "sample is not a number: '$v'"
+        }
+        set sum [expr {$sum + $v}]
+    }
+    set mean [expr {$sum / $n}]
+    set ss 0.0
+    foreach v $values {
+        set ss [expr {$ss + ($v - $mean) ** 2}]
+    }
+    return [expr {sqrt($ss / ($n - 1)) / $volts_per_electron}]
+}
+
+# The gain in V per electron of a noiseless pulse: (peak - baseline) over the
+# charge q (C) in electrons. A pulse at or under its baseline fails.
+proc model::volts_per_electron {peak baseline q} {
+    foreach value [list $peak $baseline $q] {
+        if {![is_number $value]} {
+            error "not a number: '$value'"
+        }
+    }
+    if {$q <= 0} {
+        error "charge must be positive, got $q"
+    }
+    if {$peak <= $baseline} {
+        error "pulse $peak V is not above its baseline $baseline V"
+    }
+    variable q_e
+    return [expr {($peak - $baseline) / ($q / $q_e)}]
+}
+
+# The table of model/tb_noise.sv, "pulse out_tpk out_max t_max", as a dict of
+# columns; fails on a missing or garbled table, or fewer than COUNT rows.
+proc model::noise_table {path count} {
+    set t [meas::read_table $path]
+    foreach name {pulse out_tpk out_max t_max} {
+        meas::column $t $name
+    }
+    set n [llength [dict get $t pulse]]
+    if {$n < $count} {
+        error "$path: $n pulses, $count asked for"
+    }
+    return $t
+}
+
+# The figures printed by a bench's command.log, "name = value" lines, as a dict.
+proc model::said {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set f [open $path r]
+    set said [dict create]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![is_number $value]} {
+                close $f
+                error "$path: $name is not a number: '$value'"
+            }
+            dict set said $name $value
+        }
+    }
+    close $f
+    return $said
+}
+
+# THE PULSE OF A RESPONSE
+
+# The peak (V) and its time (s) of the response to a charge q (C) drawn as an
+# impulse through a transfer H (V/A) known at the frequencies of FREQS (Hz,
+# rising) as {re im} pairs in HS: v(t) = 2 q Int_0^inf Re{H(f) e^(j 2 pi f t)} df,
+# trapezoids between the points, H held at its first value below the first
+# frequency and nil above the last. The peak is searched from t_from to t_to
+# in steps of t_step.
+proc model::impulse_peak {freqs hs q t_from t_to t_step} {
+    if {[llength $freqs] < 3 || [llength $freqs] != [llength $hs]} {
+        error "impulse_peak needs equal lists of at least three points"
+    }
+    if {!($t_step > 0) || !($t_to >= $t_from) || !($t_from > 0)} {
+        error "impulse_peak needs 0 < t_from <= t_to and a positive step"
+    }
+    set prev -1
+    foreach f $freqs h $hs {
+        if {![is_number $f] || $f <= $prev} {
+            error "frequencies must be numbers rising from above 0, got $f"
+        }
+        if {[llength $h] != 2 || ![is_number [lindex $h 0]] || ![is_number [lindex $h 1]]} {
+            error "response is not a pair of numbers at $f Hz: '$h'"
+        }
+        set prev $f
+    }
+    set pi [expr {acos(-1)}]
+    set best ""
+    set n [expr {int(round(($t_to - $t_from) / $t_step))}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set t [expr {$t_from + $k * $t_step}]
+        lassign [lindex $hs 0] r0 i0
+        set w0 [expr {2 * $pi * [lindex $freqs 0] * $t}]
+        set sum [expr {($r0 * sin($w0) - $i0 * (1.0 - cos($w0))) / (2 * $pi * $t)}]
+        set pf ""
+        foreach f $freqs h $hs {
+            lassign $h r im
+            set w [expr {2 * $pi * $f * $t}]
+            set y [expr {$r * cos($w) - $im * sin($w)}]
+            if {$pf ne ""} {
+                set sum [expr {$sum + 0.5 * ($y + $py) * ($f - $pf)}]
+            }
+            set pf $f
+            set py $y
+        }
+        set v [expr {2.0 * $q * $sum}]
+        if {$best eq "" || $v > [lindex $best 0]} {
+            set best [list $v $t]
+        }
+    }
+    return $best
+}
+
+# Linear interpolation of y at x between the points (xs rising), the end
+# segments carried on beyond the ends.
+proc model::interp {xs ys x} {
+    set n [llength $xs]
+    if {$n < 2 || $n != [llength $ys]} {
+        error "interp needs two equal lists of at least two points"
+    }
+    for {set k 1} {$k < $n} {incr k} {
+        if {[lindex $xs $k] <= [lindex $xs [expr {$k - 1}]]} {
+            error "interp needs rising abscissae"
+        }
+    }
+    for {set k 1} {$k < $n - 1} {incr k} {
+        if {$x < [lindex $xs $k]} break
+    }
+    set x0 [lindex $xs [expr {$k - 1}]]; set x1 [lindex $xs $k]
+    if {$x1 <= $x0} {
+        error "interp needs rising abscissae"
+    }
+    set y0 [lindex $ys [expr {$k - 1}]]; set y1 [lindex $ys $k]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# A stage's static law y(x), from a sweep (x rising or falling): its
+# incremental gain dy/dx between neighbours, against y's level, over the
+# levels y_lo..y_hi, as its largest relative deviation from the gain at x_ref.
+# Returns {deviation gain_at_ref}.
+proc model::static_law_dev {xs ys x_ref y_lo y_hi} {
+    set n [llength $xs]
+    if {$n < 3 || $n != [llength $ys]} {
+        error "a static law needs two equal lists of at least three points"
+    }
+    set refs {}
+    set gains {}
+    for {set k 1} {$k < $n} {incr k} {
+        set x0 [lindex $xs [expr {$k - 1}]]; set x1 [lindex $xs $k]
+        set y0 [lindex $ys [expr {$k - 1}]]; set y1 [lindex $ys $k]
+        if {$x1 == $x0} {
+            error "a static law needs distinct abscissae"
+        }
+        set gain [expr {($y1 - $y0) / ($x1 - $x0)}]
+        # the gain at x_ref: the bracketing segment, or the mean of the two
+        # that meet at x_ref when it is a point of the sweep
+        if {($x_ref - $x0) * ($x_ref - $x1) <= 0} {
+            lappend refs $gain
+        }
+        set y [expr {0.5 * ($y0 + $y1)}]
+        if {$y >= $y_lo && $y <= $y_hi} {
+            lappend gains $gain
+        }
+    }
+    if {[llength $refs] == 0} {
+        error "the sweep does not reach $x_ref"
+    }
+    set ref [expr {([tcl::mathop::+ {*}$refs]) / double([llength $refs])}]
+    if {$ref == 0} {
+        error "no gain at $x_ref"
+    }
+    if {[llength $gains] < 2} {
+        error "fewer than two points between $y_lo and $y_hi"
+    }
+    set worst 0.0
+    foreach gain $gains {
+        set worst [expr {max($worst, abs($gain / $ref - 1.0))}]
+    }
+    return [list $worst $ref]
+}

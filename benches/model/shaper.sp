@@ -2,12 +2,21 @@ dogwood-drain model block: the transimpedance shaper, SHIN to SHOUT, and its pas
 * The shaper as in the channel: its bias from the bias cell behind the PD level
 * shifter, SHIN fed by a current source (N I_DET at DC, nidet) through the
 * source impedance of C_O (c_o) to CSAOUT's level (vcs), and the integrator
-* with 2 pF at OUT as its load. Beside it, its feedback network shaper_fb
+* with 2 pF at OUT as its load. VSHIN, a 0 V source between the source with
+* C_O and the shaper's SHIN, reads the current that enters the shaper, as the
+* charge amplifier's deck reads it: v(shout)/i(VSHIN) is the transimpedance
+* that the model chains after that deck's current (v(shout) over the source's
+* 1 A would count the share lost into C_O twice). Beside it, its feedback network shaper_fb
 * around an ideal amplifier (gain 1e6) on the same current: the passives'
 * response, by which the real one is divided to give the op-amp's share.
+* The same AC run at 0.1, 10 and 30 nA (scale) gives the stage's response at
+* the levels that each leakage sets.
 .include $ROOT/benches/fixture.sp
 .include $ROOT/spice/shaper.sp
 .include $ROOT/spice/integ.sp
+
+* the leakage relative to 1 nA: the runs at 0.1, 10 and 30 nA set it
+.param scale=1
 
 * SUPPLIES AND REFERENCE
 VAVDD AVDD 0 {vdd}
@@ -25,8 +34,9 @@ xbias IREF vinrep vgg ibcsa ibtia ibint pd_a pdb_a AVDD 0 bias
 RIBCSA AVDD ibcsa 18k
 
 * SOURCE: N I_DET and AC 1 A into SHIN, C_O to CSAOUT's level
-ISRC 0 shin DC {nidet} AC 1
-CO shin cso {c_o}
+ISRC 0 src DC {nidet*scale} AC 1
+CO src cso {c_o}
+VSHIN src shin 0
 VCSO cso 0 {vcs}
 
 * THE SHAPER, LOADED BY THE INTEGRATOR
@@ -38,7 +48,7 @@ CWOUT out 0 30f
 COUT out 0 2p
 
 * THE PASSIVES ALONE: shaper_fb around an ideal amplifier
-ISRCI 0 shini DC {nidet} AC 1
+ISRCI 0 shini DC {nidet*scale} AC 1
 VREFI vrefi 0 {vshin}
 EOPI shouti 0 vrefi shini 1e6
 XFBI shouti shini 0 shaper_fb
@@ -48,10 +58,37 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac dec 20 10k 30meg
-let z_re = real(v(shout))
-let z_im = imag(v(shout))
+let z_re = real(v(shout) / i(VSHIN))
+let z_im = imag(v(shout) / i(VSHIN))
 let zi_re = real(v(shouti))
 let zi_im = imag(v(shouti))
 wrdata shaper_ac.dat z_re z_im zi_re zi_im
+destroy all
+alterparam scale = 0.1
+reset
+ac dec 20 10k 30meg
+let z_re = real(v(shout) / i(VSHIN))
+let z_im = imag(v(shout) / i(VSHIN))
+let zi_re = real(v(shouti))
+let zi_im = imag(v(shouti))
+wrdata shaper_ac_0p1n.dat z_re z_im zi_re zi_im
+destroy all
+alterparam scale = 10
+reset
+ac dec 20 10k 30meg
+let z_re = real(v(shout) / i(VSHIN))
+let z_im = imag(v(shout) / i(VSHIN))
+let zi_re = real(v(shouti))
+let zi_im = imag(v(shouti))
+wrdata shaper_ac_10n.dat z_re z_im zi_re zi_im
+destroy all
+alterparam scale = 30
+reset
+ac dec 20 10k 30meg
+let z_re = real(v(shout) / i(VSHIN))
+let z_im = imag(v(shout) / i(VSHIN))
+let zi_re = real(v(shouti))
+let zi_im = imag(v(shouti))
+wrdata shaper_ac_30n.dat z_re z_im zi_re zi_im
 .endc
 .end
