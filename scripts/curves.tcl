@@ -92,7 +92,8 @@ proc write_data {path rows} {
 }
 
 proc plot {png lines} {
-    set script [file rootname $png].gp
+    global out
+    set script [file join $out [file rootname [file tail $png]].gp]
     set f [open $script w]
     puts $f "set terminal pngcairo noenhanced size 640,400 font ',10'"
     puts $f "set output '$png'"
