@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed twice by reading only, before and after the first
-circuits, by reviewers who had no part in it. Each row is a case that held
+circuits, by reviewers who had no part in it, and each later change of the
+architecture once more (V: the bias and amplifiers, P: the drawn core and
+the output pole, Q: the sequencer's clock gate shut in reset). Each row is a case that held
 for the plan, what was changed, and the run that covers it. Severity: high
 means a row of the specification fails, medium means a row fails at one
 corner or under one condition, low means a margin or a record.
@@ -186,9 +188,10 @@ specification, the plan and that page only, with hand estimates.
      - A model with only the shaper's and the integrator's time constants reads the 10 fC peak
        3 to 4 % high, past the model's 3 % row.
      - medium
-     - The model must carry the output pole and a front-end rise fitted from the pulse bench at
-       each corner.
-     - the model, not built yet
+     - The model carries the integrator's fitted pole and output pole and the closed-loop rise
+       of the charge amplifier, the shaper and the integrator, each from a block run at the
+       corner: 0.05 to 0.14 % from the transistors' peak.
+     - ``model``, row model_agree
    * - P3
      - The passives alone peak at 0.80 us; the charge amplifier's and the shaper's closed-loop
        rise sets the rest, so the ballistic deficit moves with the corner.
@@ -233,3 +236,59 @@ specification, the plan and that page only, with hand estimates.
      - low
      - Updated in ``notes/plan_changes.md``.
      - reading
+   * - Q1
+     - CLK reaches the run flop's SET_B through u_set, so OpenSTA may time the cell's own
+       RESET_B-to-SET_B check as a same-edge setup in the clock group: -0.02 to -2.3 ns on a
+       cut-down netlist with 0 to 2 ns of input delay on PD and RST_N.
+     - high
+     - Not seen with the project's constraints: PD and RST_N carry
+       ``set_max_delay -ignore_clock_latency`` and no hold check, and the flow's own timing of
+       the routed layout lists SET_B only in recovery checks (3.96 ns at the slow corner; worst
+       setup 2.89 ns slow, 4.17 ns fast).
+     - ``flow``, rows flow_setup_*
+   * - Q2
+     - The stock clock-tree build buffers CLK ahead of the gate (nine clkbuf cells on the
+       routed CLK net), and those toggle at 1 MHz in power-down and after READY: 245 nA (tt)
+       to 447 nA (ff, 70 C) from DVDD.
+     - medium
+     - The tree is built on gclk alone (``CTS_ARGS ... -clk_nets gclk`` in flow/config.mk); the
+       routed netlist has no buffer on CLK. The ipd bench on the routed netlist (a scratch copy
+       reading ``scripts/seq_spice.tcl``'s conversion of 6_final.v) gives 2.14 nA from DVDD at
+       ff_hot, 0.87 nA at tt and 1.17 nA at ss_cold, 70 C.
+     - ``flow``; scratch ipd run, ``notes/sequencer.md``
+   * - Q3
+     - A release 0.478 ns before a CLK rise (a window of about 0.2 ps at tt) leaves run
+       metastable; its late fall clocks run once more and gclk pulses twice in one CLK high
+       phase, so sync1 and sync2 both take the release and every count is one cycle early
+       (the switch opens at 14.5 us, outside the own row's 15 to 17 us).
+     - low
+     - Accepted and stated in the datasheet: once in about 5 million releases at a 1 MHz clock.
+       The wake rows are judged from 60 us after the release, which the early count does not
+       move.
+     - reading; datasheet
+   * - Q4
+     - READY rises 59 to 60 us after a release at 1 MHz (58 us in the Q3 case), not at 60.
+     - low
+     - The wake rows are judged at release + 60 us (as P7); the datasheet gives READY's time.
+     - ``wake``; datasheet
+   * - Q5
+     - OpenSTA infers no gating check on u_cg's enable in this structure, so a skewed tree on
+       CLK could pass a gclk runt unchecked.
+     - low
+     - flow/seq.sdc states the check on u_cg as a data check (the enable changes only while
+       CLK is low), and with no tree on CLK (Q2) u_cg and u_set see the same CLK net.
+     - ``flow``
+   * - Q6
+     - A PD pulse of about 79 ps after READY clears READY and sync2 but not sync1 or CFRST, and
+       the count resumes from a mixed state.
+     - low
+     - The datasheet gives a least PD and RST_N pulse width of 2 ns.
+     - datasheet
+   * - Q7
+     - A reset test that starts with PD high at time 0 and no edge leaves READY and run unknown
+       in an event simulator.
+     - low
+     - The reset test drives PD and RST_N from unknown at time 0, so Icarus sees the reset's
+       edge; its six cases (clock stopped low, stopped high, running) give 0 unknown outputs
+       on the RTL and on the netlist of kit cells.
+     - ``seq``, row seq_reset

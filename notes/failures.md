@@ -170,3 +170,7 @@ Each entry is a failure met in simulation, its cause and the fix.
   `benches/model/shaper.sp` reads the current into the shaper, and the transimpedance is
   v(shout)/i(VSHIN); the product then follows the channel's within 0.1 % to 2 MHz, and the
   model reads 0.05 / 0.14 / 0.04 % off at tt / ss_cold / ff_hot (`notes/model.md`).
+- **Clock buffers on CLK ahead of the sequencer's gate.** The stock clock-tree build buffered
+  the ungated CLK net (nine clkbuf cells, two sinks), which would toggle at 1 MHz in
+  power-down and after READY and draw 245 to 447 nA from DVDD. Fix: the tree is built on gclk
+  alone (`CTS_ARGS ... -clk_nets gclk`); the routed netlist draws 2.14 nA at ff_hot, 70 C.

@@ -105,3 +105,25 @@ Closing the gate in reset removes 99 % of the sequencer's power-down current, so
 The runs are `signoff sim signoff/dogwood.toml BENCH --corner C --out RUN`, with the core
 extracted, every other analog block its schematic and the sequencer the kit cells'
 transistors from `build/seq/seq.sp`.
+
+## The routed netlist in power-down
+
+The figures above come from the synthesised netlist, which has no clock tree. The stock flow's
+first layout of this RTL had nine clkbuf cells on CLK ahead of the gate: the tree builder saw CLK
+as a clock net with two sinks (u_cg and u_set) and balanced it against the gated tree. Those
+buffers toggle at 1 MHz in power-down and after READY. The flow now builds its tree on gclk
+alone (`CTS_ARGS` in flow/config.mk), and the routed netlist has no buffer on CLK.
+
+The ipd bench on the routed netlist: `tclsh scripts/seq_spice.tcl
+build/flow/orfs/results/sky130hd/seq/base/6_final.v build/seq_routed/seq.sp`, then a scratch
+copy of benches/ipd.sp that includes it, run by `signoff sim` on a scratch configuration at
+70 C (kit cells as transistors, core extracted, other blocks from schematics):
+
+| corner | DVDD current in power-down, routed netlist (nA) | synthesised netlist (nA) |
+|---|---|---|
+| ff_hot (DVDD 1.62 V) | 2.14 | 1.38 |
+| tt (DVDD 1.8 V) | 0.87 | 0.62 |
+| ss_cold (DVDD 1.98 V) | 1.17 | 0.85 |
+
+The routed netlist's extra leakage is the input and output buffers and the gclk tree. The
+layout's wiring capacitance is not in either run.
