@@ -36,6 +36,11 @@ set rows {
     stab    pm_tia_deg       "Phase margin, shaper"            ""                                     "deg"    all
     stab    pm_int_deg       "Phase margin, integrator"        "2 pF load"                            "deg"    all
     model   peak_err_pct     "Model against transistors"       "peak for 10 fC, I_DET 1 nA"           "%"      all
+    model   gain_mv_fc       "Model's gain at OUT"             "10 fC, I_DET 1 nA"                    "mV/fC"  all
+    flow    setup_slack_slow_ns "Sequencer setup slack"        "slow Liberty corner, 10 ns, 5 % derate" "ns"   tt
+    flow    hold_slack_slow_ns  "Sequencer hold slack"         "slow Liberty corner, 5 % derate"      "ns"     tt
+    flow    setup_slack_fast_ns "Sequencer setup slack"        "fast Liberty corner, 10 ns, 5 % derate" "ns"   tt
+    flow    hold_slack_fast_ns  "Sequencer hold slack"         "fast Liberty corner, 5 % derate"      "ns"     tt
 }
 
 proc fail {message} {
@@ -46,7 +51,7 @@ proc fail {message} {
 # "name = number" lines of a run's logs
 proc figures_of {folder} {
     set values [dict create]
-    foreach log {run.log post.log} {
+    foreach log {run.log post.log command.log} {
         set path [file join $folder $log]
         if {![file readable $path]} {
             continue

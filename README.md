@@ -38,9 +38,11 @@ switch) is drawn in Magic and simulated extracted.
 
 ## Results
 
-The figures are from one `.ci/run` on a clean clone of this tree, whose
-`signoff run signoff/dogwood.toml` ended SIGNOFF OPEN and `signoff run signoff/fe_core.toml`
-SIGNOFF PASS. In the channel's benches the core is its extracted layout (capacitance only) and
+The datasheet, with min, typ and max over the corners, the noise shares and the main curves, is
+[doc/datasheet.md](doc/datasheet.md). The figures below are from `signoff run
+signoff/dogwood.toml` on the tree of commit 297d108, which ended SIGNOFF PASS, and, for the
+core's own rows, `signoff run signoff/fe_core.toml` in the clean-clone CI run of commit
+5aea808 (SIGNOFF PASS; the core has not changed since). In the channel's benches the core is its extracted layout (capacitance only) and
 every other block its schematic with estimated wire loads. Each figure is the worst over the
 corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, R and C high) and ff_hot (1.98 V, 70 C, R and C
 low) unless a corner is named.
@@ -70,6 +72,13 @@ low) unless a corner is named.
 | reset switch opens after release (own row) | 15 to 17 us | 15.5 us | | wake |
 | core: C_O/C_F and I_M2/I_M1 against 24, extracted | at most 1 % | 0.22 % | ff_hot | ratio |
 | core: sigma of I_M2/I_M1, 8 mismatch samples | at most 3 % | 1.13 % | tt | ratio |
+| model against transistors, 10 fC peak | at most 3 % | 0.14 % | ss_cold | model |
+| model's gain (own row) | 6.2 to 9.2 mV/fC | 6.86 to 8.40 mV/fC | | model |
+| sequencer bench failures | 0 | 0 | | seq |
+| unknown outputs after reset | 0 | 0 | | seq |
+| router and antenna violations | 0 | 0 and 0 | | flow |
+| setup and hold slack, slow corner, 5 % derate | at least 0 ns | 2.89 and 0.63 ns | | flow |
+| setup and hold slack, fast corner, 5 % derate | at least 0 ns | 4.17 and 0.16 ns | | flow |
 
 The design targets for margin are met with the core extracted: ENC at most 300 e- at every
 corner (228 e-) and ripple at most 425 e- (268 e-). The steps that got there are in
@@ -82,9 +91,9 @@ Noise shares at ff_hot, from the same run (enc_*_e, e- rms, summed in quadrature
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 121 | 99 | 88 | 73 | 70 | 56 | 48 | 44 | 32 | 21 | 20 | 18 | 15 |
 
-Not built yet, and open in `signoff/pending`: the real-number model and its agreement row, the
-sequencer's own bench, reset test and OpenROAD flow, and the two planted faults that come with
-them (one that moves a figure of the model, one in the sequencer).
+signoff/pending is empty: every row of the specification is built and met.
+DVDD draws 0.62 to 1.37 nA in power-down at 70 C (ipd, CLK running), as the sequencer's
+clock gate is shut in reset (`notes/sequencer.md`).
 
 ![OUT for 10 fC at 1 nA, tt, extracted core](doc/pulse_tt.png)
 
@@ -103,7 +112,9 @@ dummy ring, one n-well on CSAOUT) at the bottom.
 The project needs `signoff`, the sign-off command on this machine: `signoff run` judges every
 row of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN
 means every failure is on the open list. It also needs ngspice, xschem, Magic, Yosys (with read_slang),
-tclsh, GNU make and the sky130A kit under `$PDK_ROOT`; gnuplot draws the pulse plot
+tclsh, GNU make, Icarus Verilog (the model and the sequencer's benches), OpenROAD with the
+stock OpenROAD-flow-scripts in `$FLOW_HOME` (the sequencer's layout and timing) and the
+sky130A kit under `$PDK_ROOT`; gnuplot draws the pulse plot
 (`.ci/run` installs gnuplot-nox where it is missing), and KLayout's Python module
 (`$PYTHON_EXE`) the layout's picture.
 
@@ -116,7 +127,10 @@ make test      # the measurement tests and a whole signoff run of every configur
 
 `make` alone builds the netlists, the synthesised sequencer and the core's layout
 (build/layout/fe_core.gds). One bench at one corner: `make bench BENCH=lin CORNER=ss_cold`.
-`make crossings` runs the short benches at the crossings of the ranges.
+`make crossings` runs the short benches at the crossings of the ranges. Outside CI, `make curves`
+draws the datasheet's curves, `make model-sweep` and `make model-noise` run the model's long
+records (`notes/model_sweep.md`, `notes/model.md`), `make flow` lays out the sequencer and
+`make seq-test` runs its logic benches.
 
 ## Layout of the tree
 

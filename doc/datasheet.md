@@ -50,11 +50,14 @@ through a two-flop synchroniser:
 
 | event | CLK cycles after release | time at 1 MHz |
 |---|---|---|
-| bias and amplifiers settle, SWF closed | | within 10 us |
 | CFRST falls, SWF opens | 16 | 15.5 us |
-| READY rises, the channel meets its rows | 60 | 59.5 us |
+| READY rises | 60 | 59.5 us |
 
-After READY the sequencer stops its own clock, so no logic toggles in the signal band.
+The times are from the wake bench at the three corners (table below), whose first CLK edge
+comes 0.5 us after the release. The channel meets its
+wake-up rows from 60 us after the release. After READY, and all through power-down, the
+sequencer's clock gate is shut, so no logic toggles in the signal band and CLK reaches only
+two gate inputs.
 
 ## Pins
 
@@ -87,9 +90,131 @@ After READY the sequencer stops its own clock, so no logic toggles in the signal
 The corners are tt (1.8 V, 27 C), ss_cold (AVDD 1.62 V, DVDD 1.98 V, 0 C, resistors and
 capacitors high) and ff_hot (AVDD 1.98 V, DVDD 1.62 V, 70 C, resistors and capacitors low).
 
-ELECTRICAL
+## Electrical characteristics
 
-NOISE
+AVDD and DVDD 1.62 to 1.98 V, 0 to 70 C, C_det 2 pF, I_DET 1 nA, 2 pF on OUT, unless stated.
+typ is the tt corner; min and max are the least and greatest of tt, ss_cold and ff_hot. Every
+figure is from one `signoff run signoff/dogwood.toml -j 6` on the tree of commit 297d108,
+which ended SIGNOFF PASS. In the analog benches the core is its extracted layout (capacitance
+only) and every other analog block its schematic with estimated wire loads; the sequencer is
+its synthesised netlist of kit cells as transistors. The model's rows are the real-number
+model against those transistors, and the slacks are OpenSTA on the routed sequencer. The table
+is printed by `tclsh scripts/datasheet_table.tcl` from that run's folders and pasted here.
+
+| parameter | conditions | min | typ | max | unit | bench |
+|---|---|---|---|---|---|---|
+| ENC | C_det 2 pF, I_DET 1 nA | 204 | 209 | 228 | e- rms | enc |
+| Gain at OUT | 10 fC, I_DET 1 nA | 6.85 | 7.59 | 8.40 | mV/fC | pulse |
+| Peaking time | 10 fC, I_DET 1 nA | 0.855 | 1.01 | 1.19 | us | pulse |
+| OUT baseline | I_DET 1 nA | 505 | 554 | 595 | mV | pulse |
+| OUT baseline | I_DET 0.1 nA | 491 | 539 | 579 | mV | leak |
+| OUT baseline | I_DET 10 nA | 644 | 708 | 762 | mV | leak |
+| Gain shift | I_DET 0.1 to 10 nA, 10 fC | 0.27 | 0.27 | 0.418 | % | leak |
+| Gain shift | I_DET 0.1 to 30 nA, 10 fC | 0.787 | 0.964 | 1.09 | % | leak |
+| Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 0.0383 | 0.0705 | 0.115 | % FS | lin |
+| Highest CSAOUT | 50 fC, I_DET 10 nA | 1.14 | 1.21 | 1.25 | V | lin |
+| Supply ripple at OUT | 10 mV, 1 MHz on AVDD, in electrons | 92.7 | 92.7 | 268 | e- | ripple |
+| Reset switch opens | after power-down release, 1 MHz CLK | 15.5 | 15.5 | 15.5 | us | wake |
+| READY rises | after power-down release, 1 MHz CLK | 59.5 | 59.5 | 59.5 | us | wake |
+| Gain error after wake-up | 10 fC, 60 us after release | 0.242 | 0.313 | 0.41 | % | wake |
+| Baseline error after wake-up | from 60 us after release | 0.0347 | 0.041 | 0.041 | mV | wake |
+| Start-up | supply ramps to OUT within 2 mV | 37.5 | 38.4 | 39.1 | us | startup |
+| AVDD current, active | I_DET 1 nA |  | 475 |  | uA | iact |
+| AVDD current, power-down | 70 C, I_DET 1 nA | 0.208 | 0.354 | 0.691 | nA | ipd |
+| DVDD current, power-down | 70 C, CLK running | 0.621 | 0.621 | 1.37 | nA | ipd |
+| Phase margin, charge amplifier | SWF open | 94.5 | 104 | 114 | deg | stab |
+| Phase margin, charge amplifier | SWF closed | 85.9 | 99.9 | 112 | deg | stab |
+| Phase margin, shaper |  | 69.2 | 76.0 | 79.7 | deg | stab |
+| Phase margin, integrator | 2 pF load | 110 | 117 | 124 | deg | stab |
+| Model against transistors | peak for 10 fC, I_DET 1 nA | 0.0351 | 0.049 | 0.14 | % | model |
+| Model's gain at OUT | 10 fC, I_DET 1 nA | 6.86 | 7.60 | 8.40 | mV/fC | model |
+| Sequencer setup slack | slow Liberty corner, 10 ns, 5 % derate |  | 2.89 |  | ns | flow |
+| Sequencer hold slack | slow Liberty corner, 5 % derate |  | 0.627 |  | ns | flow |
+| Sequencer setup slack | fast Liberty corner, 10 ns, 5 % derate |  | 4.17 |  | ns | flow |
+| Sequencer hold slack | fast Liberty corner, 5 % derate |  | 0.157 |  | ns | flow |
+
+The noise is a small-signal estimate from `.noise`: ngspice's devices are silent in a transient,
+and the reset's non-stationary noise that grows with the signal charge is not in it (the model
+below estimates it). The wake-up rows are judged from 60 us after power-down release against
+an always-on channel of the same run. The AVDD and DVDD currents in power-down are taken with
+CLK running at 1 MHz. On the routed sequencer netlist the DVDD current in power-down is
+2.14 nA at ff_hot, 0.87 nA at tt and 1.17 nA at ss_cold, 70 C (a scratch copy of the ipd bench,
+`notes/sequencer.md`).
+
+PD and RST_N must be held for at least 2 ns. A release that falls within about 0.2 ps of
+0.48 ns before a rising CLK edge (tt) can leave the clock gate metastable, so that the counts
+come one cycle early (once in about 5 million releases with a 1 MHz clock); the wake-up rows,
+judged from 60 us after the release, are unaffected.
+
+![OUT for 10 fC at 1 nA at the three corners](curve_pulse.png)
+
+![Gain and residual from the best line against charge, tt](curve_gain_inl.png)
+
+![Gain for 10 fC against leakage, relative to 1 nA](curve_gain_shift.png)
+
+The gain rises by about 1 % from 10 to 30 nA, where the leakage's baseline at CSAOUT and SHOUT
+is largest (stretch row: 1.09 % at ff_hot).
+
+![Wake-up at tt](curve_wake.png)
+
+The curves are written by `make curves` (scripts/curves.tcl) from `signoff sim` runs on the
+tree of commit 297d108, with the same netlists as the table; build/curves/curves.md lists each
+run and its figures.
+
+## Noise
+
+ENC at 1 us peaking, from `.noise` at OUT with the core extracted, in e- rms, by device group
+(the same run as the table; the groups sum in quadrature to the ENC):
+
+| share | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| charge amplifier (csa_amp) | 100 | 89.1 | 121 |
+| detector shot noise, 2qI | 97.3 | 107 | 87.8 |
+| bias | 75.6 | 62.2 | 98.7 |
+| reset device M1 | 73.6 | 78.6 | 69.9 |
+| R_F2 | 71.4 | 71.7 | 72.7 |
+| input device MIN | 45.4 | 38.9 | 55.7 |
+| R3 | 43.8 | 44.4 | 44.0 |
+| shaper's op-amp | 41.0 | 36.9 | 47.7 |
+| integrator's op-amp | 28.4 | 26.1 | 32.2 |
+| R4 | 21.3 | 21.5 | 21.4 |
+| SWF and RSW | 20.6 | 21.5 | 19.8 |
+| R_OUT | 18.1 | 18.4 | 18.1 |
+| compensation M2 | 15.2 | 16.2 | 14.5 |
+
+The charge amplifier's own devices, its bias lines and the detector's shot noise lead. M1
+carries the leakage, so its share grows with I_DET as the detector's does.
+
+![ENC against detector capacitance](curve_enc_cdet.png)
+
+![ENC against detector leakage](curve_enc_idet.png)
+
+| I_DET (nA) | 0.1 | 0.3 | 1 | 3 | 10 | 30 |
+|---|---|---|---|---|---|---|
+| ENC at tt (e- rms) | 174 | 182 | 209 | 271 | 414 | 646 |
+
+The ENC row holds at 1 nA. At 10 nA the shot noise of the leakage, carried once by the
+detector and once by M1, sets the ENC above 400 e-.
+
+## Real-number model
+
+`model/dogwood_fe.sv` is a timed real-number SystemVerilog model of the macro with its pins, for
+the chip's own simulations. It carries the reset's discharge of C_F as a Riccati equation
+(continuous-reset theory, section 2.2), the 24-fold compensation with its measured M2 copy,
+the closed-loop rise of each amplifier, the shaper's and integrator's poles and the output
+pole, OUT's baseline against I_DET, the wake-up with the switch held by the sequencer's own
+RTL, an AVDD ripple coefficient and seeded noise sized from the `.noise` density. Its
+parameters come from block runs at the same corner (the command bench `model`,
+scripts/model.tcl). Against the transistors at the same corner it reads the 10 fC peak 0.035
+to 0.14 % off (row model_agree, at most 3 %; table above).
+
+From the model at tt (`make model-noise`, `make model-sweep`; `notes/model.md` and
+`notes/model_sweep.md` give the runs): ENC 217 e- at 1 nA against 209 e- from `.noise`, 160
+against 174 e- at 0.1 nA and 400 against 415 e- at 10 nA; ENC at 50 fC is 1.20 times ENC at
+1 fC, the reset's non-stationary share (continuous-reset theory, section 2.4.2). The model's
+gain shift from 0.1 to 10 nA is 0.22 % (transistors 0.27 %), but its INL is 1.7 to 12 times lower
+than the transistors', because the large-signal swing of CSAOUT during a pulse is not in it:
+the model is no substitute for the lin bench.
 
 ## Layout
 
@@ -98,11 +223,14 @@ NOISE
 The core (MIN, C_F, the reset and its 24 copies, SWF and RSW) is drawn by layout/fe_core.tcl in
 Magic with the kit's device generators: a 7 x 7 MIM array with C_F at its centre, 24 C_O and a
 dummy ring; a 7 x 7 PMOS array with M1 at its centre, 24 M2 stacks, a dummy ring and one n-well
-on CSAOUT; MIN with end dummies. It is 152 x 158 um, DRC-clean and LVS-matched
-(`signoff run signoff/fe_core.toml`). The picture is written by `make layout-png`
+on CSAOUT; MIN with end dummies. It is 152 x 158 um, DRC-clean and LVS-matched, with C_O/C_F and
+I_M2/I_M1 within 0.22 % of 24 extracted and a one-sigma I_M2/I_M1 spread of 1.13 % over 8
+mismatch samples (`signoff run signoff/fe_core.toml` in the clean-clone CI run of commit
+5aea808; the core has not changed since). The picture is written by `make layout-png`
 (scripts/plot_layout.py). The other analog blocks are schematics.
 
 ![The routed sequencer](seq_layout.png)
 
-The sequencer is placed and routed by the kit's stock OpenROAD flow (`make flow`, flow/run.tcl)
-in a 50 x 50 um block; the picture is written by `make flow-png`.
+The sequencer (32 cells) is placed and routed by the kit's stock OpenROAD flow (`make flow`,
+flow/run.tcl) in a 50 x 50 um block, with no router or antenna violation; the picture is
+written by `make flow-png`.
