@@ -94,7 +94,7 @@ module seq_tb;
 `endif
   always @(count or dut.u_seq.sync1 or dut.u_seq.sync2) flop_changes++;
 
-  // HELPERS
+  // CHECKING TASKS
   task automatic wait_edges(input int n);
     repeat (n) @(posedge clk);
   endtask

@@ -40,8 +40,9 @@ switch) is drawn in Magic and simulated extracted.
 
 The datasheet, with min, typ and max over the corners, the noise shares and the main curves, is
 [doc/datasheet.md](doc/datasheet.md). The figures below are from `signoff run
-signoff/dogwood.toml` on the tree of commit 297d108, which ended SIGNOFF PASS, and, for the
-core's own rows, `signoff run signoff/fe_core.toml` in the clean-clone CI run of commit
+signoff/dogwood.toml` on the tree of commit 297d108, which ended SIGNOFF PASS (the clean-clone
+`.ci/run` of commit 74a8e08 gave the same values and SIGNOFF PASS for both configurations),
+and, for the core's own rows, `signoff run signoff/fe_core.toml` in the clean-clone CI run of commit
 5aea808 (SIGNOFF PASS; the core has not changed since). In the channel's benches the core is its extracted layout (capacitance only) and
 every other block its schematic with estimated wire loads. Each figure is the worst over the
 corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, R and C high) and ff_hot (1.98 V, 70 C, R and C

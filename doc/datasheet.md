@@ -95,7 +95,8 @@ capacitors high) and ff_hot (AVDD 1.98 V, DVDD 1.62 V, 70 C, resistors and capac
 AVDD and DVDD 1.62 to 1.98 V, 0 to 70 C, C_det 2 pF, I_DET 1 nA, 2 pF on OUT, unless stated.
 typ is the tt corner; min and max are the least and greatest of tt, ss_cold and ff_hot. Every
 figure is from one `signoff run signoff/dogwood.toml -j 6` on the tree of commit 297d108,
-which ended SIGNOFF PASS. In the analog benches the core is its extracted layout (capacitance
+which ended SIGNOFF PASS; the clean-clone `.ci/run` of commit 74a8e08 gave the same values
+for every row. In the analog benches the core is its extracted layout (capacitance
 only) and every other analog block its schematic with estimated wire loads; the sequencer is
 its synthesised netlist of kit cells as transistors. The model's rows are the real-number
 model against those transistors, and the slacks are OpenSTA on the routed sequencer. The table
@@ -182,8 +183,8 @@ ENC at 1 us peaking, from `.noise` at OUT with the core extracted, in e- rms, by
 | R_OUT | 18.1 | 18.4 | 18.1 |
 | compensation M2 | 15.2 | 16.2 | 14.5 |
 
-The charge amplifier's own devices, its bias lines and the detector's shot noise lead. M1
-carries the leakage, so its share grows with I_DET as the detector's does.
+The charge amplifier's own devices, its bias lines and the detector's shot noise are the largest
+shares. M1 carries the leakage, so its share grows with I_DET as the detector's does.
 
 ![ENC against detector capacitance](curve_enc_cdet.png)
 
