@@ -62,6 +62,28 @@ proc meas::read_table {path} {
     return $table
 }
 
+# "name value" lines, as a run.par or a model.par holds them, as a dict.
+proc meas::read_pairs {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set f [open $path r]
+    set pairs [dict create]
+    foreach line [split [read $f] \n] {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            close $f
+            error "$path: bad line: $line"
+        }
+        dict set pairs [lindex $line 0] [lindex $line 1]
+    }
+    close $f
+    return $pairs
+}
+
 proc meas::column {table name} {
     if {![dict exists $table $name]} {
         error "no column $name (have: [dict keys $table])"

@@ -13,24 +13,7 @@ namespace eval post {
 proc post::load_params {} {
     variable dir
     variable params
-    set path [file join $dir run.par]
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set f [open $path r]
-    set params [dict create]
-    foreach line [split [read $f] \n] {
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
-            close $f
-            error "$path: bad line: $line"
-        }
-        dict set params [lindex $line 0] [lindex $line 1]
-    }
-    close $f
+    set params [meas::read_pairs [file join $dir run.par]]
 }
 
 proc post::param {name} {

@@ -387,24 +387,7 @@ proc model::write_params {path params} {
 }
 
 proc model::read_params {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set f [open $path r]
-    set params [dict create]
-    foreach line [split [read $f] \n] {
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
-            close $f
-            error "$path: bad line: $line"
-        }
-        dict set params [lindex $line 0] [lindex $line 1]
-    }
-    close $f
-    return $params
+    return [meas::read_pairs $path]
 }
 
 # ICARUS
