@@ -36,6 +36,14 @@ proc table {deck file} {
     return [meas::read_table [file join $dir $deck $file]]
 }
 
+# The real and imaginary columns NAME_re and NAME_im of an inverting stage's
+# AC table, sign turned, so that its fits see a positive gain.
+proc inverted {t name} {
+    set re [lmap x [meas::column $t ${name}_re] {expr {-$x}}]
+    set im [lmap x [meas::column $t ${name}_im] {expr {-$x}}]
+    return [list $re $im]
+}
+
 proc main {} {
     global dir u_t q_signal i_det temp vdd
     set par [dict create temp_c $temp avdd_nom $vdd]
@@ -136,12 +144,10 @@ proc main {} {
     deck shaper $blocks
     set t [table shaper shaper_ac.dat]
     set freqs [meas::column $t frequency]
-    set zi_re [lmap x [meas::column $t zi_re] {expr {-$x}}]
-    set zi_im [lmap x [meas::column $t zi_im] {expr {-$x}}]
+    lassign [inverted $t zi] zi_re zi_im
     lassign [model::band $freqs $zi_re $zi_im $::f_lo $::f_hi] fs rs is
     lassign [model::fit_lowpass $fs $rs $is 1] r_f2 tau2
-    set z_re [lmap x [meas::column $t z_re] {expr {-$x}}]
-    set z_im [lmap x [meas::column $t z_im] {expr {-$x}}]
+    lassign [inverted $t z] z_re z_im
     set sh_freqs $freqs
     set sh_h [lmap r $z_re i $z_im {list $r $i}]
     lassign [model::band $freqs $z_re $z_im $::f_lo $::f_hi] fs rs is
@@ -166,13 +172,11 @@ proc main {} {
     deck integ $blocks
     set t [table integ integ_ac.dat]
     set freqs [meas::column $t frequency]
-    set hi_re [lmap x [meas::column $t hi_re] {expr {-$x}}]
-    set hi_im [lmap x [meas::column $t hi_im] {expr {-$x}}]
+    lassign [inverted $t hi] hi_re hi_im
     lassign [model::band $freqs $hi_re $hi_im $::f_lo $::f_hi] fs rs is
     lassign [model::fit_lowpass $fs $rs $is 2] a_i p1 p2
     lassign [model::two_poles $p1 $p2] tau3 tau_out
-    set h_re [lmap x [meas::column $t h_re] {expr {-$x}}]
-    set h_im [lmap x [meas::column $t h_im] {expr {-$x}}]
+    lassign [inverted $t h] h_re h_im
     if {$freqs ne $sh_freqs} {
         error "integ and shaper decks ran on different frequencies"
     }
