@@ -91,17 +91,6 @@ proc meas::column {table name} {
     return [dict get $table $name]
 }
 
-# The first column whose name matches a glob pattern, for vectors whose
-# hierarchical prefix the simulator chooses.
-proc meas::column_like {table pattern} {
-    foreach name [dict keys $table] {
-        if {[string match -nocase $pattern $name]} {
-            return [dict get $table $name]
-        }
-    }
-    error "no column like $pattern (have: [dict keys $table])"
-}
-
 # INTEGRALS
 
 proc meas::trapz {xs ys} {
