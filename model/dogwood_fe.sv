@@ -1,36 +1,4 @@
-// dogwood_fe: timed real-number model of the macro, for the chip's own
-// simulations.
-//
-// The channel is a chain of the blocks' laws, stepped every H_NS ns:
-//
-//   IN --[charge amplifier: closed-loop rise K_csa]--> i_fb into IN's node
-//        C_eff(v) dv/dt = i_fb - I_M1(v) - i_sw(v)         (v: CSAOUT)
-//   SHIN current  i_shin = C_O dv/dt + n_i I_M1(v) + I_off (N-fold copy)
-//   SHOUT = -R_F2 i_shin / ((1 + tau2 s) R(s))               (transimpedance shaper)
-//   OA    = -A_I SHOUT / ((1 + tau3 s) R'(s))                (active integrator)
-//   OUT   = OA / (1 + tau_out s) + AVDD ripple              (R_OUT (C_OUT + 2 pF))
-//
-// Each stage is its feedback network around an op-amp of finite
-// gain-bandwidth: the network's pole (tau2 = R_F2 C_F2, tau3 = R4 C3, moved a
-// little by the loop) times the stage's closed-loop rise R(s) = 1 + a1 s +
-// a2 s^2 (its poles real or complex). The charge amplifier's loop likewise
-// passes the detector's current on through 1/(1 + a1 s + a2 s^2). Each is
-// fitted to its block's AC response at the corner (driven and loaded as in
-// the channel); the output pole is the integrator's passives'. The rises
-// set 0.2 us of the 1 us peaking time; the passives alone peak at 0.8 us.
-// C_eff(v) = C_F / (k0 kv(v)) carries the charge amplifier's share against
-// CSAOUT's level, and the stages' gain at the leakage scales the current into
-// SHIN beyond its steady part: these two set the gain against I_DET and the
-// nonlinearity against charge (measured at four leakages in the block runs).
-//
-// Parameters: +params=FILE reads "name value" lines written by the model bench
-// (scripts/model.tcl) from block simulations of the extracted core and the
-// other blocks' schematics at one corner. Without a file the defaults below
-// hold; they are that bench's parameters at tt (signoff sim
-// signoff/dogwood.toml model --corner tt --out build/sim_model_tt).
-// Noise: +noise turns it on, +seed=N sets the seed of $dist_normal (default
-// SEED). Off by default. Its ENC from the model's own runs is in
-// notes/model.md (make model-noise, model/tb_noise.sv).
+// Timed real-number model of the macro for the chip's own simulations.
 `timescale 1ns/1ps
 module dogwood_fe #(
   parameter real    H_NS   = 1.0,   // time step, ns
@@ -58,7 +26,7 @@ module dogwood_fe #(
   localparam real TAU_LK = 1e-3;
 
   // ---------------------------------------------------------------------
-  // PARAMETERS (defaults: the model bench at tt, see the header)
+  // PARAMETERS (defaults: the model bench at tt)
   // ---------------------------------------------------------------------
   real temp_c    = 27;             // temperature, C
   real avdd_nom  = 1.8;            // AVDD of the corner, V
@@ -355,6 +323,7 @@ module dogwood_fe #(
   // ---------------------------------------------------------------------
   // START
   // ---------------------------------------------------------------------
+  // +params=FILE, +seed=N, +noise
   string params_path;
   integer seed_arg;
 

@@ -1,14 +1,4 @@
-// Noise bench of the model: COUNT pulses of charge q on a leakage idet, each on
-// a channel settled afresh (dut.settle), so that every pulse sees the same
-// operating point however slow the reset is. After each settle the noise runs
-// warm_ns alone (the chain forgets its settled state within a few us), then
-// the pulse (10 ns, as tb_pulse and benches/pulse.sp draw it) starts, and OUT
-// is read tpk_ns after the pulse's start, and its largest value within
-// span_ns. q = 0 gives the baseline's spread at the peaking time.
-// Writes table_path "pulse out_tpk out_max t_max" (V, V, s after the start),
-// one line a pulse.
-//   vvp tb_noise +params=FILE +idet=1e-9 +q=10e-15 +count=300 +tpk_ns=1008
-//       +table=noise.dat [+noise +seed=N +warm_ns=8000 +span_ns=2500]
+// Noise bench of the model.
 `timescale 1ns/1ps
 module tb_noise;
   real in_a, out_v, avdd_v;
@@ -49,7 +39,9 @@ module tb_noise;
     #0.4;
     for (k = 0; k < count; k++) begin
       in_a = idet;
+      // settled afresh, the same operating point for every pulse
       dut.settle(idet, 1'b0);
+      // noise alone first
       #(warm_ns);
       t0 = $realtime;
       out_max = -1e9; t_max = 0.0; out_tpk = 0.0;

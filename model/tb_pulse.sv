@@ -1,8 +1,4 @@
-// Pulse bench of the model, as benches/pulse.sp is for the transistors: a
-// charge q drawn out of IN over 10 ns (the marker's 1 ns edges and 9 ns top)
-// at t0, on a leakage idet, the reset switch open as that deck holds CFRST
-// low. Writes a table_path "time v(out) v(mark)" every 2 ns, as ngspice's wrdata.
-//   vvp tb_pulse +params=FILE +idet=1e-9 +q=10e-15 +table=pulse.dat [+t0_ns=3000 +stop_ns=9000]
+// Pulse bench of the model, after benches/pulse.sp.
 `timescale 1ns/1ps
 module tb_pulse;
   real in_a, out_v, avdd_v;

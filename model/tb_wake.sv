@@ -1,8 +1,4 @@
-// Wake-up of the model, as benches/wake.sp is for the transistors: PD high
-// until 5 us, then released with the 1 MHz clock running; 10 fC at 65 us and at
-// 285 us on 1 nA. Writes "time v(out) v(mark) v(csaout) v(cfrst) v(ready)"
-// every 50 ns.
-//   vvp tb_wake +params=FILE +table=wake.dat
+// Wake-up bench of the model, after benches/wake.sp.
 `timescale 1ns/1ps
 module tb_wake;
   real in_a, out_v, avdd_v, t;
