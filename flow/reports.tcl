@@ -1,7 +1,3 @@
-# Readers of the stock flow's reports, for flow/run.tcl. Each returns a number
-# it counted or read, or fails: a missing report, a missing summary line or a
-# garbled figure is an error, never a zero. Tests: tclsh tests/test_flow.tcl
-
 namespace eval flowrpt {}
 
 proc flowrpt::slurp {path} {

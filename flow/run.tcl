@@ -1,16 +1,3 @@
-# The wake-up sequencer through the kit's stock OpenROAD flow (ORFS, platform
-# sky130hd), from rtl/seq.sv to a routed, finished layout, then its figures:
-#   route_violations, antenna_violations   the flow's final reports
-#   setup_slack_slow_ns, hold_slack_slow_ns,
-#   setup_slack_fast_ns, hold_slack_fast_ns OpenSTA on the final layout and its
-#                                           SPEF, one corner's Liberty at a time,
-#                                           with the SDC's 5 % derate
-# Run from the project's root:  tclsh flow/run.tcl   (or make flow)
-# It works in $SIGNOFF_DIR when signoff runs it, else in build/flow. The flow
-# reads the SystemVerilog with its own slang front end (flow/config.mk).
-# Any failed step, missing report or unread line ends it non-zero, with no
-# figure printed.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow reports.tcl]
 

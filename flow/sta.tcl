@@ -1,19 +1,9 @@
-# Timing of the finished sequencer at one Liberty corner, in OpenROAD's
-# OpenSTA: the final layout (6_final.odb), its extracted parasitics
-# (6_final.spef), the committed SDC with its 5 % derate, clocks propagated.
-# Run by flow/run.tcl as
-#   openroad -no_init -exit flow/sta.tcl
-# with STA_LIB, STA_ODB, STA_SPEF, STA_SDC and STA_OUT in the environment.
-# It writes "name = number" lines to STA_OUT: setup_slack_ns and hold_slack_ns
-# (the worst over every path: registers, ports, the reset's bound and the
-# clock gate's check) and antenna_nets (check_antennas on the final layout).
-# Any failure leaves no STA_OUT.
-
 foreach var {STA_LIB STA_ODB STA_SPEF STA_SDC STA_OUT} {
   if {![info exists ::env($var)] || ![file readable $::env($var)] && $var ne "STA_OUT"} {
     error "sta: $var is not set or not readable"
   }
 }
+# no STA_OUT unless every step passes
 file delete -force $::env(STA_OUT)
 
 read_liberty $::env(STA_LIB)
