@@ -1,6 +1,4 @@
-# Writes build/crossings/crossings.toml: the channel's configuration with the
-# crossings of the specification's ranges as extra corners, for make crossings.
-
+# name, process, AVDD, temperature, R, C, DVDD
 set corners {
     {ff_hot_low  ff 1.62 70 low  low  1.98}
     {ss_hot_low  ss 1.62 70 high high 1.98}

@@ -1,18 +1,3 @@
-# The datasheet's curves: runs the channel's benches through `signoff sim` on the
-# extracted core and draws small PNGs into doc/ with gnuplot.
-# Run from the repository root after `make all`: tclsh scripts/curves.tcl [JOBS]
-#
-#   curve_pulse.png      OUT for 10 fC at 1 nA, at the three corners (pulse)
-#   curve_enc_cdet.png   ENC against the detector's capacitance, 1 nA (enc, cdet swept)
-#   curve_enc_idet.png   ENC against the detector's leakage, 2 pF (enc, idet swept)
-#   curve_gain_inl.png   gain and residual from the best line against charge, tt (lin)
-#   curve_gain_shift.png peak gain against leakage, relative to 1 nA (leak)
-#   curve_wake.png       OUT after power-down release against an always-on channel, tt (wake)
-#
-# Every figure that a plot needs must come from its run: a missing table or
-# figure stops the script with an error. build/curves/curves.md lists the
-# figures drawn, with the command of each run.
-
 source [file join [file dirname [info script]] .. meas measure.tcl]
 
 set config  signoff/dogwood.toml

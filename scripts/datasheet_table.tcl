@@ -1,11 +1,3 @@
-# Prints the datasheet's electrical characteristics as a Markdown table, min, typ
-# and max over the corners, from the run folders of one `signoff run`.
-# Run from the repository root: tclsh scripts/datasheet_table.tcl [DIR [shares]]
-# (DIR defaults to build/signoff/dogwood; "shares" prints the ENC shares instead)
-#
-# typ is the tt corner, min and max the least and greatest of tt, ss_cold and
-# ff_hot. A figure missing at any corner it should have stops the script.
-
 set dir     [expr {[llength $argv] ? [lindex $argv 0] : "build/signoff/dogwood"}]
 set mode    [expr {[llength $argv] > 1 ? [lindex $argv 1] : "table"}]
 set corners {tt ss_cold ff_hot}

@@ -1,10 +1,3 @@
-# The model bench: block simulations at one corner give the real-number model's
-# parameters; the model (model/dogwood_fe.sv, in Icarus) and the whole channel
-# on transistors (benches/pulse.sp) then each give the peak for 10 fC at 1 nA.
-#   tclsh scripts/model.tcl      (as signoff's command bench 'model', from the root)
-# Prints "name = number" lines; exits non-zero when a simulation or a measure
-# fails. Writes model.par, the model's parameters, in $SIGNOFF_DIR.
-
 source [file join [file dirname [file normalize [info script]]] model_lib.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD} {

@@ -1,7 +1,3 @@
-# Procedures of the model bench (scripts/model.tcl) and the model's sweep
-# (scripts/model_sweep.tcl): running block decks, fitting the blocks' laws and
-# responses, writing the model's parameters, and the figures of a pulse.
-
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas measure.tcl]
 
 namespace eval model {

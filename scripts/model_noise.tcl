@@ -1,15 +1,3 @@
-# The model's noise, measured from its own runs: ENC = spread of OUT at the
-# peaking time over many pulses (model/tb_noise.sv, each pulse on a channel
-# settled afresh, fixed seeds) over the model's gain, at 0.1, 1 and 10 nA with
-# no pulse (the stationary ENC, against the channel's .noise ENC that the
-# model bench printed) and at 1 nA under pulses of 1, 10 and 50 fC (the share
-# that grows with the signal's reset current, continuous-reset theory,
-# section 2.4.2).
-#   tclsh scripts/model_noise.tcl PARAMS BENCHLOG OUTDIR [COUNT]
-# PARAMS is a model.par, BENCHLOG the same run's command.log (its
-# trans_enc_e_* figures). Writes OUTDIR/summary.md and prints it. At most two
-# simulations run at once. A run that fails makes the exit non-zero.
-
 source [file join [file dirname [file normalize [info script]]] model_lib.tcl]
 
 if {[llength $argv] < 3 || [llength $argv] > 4} {

@@ -1,12 +1,3 @@
-# The model's long record: 1 to 50 fC at 0.1, 1, 3, 10 and 30 nA, each pulse its
-# own run of the model (model/tb_pulse.sv) in Icarus from its settled state.
-#   tclsh scripts/model_sweep.tcl PARAMS OUTDIR PNG
-# PARAMS is a model.par from the model bench (make model-sweep takes the tt
-# run's). Writes OUTDIR/sweep.dat (idet_na q_fc peak_mv gain_mv_fc tpeak_us
-# inl_pct_fs), OUTDIR/summary.md and the plot PNG (gain and INL against
-# charge). A pulse that fails is listed and makes the exit non-zero; the
-# others are still measured.
-
 source [file join [file dirname [file normalize [info script]]] model_lib.tcl]
 
 if {[llength $argv] != 3} {

@@ -1,5 +1,3 @@
-# Plots OUT against time from a pulse table: tclsh scripts/plot_pulse.tcl TABLE PNG [TITLE]
-
 if {[llength $argv] < 2} {
     puts stderr "usage: tclsh scripts/plot_pulse.tcl TABLE PNG \[TITLE\]"
     exit 2

@@ -1,9 +1,3 @@
-# The sequencer's logic benches in Icarus: the self-checking bench around the model,
-# with the RTL and with the synthesised netlist of kit cells inside it, and the reset
-# test on both.
-# Run from the repository root: tclsh scripts/seq_bench.tcl [DIR]
-# DIR defaults to $SIGNOFF_DIR. Prints failures = N and unknown_outputs = N.
-
 namespace eval seqbench {}
 
 proc seqbench::die {msg} {

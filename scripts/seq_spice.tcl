@@ -1,8 +1,3 @@
-# SPICE netlist of the synthesised sequencer on the kit's transistor-level cells.
-# Run from the repository root: tclsh scripts/seq_spice.tcl [VERILOG SPICE]
-# Reads build/seq/seq_syn.v, writes build/seq/seq.sp; given two paths, it reads
-# another netlist of module seq (the routed one from make flow) and writes there.
-
 set root [pwd]
 set pdk  [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set lib  $pdk/sky130A/libs.ref/sky130_fd_sc_hd

@@ -1,5 +1,3 @@
-# Synthesis of the wake-up sequencer to sky130_fd_sc_hd.
-# Run from the repository root: yosys -c scripts/synth_seq.tcl
 yosys -import
 
 set root    [pwd]
