@@ -1,5 +1,3 @@
-# dogwood-drain: netlists, sequencer, core layout, benches and checks
-
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG   := signoff/dogwood.toml

@@ -1,5 +1,3 @@
-# Tests of flow/reports.tcl, the readers of the stock flow's reports.
-# Run from anywhere: tclsh tests/test_flow.tcl   (or make test-flow)
 package require tcltest
 namespace import ::tcltest::*
 

@@ -1,10 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
 
-# Tests of the model bench's procedures (scripts/model_lib.tcl): the peak of a
-# pulse and the agreement, the fits that make the model's parameters, the
-# parameter files, and the model's own pulse from its defaults in Icarus.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/scripts/model_lib.tcl
 set cases $root/tests/cases
