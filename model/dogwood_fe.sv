@@ -32,8 +32,9 @@ module dogwood_fe #(
   real avdd_nom  = 1.8;            // AVDD of the corner, V
   real v_in      = 0.535346;       // IN's level (the charge amplifier's input), V
   real vgg       = 0;              // VGG, V
-  // M1, the reset: EKV law, body on the source (continuous-reset theory,
-  // section 2.2 uses its strong-inversion square law)
+  // M1, the reset: EKV law, body on the source; its strong-inversion limit is
+  // the square law of De Geronimo and O'Connor, "A CMOS detector leakage
+  // current self-adaptable continuous reset system", section 2.2
   //   I_M1 = I_S [ F((V_SG - V_T) / (n U_T)) - F((V_SG - V_T) / (n U_T) - V_SD / U_T) ],
   //   F(x) = ln^2(1 + e^(x/2))
   real ekv_is    = 6.79829e-09;    // specific current, A
@@ -136,7 +137,8 @@ module dogwood_fe #(
   endfunction
 
   // its conductance dI/dv: the transconductance g_m1 that the signal charge
-  // raises (section 2.2: the discharge speeds up with the charge)
+  // raises ("continuous reset system", section 2.2: the discharge speeds up
+  // with the charge)
   function automatic real m1_conductance(input real v);
     real xf, xr;
     xf = (v - vgg - ekv_vt) / (ekv_n * u_t);
@@ -380,7 +382,7 @@ module dogwood_fe #(
       // NOISE: white at IN (sized from .noise, with the detector's shot
       // noise on IN's slow mean) and M1's own, 4kT alpha eta
       // g_m1(t): non-stationary, as the signal's reset current raises g_m1
-      // (continuous-reset theory, section 2.4.2). A one-sided density S over
+      // ("continuous reset system", section 2.4.2). A one-sided density S over
       // a step h is a sample of variance S / (2 h).
       i_nr = 0.0; i_n1 = 0.0;
       i_lk = i_lk + (IN - i_lk) * h / TAU_LK;
@@ -400,7 +402,7 @@ module dogwood_fe #(
       section_step(0, i_in);
       i_fb = s1[0];
 
-      // RESET (continuous-reset theory, section 2.2): C_F is discharged by the
+      // RESET ("continuous reset system", section 2.2): C_F is discharged by the
       // saturated M1, C_eff dv/dt = i_fb - I_M1(v) - i_sw(v). For small charges
       // this is an exponential of C_F / g_m1; larger ones raise g_m1 and speed
       // the discharge up (the Riccati equation of the square law). Each step
@@ -418,10 +420,11 @@ module dogwood_fe #(
       i_m1_avg = i_fb - i_n1 - i_sw_g * (0.5 * (v_old + csaout) - v_in) - c_eff * dv / h;
       i_m1 = m1_current(csaout);
 
-      // COMPENSATION (section 2.3): C_O = n_c C_F follows CSAOUT and M2 =
-      // n_i M1 follows M1, so SHIN receives n_c csa_k0 kv(v) times the signal
-      // charge; the part of the reset current left over by n_i - n_c csa_k0 is
-      // the tail, spread over the reset's time
+      // COMPENSATION ("continuous reset system", section 2.3): C_O = n_c C_F
+      // follows CSAOUT and M2 = n_i M1 follows M1, so SHIN receives
+      // n_c csa_k0 kv(v) times the signal charge; the part of the reset
+      // current left over by n_i - n_c csa_k0 is the tail, spread over the
+      // reset's time
       i_shin = n_c * c_f * dv / h + n_i * i_m1_avg + i_m2_off;
       // the stages' gain at the leakage's operating point, on what goes
       // beyond the steady current

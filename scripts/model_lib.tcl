@@ -244,8 +244,9 @@ proc model::ratio {res1 ims1 res2 ims2} {
 
 # M1's law from (V_SG, I) points in saturation, fitted with the EKV form
 #   I = I_S ln^2(1 + exp((V_SG - V_T) / (2 n U_T))),
-# whose strong-inversion limit is the square law of the continuous-reset
-# theory's section 2.2: for each I_S on a grid, ln(exp(sqrt(I/I_S)) - 1) is a
+# whose strong-inversion limit is the square law of De Geronimo and O'Connor,
+# "A CMOS detector leakage current self-adaptable continuous reset system",
+# section 2.2. For each I_S on a grid, ln(exp(sqrt(I/I_S)) - 1) is a
 # straight line in V_SG, fitted by least squares; the I_S with the least
 # squared error in V_SG wins. Returns {I_S V_T n worst_error_V}.
 proc model::fit_ekv {vsgs currents u_t} {

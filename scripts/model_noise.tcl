@@ -101,6 +101,9 @@ proc main {} {
             $tpk_ns [expr {$per_e * 1e6}] $rms_uv $e_tpk $e_max $trans $ratio]
     }
     lappend lines ""
+    # growth with charge, the reset's non-stationary noise (De Geronimo and
+    # O'Connor, "A CMOS detector leakage current self-adaptable continuous
+    # reset system", section 2.4.2)
     set growth [expr {[dict get $enc 1 50] / [dict get $enc 1 1]}]
     lappend lines [format "ENC under 50 fC over ENC under 1 fC at 1 nA: %.3f; the standard error of each ENC from %d samples is about %.1f %%." \
         $growth $count [expr {100.0 / sqrt(2.0 * ($count - 1))}]]
