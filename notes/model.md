@@ -26,8 +26,9 @@ What the model takes from them beyond the linear chain (commit e8d1df5):
 - M2's copy: dI_M2/dI_M1 = 23.9999 where M1 carries 1 nA (tt), and 12.8 pA that M2 carries
   beyond it at every level (its drains' leakage): the ratio I_M2/I_M1 is 24.128 at 0.1 nA,
   24.013 at 1 nA, 24.001 at 10 nA, but a change of M1's current is copied 24.000 times. The
-  model used the ratio at 1 nA (24.013) before. The reset's own tail (continuous-reset theory,
-  section 2.2) against the compensation is then (n_i - n_c csa_k0)/(n_c csa_k0) = (24.000 -
+  model used the ratio at 1 nA (24.013) before. The reset's own tail (De Geronimo and
+  O'Connor, "A CMOS detector leakage current self-adaptable continuous reset system", section
+  2.2) against the compensation is then (n_i - n_c csa_k0)/(n_c csa_k0) = (24.000 -
   24.026)/24.026 = -0.11 % of the charge, spread over C_F/g_m1.
 - C_O/C_F against CSAOUT's level: 23.963 to 23.968 from -0.2 to +0.3 V about the 1 nA level
   (core.sp, tt). The imaginary parts of both fall by 13 % at +0.3 V (M1's and M2's
@@ -159,7 +160,7 @@ Noise (`+noise`, `+seed=N`) is an estimate: a white current at IN sized so that 
 output rms equals the .noise total of noise.sp at 1 nA (38.5 fA/rtHz at tt), made of three
 parts: the detector's shot noise 2 q I_DET on the model's slow mean of IN (over 1 ms, so that a
 10 fC pulse raises it by 10 pA at most), M1's own 4kT alpha eta g_m1(t) with g_m1 from the EKV
-law at CSAOUT, so that it grows with the signal's reset current (continuous-reset theory,
+law at CSAOUT, so that it grows with the signal's reset current ("continuous reset system",
 section 2.4.2), and the rest (amplifiers, M2, R_F2; 29.9 fA/rtHz at tt), which stays fixed.
 Before commit 2b7087d the detector's share was in the fixed rest, so that it did not grow with
 the leakage.
@@ -194,7 +195,7 @@ parallel and 1/f parts apart) was not split, and the model's spectrum at OUT is 
 the share against the level) gave 217.2 / 159.9 / 400.0 e- and the same 1.198 growth.
 
 Under pulses at 1 nA the ENC is 207 e- at 1 fC and 10 fC and 248 e- at 50 fC, 1.20 times
-the 1 fC figure: the non-stationary share of M1's white noise (continuous-reset theory, section
+the 1 fC figure: the non-stationary share of M1's white noise ("continuous reset system", section
 2.4.2), as 50 fC lifts CSAOUT by 160 mV and M1's current about 26 times at the start of the
 reset. In quadrature it adds 137 e- at 50 fC to M1's stationary share of about 88 e- (16.3 of
 38.5 fA/rtHz). The transistors' .noise is small-signal and cannot give this growth; no
