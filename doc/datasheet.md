@@ -63,8 +63,8 @@ two gate inputs.
 
 | pin | direction | level | function |
 |---|---|---|---|
-| IN | in | 0.49 to 0.58 V | detector anode; electrons arrive, I_DET is drawn out |
-| OUT | out | 0.48 to 1.35 V | shaped pulse, positive for electrons; driven through 10.9 kohm |
+| IN | in | 0.49 to 0.58 V | detector anode; electrons arrive, I_DET 0.1 to 10 nA is drawn out |
+| OUT | out | 0.48 to 1.35 V | shaped pulse, positive for electrons, on a baseline that rises with I_DET (`notes/mismatch.md`); driven through 10.9 kohm, the figures hold with a 2 pF load |
 | AVDD, AVSS | supply | 1.62 to 1.98 V | analog supply; AVSS is the substrate |
 | DVDD, DVSS | supply | 1.62 to 1.98 V | sequencer supply, independent of AVDD |
 | IREF | in | 0.90 to 1.04 V | 1 uA sourced into the pin; shunted to AVSS in power-down |
@@ -201,7 +201,8 @@ detector and once by M1, sets the ENC above 400 e-.
 
 `model/dogwood_fe.sv` is a timed real-number SystemVerilog model of the macro with its pins, for
 the chip's own simulations. It carries the reset's discharge of C_F as a Riccati equation
-(continuous-reset theory, section 2.2), the 24-fold compensation with its measured M2 copy,
+(De Geronimo and O'Connor, "A CMOS detector leakage current self-adaptable continuous reset
+system", section 2.2), the 24-fold compensation with its measured M2 copy,
 the closed-loop rise of each amplifier, the shaper's and integrator's poles and the output
 pole, OUT's baseline against I_DET, the wake-up with the switch held by the sequencer's own
 RTL, an AVDD ripple coefficient and seeded noise sized from the `.noise` density. Its
@@ -212,7 +213,7 @@ to 0.14 % off (row model_agree, at most 3 %; table above).
 From the model at tt (`make model-noise`, `make model-sweep`; `notes/model.md` and
 `notes/model_sweep.md` give the runs): ENC 217 e- at 1 nA against 209 e- from `.noise`, 160
 against 174 e- at 0.1 nA and 400 against 415 e- at 10 nA; ENC at 50 fC is 1.20 times ENC at
-1 fC, the reset's non-stationary share (continuous-reset theory, section 2.4.2). The model's
+1 fC, the reset's non-stationary share ("continuous reset system", section 2.4.2). The model's
 gain shift from 0.1 to 10 nA is 0.22 % (transistors 0.27 %), but its INL is 1.7 to 12 times lower
 than the transistors', because the large-signal swing of CSAOUT during a pulse is not in it:
 the model is no substitute for the lin bench.
@@ -235,3 +236,11 @@ mismatch samples (`signoff run signoff/fe_core.toml` in the clean-clone CI run o
 The sequencer (32 cells) is placed and routed by the kit's stock OpenROAD flow (`make flow`,
 flow/run.tcl) in a 50 x 50 um block, with no router or antenna violation; the picture is
 written by `make flow-png`.
+
+## References
+
+1. G. De Geronimo and P. O'Connor, "A CMOS detector leakage current self-adaptable continuous
+   reset system: Theoretical analysis", Nuclear Instruments and Methods in Physics Research A
+   421 (1999) 322-333.
+2. V. Barzdenas and R. Navickas, "Leakage Current Compensation for the 0.13 um CMOS Charge
+   Sensitive Preamplifier", Electronics and Electrical Engineering 5(77) (2007) 33-36.
