@@ -1,17 +1,12 @@
 dogwood-drain enc: output noise at OUT with the detector's shot noise, and the gain for 10 fC
 .include $ROOT/benches/fixture.sp
-.include $ROOT/spice/shaper.sp
-.include $ROOT/spice/integ.sp
-.include $ROOT/spice/dogwood_fe.sp
 
 * cdet is swept by the datasheet's curves (make curves)
 .param idet=1n q=10f cdet=2p
 
-* SUPPLIES AND REFERENCE
+* SUPPLIES
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
-VREFSUP refsup 0 {vdd}
-IREF refsup IREF 1u
 
 * CONTROLS: active, reset switch open
 VPD pdsrc 0 0
@@ -19,9 +14,9 @@ XPD PD pdsrc driver
 VRST rstsrc 0 0
 XRST CFRST rstsrc driver
 
-* DETECTOR AND SIGNAL
+* REFERENCE, DETECTOR AND SIGNAL
 VMARK mark 0 DC 0 AC 1 PULSE(0 1 3u 1n 1n 9n)
-XDET IN mark detector idet={idet} q={q} cdet={cdet}
+XH IN IREF AVDD mark harness idet={idet} q={q} cdet={cdet}
 
 XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST dogwood_afe
 COUT OUT 0 2p

@@ -1,3 +1,8 @@
+* SPICE LEVELS ABOVE THE LEAVES
+.include ../spice/shaper.sp
+.include ../spice/integ.sp
+.include ../spice/dogwood_fe.sp
+
 * DETECTOR
 * A pixel of cdet (2 pF unless the bench sets it): leakage drawn out of IN, a signal current of q over the
 * 10 ns that the 1 V marker is high, and a shot-noise generator that only
@@ -9,6 +14,29 @@ ILEAK IN 0 {idet}
 GSIG IN 0 MARK 0 {q/10n}
 RSHOT shot 0 1k
 BSHOT IN 0 I = V(shot)*sqrt(2*1.602176634e-19*idet/(4*1.380649e-23*(temper+273.15)*1k))
+.ends
+
+* REFERENCE
+* IREF as a chip gives it: the output of a 1:1 pfet_01v8 mirror on AVDD's level,
+* its diode fed by an ideal sink and its gate line decoupled to AVDD. The diode
+* stands on a copy of AVDD (ripple and ramps too), so that AVDD's source meters
+* the output device alone, as the macro's own share of the chip's reference.
+* VMET meters what reaches the pin: v.xh.xiref.vmet in a deck with a harness XH.
+.subckt reference IREF AVDD params: iref=1u
+ECOPY sup 0 AVDD 0 1
+XMD gate gate sup sup sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
+VMET out IREF 0
+XMO out gate AVDD AVDD sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
+CDEC gate AVDD 100p
+ISINK gate 0 {iref}
+.ends
+
+* HARNESS
+* What every channel deck puts around the macro: the chip's reference into
+* IREF and the detector on IN.
+.subckt harness IN IREF AVDD MARK params: idet=1n q=10f cdet=2p iref=1u
+XIREF IREF AVDD reference iref={iref}
+XDET IN MARK detector idet={idet} q={q} cdet={cdet}
 .ends
 
 * LOGIC DRIVER

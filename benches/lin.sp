@@ -1,16 +1,11 @@
 dogwood-drain lin: pulse peaks from 1 to 50 fC at 0.1, 1 and 10 nA
 .include $ROOT/benches/fixture.sp
-.include $ROOT/spice/shaper.sp
-.include $ROOT/spice/integ.sp
-.include $ROOT/spice/dogwood_fe.sp
 
 .param idet=1n q=10f
 
-* SUPPLIES AND REFERENCE
+* SUPPLIES
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
-VREFSUP refsup 0 {vdd}
-IREF refsup IREF 1u
 
 * CONTROLS: active, reset switch open
 VPD pdsrc 0 0
@@ -18,14 +13,17 @@ XPD PD pdsrc driver
 VRST rstsrc 0 0
 XRST CFRST rstsrc driver
 
-* DETECTOR AND SIGNAL
+* REFERENCE, DETECTOR AND SIGNAL
 VMARK mark 0 PULSE(0 1 3u 1n 1n 9n)
-XDET IN mark detector idet={idet} q={q}
+XH IN IREF AVDD mark harness idet={idet} q={q}
 
 XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST dogwood_afe
 COUT OUT 0 2p
 
-.save v(OUT) v(mark) v(xdut.csaout) v(xdut.shout)
+* The top of CSAOUT's swing: where the cascode MPC leaves saturation,
+* V(FX) less its saturation voltage.
+.save v(OUT) v(mark) v(xdut.csaout) v(xdut.shout) v(xdut.xcsa.fx)
+.save @m.xdut.xcsa.xmpc.msky130_fd_pr__pfet_01v8[vdsat]
 .control
 set num_threads=1
 set wr_singlescale
@@ -40,8 +38,9 @@ foreach leak 0.1e-9 1e-9 10e-9
     alterparam q = $charge
     reset
     tran 2n 9u 0 5n
-    linearize v(out) v(mark) v(xdut.csaout) v(xdut.shout)
-    wrdata lin_{$kk}.dat v(out) v(mark) v(xdut.csaout) v(xdut.shout)
+    let csatop = v(xdut.xcsa.fx) - abs(@m.xdut.xcsa.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
+    linearize v(out) v(mark) v(xdut.csaout) v(xdut.shout) csatop
+    wrdata lin_{$kk}.dat v(out) v(mark) v(xdut.csaout) v(xdut.shout) csatop
     echo "idet_{$kk} $leak" >> run.par
     echo "charge_{$kk} $charge" >> run.par
     destroy all

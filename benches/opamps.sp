@@ -1,27 +1,24 @@
 dogwood-drain opamps: white noise and open-loop gain of the shaper's and the integrator's op-amps, each alone on its own load
-.include $ROOT/spice/shaper.sp
-.include $ROOT/spice/integ.sp
+.include $ROOT/benches/fixture.sp
 
-* SUPPLIES AND REFERENCE
+* SUPPLIES
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
-VREFSUP refsup 0 {vdd}
-IREF refsup IREF 1u
 
 * CONTROLS: active, reset switch open
 VPD pd 0 0
 RRST 0 CFRST 1k
 
-* DETECTOR: 2 pF and 1 nA
-CDET IN 0 2p
-ILEAK IN 0 1n
+* REFERENCE AND DETECTOR: 2 pF and 1 nA
+VMARK mark 0 0
+XH IN IREF AVDD mark harness idet=1n q=0
 
 * THE CHANNEL, FOR VINREP AT ITS OWN LEVEL
 xlspd pd pd_a pdb_a DVDD 0 AVDD 0 lvlshift
 xlsrst CFRST cfrst_a cfrstb_a DVDD 0 AVDD 0 lvlshift
 xbias IREF vinrep vgg ibcsa ibtia ibint pd_a pdb_a AVDD 0 bias
 xfe IN csaout fold vgg shin cfrst_a 0 fe_core
-xcsa fold csaout ibcsa pd_a pdb_a AVDD 0 csa_amp
+xcsa fold csaout ibcsa pd_a pdb_a cfrst_a cfrstb_a AVDD 0 csa_amp
 xsh shin shout vinrep ibtia pd_a pdb_a AVDD 0 shaper
 xint shout out vinrep ibint pd_a pdb_a AVDD 0 integ
 COUT out 0 2p

@@ -1,16 +1,11 @@
 dogwood-drain pulse: 10 fC at 1 nA through the analog channel
 .include $ROOT/benches/fixture.sp
-.include $ROOT/spice/shaper.sp
-.include $ROOT/spice/integ.sp
-.include $ROOT/spice/dogwood_fe.sp
 
 .param idet=1n q=10f
 
-* SUPPLIES AND REFERENCE
+* SUPPLIES
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
-VREFSUP refsup 0 {vdd}
-IREF refsup IREF 1u
 
 * CONTROLS: active, reset switch open
 VPD pdsrc 0 0
@@ -18,9 +13,9 @@ XPD PD pdsrc driver
 VRST rstsrc 0 0
 XRST CFRST rstsrc driver
 
-* DETECTOR AND SIGNAL
+* REFERENCE, DETECTOR AND SIGNAL
 VMARK mark 0 PULSE(0 1 3u 1n 1n 9n)
-XDET IN mark detector idet={idet} q={q}
+XH IN IREF AVDD mark harness idet={idet} q={q}
 
 XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST dogwood_afe
 COUT OUT 0 2p

@@ -1,16 +1,11 @@
-dogwood-drain ripple: 10 mV at 1 MHz on AVDD, referred to the input through the gain
+dogwood-drain ripple: 10 mV at 1 MHz on AVDD, referred to the input through the gain, and the gain under it
 .include $ROOT/benches/fixture.sp
-.include $ROOT/spice/shaper.sp
-.include $ROOT/spice/integ.sp
-.include $ROOT/spice/dogwood_fe.sp
 
-.param idet=1n q=10f ripple=0
+.param idet=1n q=10f ripple=0 tmark=3u
 
-* SUPPLIES AND REFERENCE
+* SUPPLIES
 VAVDD AVDD 0 DC {vdd} SIN({vdd} {ripple} 1meg 0)
 VDVDD DVDD 0 {dvdd}
-VREFSUP refsup 0 {vdd}
-IREF refsup IREF 1u
 
 * CONTROLS: active, reset switch open
 VPD pdsrc 0 0
@@ -18,9 +13,9 @@ XPD PD pdsrc driver
 VRST rstsrc 0 0
 XRST CFRST rstsrc driver
 
-* DETECTOR AND SIGNAL
-VMARK mark 0 PULSE(0 1 3u 1n 1n 9n)
-XDET IN mark detector idet={idet} q={q}
+* REFERENCE, DETECTOR AND SIGNAL
+VMARK mark 0 PULSE(0 1 {tmark} 1n 1n 9n)
+XH IN IREF AVDD mark harness idet={idet} q={q}
 
 XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST dogwood_afe
 COUT OUT 0 2p
@@ -33,17 +28,26 @@ set wr_vecnames
 
 * GAIN, QUIET SUPPLY
 tran 2n 9u 0 5n
-linearize v(out) v(mark)
-wrdata pulse.dat v(out) v(mark)
+linearize v(out) v(mark) v(xdut.csaout) v(xdut.shout)
+wrdata pulse.dat v(out) v(mark) v(xdut.csaout) v(xdut.shout)
 destroy all
 
-* RIPPLE, NO SIGNAL
+* RIPPLE, NO SIGNAL: OUT's deviation from the quiet run's baseline
 alterparam ripple = 10e-3
 alterparam q = 0
 reset
-tran 2n 12u 0 5n
-linearize v(out) v(xdut.csaout) v(xdut.shout)
-wrdata ripple.dat v(out) v(xdut.csaout) v(xdut.shout)
+tran 2n 20u 0 5n
+linearize v(out) v(mark) v(xdut.csaout) v(xdut.shout)
+wrdata ripple.dat v(out) v(mark) v(xdut.csaout) v(xdut.shout)
+destroy all
+
+* RIPPLE AND 10 fC AT 13 us: less the run above, the pulse under ripple
+alterparam q = 10f
+alterparam tmark = 13u
+reset
+tran 2n 20u 0 5n
+linearize v(out) v(mark)
+wrdata ripple_pulse.dat v(out) v(mark)
 echo "charge_fc 10" > run.par
 echo "window_start_us 6" >> run.par
 .endc

@@ -1,30 +1,27 @@
 dogwood-drain stab: loop gains by Tian probes at CSAOUT, SHOUT and the integrator's op-amp output, and the charge amplifier with its reset switch closed
-.include $ROOT/spice/shaper.sp
-.include $ROOT/spice/integ.sp
+.include $ROOT/benches/fixture.sp
 
 .param vcsa=0 icsa=0 vtia=0 itia=0 vint=0 iint=0 rst=0
 
-* SUPPLIES AND REFERENCE
+* SUPPLIES
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
-VREFSUP refsup 0 {vdd}
-IREF refsup IREF 1u
 
 * CONTROLS: active; the reset switch is set by rst
 VPD pd 0 0
 VRST rst_src 0 {rst*dvdd}
 RRST rst_src CFRST 1k
 
-* DETECTOR: 2 pF and 1 nA
-CDET IN 0 2p
-ILEAK IN 0 1n
+* REFERENCE AND DETECTOR: 2 pF and 1 nA
+VMARK mark 0 0
+XH IN IREF AVDD mark harness idet=1n q=0
 
 * THE CHANNEL, WIRED AS IN dogwood_afe WITH EACH LOOP OPENED AT ITS DRIVER
 xlspd pd pd_a pdb_a DVDD 0 AVDD 0 lvlshift
 xlsrst CFRST cfrst_a cfrstb_a DVDD 0 AVDD 0 lvlshift
 xbias IREF vinrep vgg ibcsa ibtia ibint pd_a pdb_a AVDD 0 bias
 xfe IN csa_y fold vgg shin cfrst_a 0 fe_core
-xcsa fold csa_x ibcsa pd_a pdb_a AVDD 0 csa_amp
+xcsa fold csa_x ibcsa pd_a pdb_a cfrst_a cfrstb_a AVDD 0 csa_amp
 xtia vinrep shin tia_x ibtia pd_a pdb_a AVDD 0 opamp
 xtiafb tia_y shin 0 shaper_fb
 xintamp vinrep sum int_x ibint pd_a pdb_a AVDD 0 int_amp

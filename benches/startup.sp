@@ -1,15 +1,10 @@
 dogwood-drain startup: AVDD and DVDD ramp from 0 in 10 us, chip reset to 20 us, against a channel on steady supplies
 .include $ROOT/benches/fixture.sp
-.include $ROOT/spice/shaper.sp
-.include $ROOT/spice/integ.sp
-.include $ROOT/spice/dogwood_fe.sp
 .include $ROOT/build/seq/seq.sp
 
-* RAMPED SUPPLIES AND REFERENCE
+* RAMPED SUPPLIES
 VAVDD AVDD 0 PWL(0 0 10u {vdd})
 VDVDD DVDD 0 PWL(0 0 10u {dvdd})
-VREFSUP refsup 0 PWL(0 0 10u {vdd})
-IREF refsup IREF 1u
 
 * MACRO CONTROLS: active, chip reset released at 20 us, clock from 12 us
 VPD pdsrc 0 0
@@ -21,17 +16,15 @@ XCLK CLK clock level={dvdd} delay=12u
 * REFERENCE CHANNEL ON STEADY SUPPLIES, reset switch open
 VAVDDR AVDDR 0 {vdd}
 VDVDDR DVDDR 0 {dvdd}
-VREFSUPR refsupr 0 {vdd}
-IREFR refsupr IREFR 1u
 VPDR pdrsrc 0 0
 XPDR PDR pdrsrc driver
 VRSTR rstrsrc 0 0
 XRSTR CFRSTR rstrsrc driver
 
-* DETECTORS, NO SIGNAL
+* REFERENCES AND DETECTORS, NO SIGNAL
 VMARK mark 0 0
-XDET IN mark detector idet=1n q=0
-XDETR INR mark detector idet=1n q=0
+XH IN IREF AVDD mark harness idet=1n q=0
+XHR INR IREFR AVDDR mark harness idet=1n q=0
 
 XDUT IN OUT AVDD 0 DVDD 0 IREF PD CLK RST_N READY dogwood_fe
 COUT OUT 0 2p

@@ -59,7 +59,8 @@ proc post::pulse {} {
 # Noise contributions by block: the first pattern that matches a device's
 # total density claims it.
 variable post::noise_groups {
-    detector *xdet.rshot
+    detector  *xdet.rshot
+    reference *.xiref.*
     m1       *xfe.xm1*
     m2       *xfe.xm2*
     min      *xfe.xmin*
@@ -191,6 +192,7 @@ proc post::lin {} {
     set by_leak [dict create]
     set shout_min 1e99
     set csaout_max -1e99
+    set headroom 1e99
     for {set k 1} {$k <= $runs} {incr k} {
         set t [table lin_$k.dat]
         lassign [pulse_of $t] amplitude
@@ -199,6 +201,7 @@ proc post::lin {} {
         dict lappend by_leak $idet_na [list $q_fc $amplitude]
         set shout_min [expr {min($shout_min, [tcl::mathfunc::min {*}[meas::column $t v(xdut.shout)]])}]
         set csaout_max [expr {max($csaout_max, [tcl::mathfunc::max {*}[meas::column $t v(xdut.csaout)]])}]
+        set headroom [expr {min($headroom, [meas::least_headroom [meas::column $t csatop] [meas::column $t v(xdut.csaout)]])}]
     }
     set inls {}
     dict for {idet_na points} $by_leak {
@@ -215,23 +218,41 @@ proc post::lin {} {
     meas::say inl_pct [meas::worst $inls]
     meas::say shout_min_v $shout_min
     meas::say csaout_max_v $csaout_max
+    meas::say csa_headroom_mv [expr {$headroom * 1e3}]
 }
 
 proc post::ripple {} {
     set q [param charge_fc]
-    lassign [pulse_of [table pulse.dat]] amplitude
+    set quiet [table pulse.dat]
+    lassign [pulse_of $quiet] amplitude
     set per_e [volts_per_electron $amplitude $q]
+    set qts [meas::column $quiet time]
+    set t0 [meas::edge $qts [meas::column $quiet v(mark)] rise]
+
+    # each node's deviation from its baseline in the quiet run, before its pulse
     set t [table ripple.dat]
     set ts [meas::column $t time]
     set start [expr {[param window_start_us] * 1e-6}]
     set stop [lindex $ts end]
     foreach {label node} {out v(out) csaout v(xdut.csaout) shout v(xdut.shout)} {
-        set vs [meas::column $t $node]
-        set mean [meas::mean_between $ts $vs $start $stop]
-        set peak($label) [meas::max_deviation $ts $vs $mean $start $stop]
+        set base [meas::mean_between $qts [meas::column $quiet $node] [expr {$t0 - 0.5e-6}] $t0]
+        set peak($label) [meas::max_deviation $ts [meas::column $t $node] $base $start $stop]
         meas::say ${label}_ripple_uv [expr {$peak($label) * 1e6}]
     }
     meas::say ripple_e [expr {$peak(out) / $per_e}]
+
+    # the pulse under ripple: the rippled run with the charge less the one without
+    set p [table ripple_pulse.dat]
+    set pts [meas::column $p time]
+    if {[llength $pts] != [llength $ts]} {
+        error "ripple_pulse.dat has [llength $pts] rows against [llength $ts] in ripple.dat"
+    }
+    set difference [lmap a [meas::column $p v(out)] b [meas::column $t v(out)] {expr {$a - $b}}]
+    set t1 [meas::edge $pts [meas::column $p v(mark)] rise [expr {$start}]]
+    lassign [meas::pulse_peak $pts $difference $t1 5e-6] rippled
+    volts_per_electron $rippled $q
+    meas::say gain_rippled_mv_fc [expr {$rippled * 1e3 / $q}]
+    meas::say ripple_gain_err_pct [expr {100.0 * abs($rippled / $amplitude - 1.0)}]
 }
 
 proc post::wake {} {

@@ -266,11 +266,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 320 770 0 1 {name=l160 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 320 770 0 1 {name=l160 sig_type=std_logic lab=REFIN}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l161 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 320 830 0 1 {name=l162 sig_type=std_logic lab=AVSS}
 C {devices/lab_pin.sym} 320 800 0 1 {name=l163 sig_type=std_logic lab=AVSS}
-T {power-down: IREF shunt, NMOS gates off} 340 840 0 0 0.2 0.2 {}
+T {power-down: REFIN to AVSS, NMOS gates off} 340 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MGP
 W=1
 L=0.5
@@ -417,7 +417,7 @@ L=128.0
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=lrxa sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=lrxa sig_type=std_logic lab=REFIN}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=lrxb sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=lrxc sig_type=std_logic lab=AVSS}
 T {120k: IREF pin 0.12 V above NG,
@@ -436,7 +436,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1170 0 1 {name=lkca sig_type=std_logic lab=IBCSA}
-C {devices/lab_pin.sym} 280 1200 0 0 {name=lkcb sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=lkcb sig_type=std_logic lab=REFIN}
 C {devices/lab_pin.sym} 320 1230 0 1 {name=lkcc sig_type=std_logic lab=DNC}
 C {devices/lab_pin.sym} 320 1200 0 1 {name=lkcd sig_type=std_logic lab=AVSS}
 T {IBCSA cascode: keeps the pin ripple
@@ -496,3 +496,40 @@ value=20f}
 C {devices/lab_pin.sym} 4600 1970 0 1 {name=lcw2a sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 4600 2030 0 1 {name=lcw2b sig_type=std_logic lab=AVSS}
 T {wire load estimate} 4540 2050 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=MSWN
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1170 0 1 {name=lswna sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1480 1200 0 0 {name=lswnb sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} 1520 1230 0 1 {name=lswnc sig_type=std_logic lab=REFIN}
+C {devices/lab_pin.sym} 1520 1200 0 1 {name=lswnd sig_type=std_logic lab=AVSS}
+T {pin switch: opens IREF in power-down;
+L 0.5 for low leakage at 70 C} 1540 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MSWP
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1170 0 1 {name=lswpa sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1780 1200 0 0 {name=lswpb sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1820 1230 0 1 {name=lswpc sig_type=std_logic lab=REFIN}
+C {devices/lab_pin.sym} 1820 1200 0 1 {name=lswpd sig_type=std_logic lab=AVDD}
+T {PMOS half: the pin near 1 V at ss_cold} 1840 1240 0 0 0.2 0.2 {}

@@ -9,6 +9,8 @@ C {devices/opin.sym} -200 -660 0 0 {name=p2 lab=CSAOUT}
 C {devices/iopin.sym} -200 -620 0 0 {name=p3 lab=IBCSA}
 C {devices/ipin.sym} -200 -580 0 0 {name=p4 lab=PD}
 C {devices/ipin.sym} -200 -540 0 0 {name=p5 lab=PDB}
+C {devices/ipin.sym} -200 -420 0 0 {name=p8 lab=CFRST}
+C {devices/ipin.sym} -200 -380 0 0 {name=p9 lab=CFRSTB}
 C {devices/iopin.sym} -200 -500 0 0 {name=p6 lab=AVDD}
 C {devices/iopin.sym} -200 -460 0 0 {name=p7 lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -350 0 0 {name=MPB
@@ -46,7 +48,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 370 -380 0 1 {name=l12 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 370 -320 0 1 {name=l13 sig_type=std_logic lab=FX}
-C {devices/lab_pin.sym} 330 -350 0 0 {name=l14 sig_type=std_logic lab=IBCSA}
+C {devices/lab_pin.sym} 330 -350 0 0 {name=l14 sig_type=std_logic lab=FG}
 C {devices/lab_pin.sym} 370 -350 0 1 {name=l15 sig_type=std_logic lab=AVDD}
 T {fold source 6 x 40 uA;
 L 2u; wide: V_SD,sat ~0.12 V} 290 -300 0 0 0.3 0.3 {}
@@ -66,7 +68,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l16 sig_type=std_logic lab=PBX}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l17 sig_type=std_logic lab=IBCSA}
-C {devices/lab_pin.sym} -20 -150 0 0 {name=l18 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} -20 -150 0 0 {name=l18 sig_type=std_logic lab=VBPCF}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l19 sig_type=std_logic lab=AVDD}
 T {V_SD of MPB = V_SD of MPF} -60 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=CBP model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
@@ -89,7 +91,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1070 -380 0 1 {name=l22 sig_type=std_logic lab=FX}
 C {devices/lab_pin.sym} 1070 -320 0 1 {name=l23 sig_type=std_logic lab=CSAOUT}
-C {devices/lab_pin.sym} 1030 -350 0 0 {name=l24 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 1030 -350 0 0 {name=l24 sig_type=std_logic lab=VBPCF}
 C {devices/lab_pin.sym} 1070 -350 0 1 {name=l25 sig_type=std_logic lab=AVDD}
 T {fold cascode, 20 uA;
 wide, L 1u: swing and gain} 990 -300 0 0 0.3 0.3 {}
@@ -109,7 +111,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 370 -130 0 1 {name=l26 sig_type=std_logic lab=FX}
 C {devices/lab_pin.sym} 370 -70 0 1 {name=l27 sig_type=std_logic lab=FOLD}
-C {devices/lab_pin.sym} 330 -100 0 0 {name=l28 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 330 -100 0 0 {name=l28 sig_type=std_logic lab=VBNCF}
 C {devices/lab_pin.sym} 370 -100 0 1 {name=l29 sig_type=std_logic lab=AVSS}
 T {input cascode: MIN drain
 held against AVDD ripple} 290 -50 0 0 0.3 0.3 {}
@@ -129,7 +131,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1070 -130 0 1 {name=l30 sig_type=std_logic lab=CSAOUT}
 C {devices/lab_pin.sym} 1070 -70 0 1 {name=l31 sig_type=std_logic lab=NS}
-C {devices/lab_pin.sym} 1030 -100 0 0 {name=l32 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 1030 -100 0 0 {name=l32 sig_type=std_logic lab=VBNCF}
 C {devices/lab_pin.sym} 1070 -100 0 1 {name=l33 sig_type=std_logic lab=AVSS}
 T {sink cascode, 20 uA} 990 -50 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1050 100 0 0 {name=MN1
@@ -148,7 +150,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1070 70 0 1 {name=l34 sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 1070 130 0 1 {name=l35 sig_type=std_logic lab=SN1}
-C {devices/lab_pin.sym} 1030 100 0 0 {name=l36 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1030 100 0 0 {name=l36 sig_type=std_logic lab=VBNF}
 C {devices/lab_pin.sym} 1070 100 0 1 {name=l37 sig_type=std_logic lab=AVSS}
 T {output sink, 8 units;
 0.15 V degeneration} 990 150 0 0 0.3 0.3 {}
@@ -168,7 +170,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 220 0 1 {name=l38 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l39 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} -20 250 0 0 {name=l40 sig_type=std_logic lab=IBCSA}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l40 sig_type=std_logic lab=FG}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l41 sig_type=std_logic lab=AVDD}
 T {2.5 uA leg} -60 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MNB
@@ -207,7 +209,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 370 220 0 1 {name=l46 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 370 280 0 1 {name=l47 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 330 250 0 0 {name=l48 sig_type=std_logic lab=IBCSA}
+C {devices/lab_pin.sym} 330 250 0 0 {name=l48 sig_type=std_logic lab=FG}
 C {devices/lab_pin.sym} 370 250 0 1 {name=l49 sig_type=std_logic lab=AVDD}
 T {4 uA leg: lower VBNC impedance} 290 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 350 450 0 0 {name=MNR
@@ -430,3 +432,256 @@ value=30f}
 C {devices/lab_pin.sym} 4300 1970 0 1 {name=lcw1a sig_type=std_logic lab=IBCSA}
 C {devices/lab_pin.sym} 4300 2030 0 1 {name=lcw1b sig_type=std_logic lab=AVSS}
 T {wire load estimate} 4240 2050 0 0 0.3 0.3 {}
+T {BIAS FILTERS
+Each bias line settles through its bypass while CFRST holds the reset
+switch closed, then runs behind its RC filter.} 0 1150 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1300 0 0 {name=RFG[19:0]
+L=200
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 1270 0 1 {name=lrfga sig_type=std_logic lab=FG,FG_[19:1]}
+C {devices/lab_pin.sym} 0 1330 0 1 {name=lrfgb sig_type=std_logic lab=FG_[19:1],IBCSA}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=lrfgc sig_type=std_logic lab=AVSS}
+T {R_FG 20 x 199k, 4 Mohm: its noise
+under MPF's with 40 pF} 40 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 350 1300 0 0 {name=MCFG[11:0]
+W=20
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 370 1270 0 1 {name=lcfga sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 330 1300 0 0 {name=lcfgb sig_type=std_logic lab=FG}
+C {devices/lab_pin.sym} 370 1330 0 1 {name=lcfgc sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 370 1300 0 1 {name=lcfgd sig_type=std_logic lab=AVDD}
+T {C_FG 12 x 3.4 pF to AVDD:
+tau 160 us, V_SG quiet under ripple} 390 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1300 0 0 {name=MBFGN
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 1270 0 1 {name=lbfgna sig_type=std_logic lab=IBCSA}
+C {devices/lab_pin.sym} 680 1300 0 0 {name=lbfgnb sig_type=std_logic lab=CFRST}
+C {devices/lab_pin.sym} 720 1330 0 1 {name=lbfgnc sig_type=std_logic lab=FG}
+C {devices/lab_pin.sym} 720 1300 0 1 {name=lbfgnd sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1300 0 0 {name=MBFGP
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1270 0 1 {name=lbfgpa sig_type=std_logic lab=FG}
+C {devices/lab_pin.sym} 980 1300 0 0 {name=lbfgpb sig_type=std_logic lab=CFRSTB}
+C {devices/lab_pin.sym} 1020 1330 0 1 {name=lbfgpc sig_type=std_logic lab=IBCSA}
+C {devices/lab_pin.sym} 1020 1300 0 1 {name=lbfgpd sig_type=std_logic lab=AVDD}
+T {bypass, closed while CFRST is high} 1040 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1600 0 0 {name=RPCF[9:0]
+L=200
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 1570 0 1 {name=lrpca sig_type=std_logic lab=VBPCF,VBPCF_[9:1]}
+C {devices/lab_pin.sym} 0 1630 0 1 {name=lrpcb sig_type=std_logic lab=VBPCF_[9:1],VBPC}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=lrpcc sig_type=std_logic lab=AVSS}
+T {2 Mohm} 40 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 350 1600 0 0 {name=MCPCF[2:0]
+W=20
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 370 1570 0 1 {name=lcpca sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 330 1600 0 0 {name=lcpcb sig_type=std_logic lab=VBPCF}
+C {devices/lab_pin.sym} 370 1630 0 1 {name=lcpcc sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 370 1600 0 1 {name=lcpcd sig_type=std_logic lab=AVDD}
+T {10 pF to AVDD} 390 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1600 0 0 {name=MBPCN
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 1570 0 1 {name=lbpcna sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 680 1600 0 0 {name=lbpcnb sig_type=std_logic lab=CFRST}
+C {devices/lab_pin.sym} 720 1630 0 1 {name=lbpcnc sig_type=std_logic lab=VBPCF}
+C {devices/lab_pin.sym} 720 1600 0 1 {name=lbpcnd sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1600 0 0 {name=MBPCP
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1570 0 1 {name=lbpcpa sig_type=std_logic lab=VBPCF}
+C {devices/lab_pin.sym} 980 1600 0 0 {name=lbpcpb sig_type=std_logic lab=CFRSTB}
+C {devices/lab_pin.sym} 1020 1630 0 1 {name=lbpcpc sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 1020 1600 0 1 {name=lbpcpd sig_type=std_logic lab=AVDD}
+T {bypass, closed while CFRST is high} 1040 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1900 0 0 {name=RNCF[9:0]
+L=200
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 1870 0 1 {name=lrnca sig_type=std_logic lab=VBNCF,VBNCF_[9:1]}
+C {devices/lab_pin.sym} 0 1930 0 1 {name=lrncb sig_type=std_logic lab=VBNCF_[9:1],VBNC}
+C {devices/lab_pin.sym} -20 1900 0 0 {name=lrncc sig_type=std_logic lab=AVSS}
+T {2 Mohm} 40 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 350 1900 0 0 {name=MCNCF[2:0]
+W=20
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 370 1870 0 1 {name=lcnca sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 330 1900 0 0 {name=lcncb sig_type=std_logic lab=VBNCF}
+C {devices/lab_pin.sym} 370 1930 0 1 {name=lcncc sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 370 1900 0 1 {name=lcncd sig_type=std_logic lab=AVSS}
+T {10 pF to AVSS} 390 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1900 0 0 {name=MBNCN
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 1870 0 1 {name=lbncna sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 680 1900 0 0 {name=lbncnb sig_type=std_logic lab=CFRST}
+C {devices/lab_pin.sym} 720 1930 0 1 {name=lbncnc sig_type=std_logic lab=VBNCF}
+C {devices/lab_pin.sym} 720 1900 0 1 {name=lbncnd sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1900 0 0 {name=MBNCP
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1870 0 1 {name=lbncpa sig_type=std_logic lab=VBNCF}
+C {devices/lab_pin.sym} 980 1900 0 0 {name=lbncpb sig_type=std_logic lab=CFRSTB}
+C {devices/lab_pin.sym} 1020 1930 0 1 {name=lbncpc sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 1020 1900 0 1 {name=lbncpd sig_type=std_logic lab=AVDD}
+T {bypass, closed while CFRST is high} 1040 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2200 0 0 {name=RNF[9:0]
+L=200
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 2170 0 1 {name=lrnfa sig_type=std_logic lab=VBNF,VBNF_[9:1]}
+C {devices/lab_pin.sym} 0 2230 0 1 {name=lrnfb sig_type=std_logic lab=VBNF_[9:1],VBN}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=lrnfc sig_type=std_logic lab=AVSS}
+T {2 Mohm} 40 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 350 2200 0 0 {name=MCNF[2:0]
+W=20
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 370 2170 0 1 {name=lcnfa sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 330 2200 0 0 {name=lcnfb sig_type=std_logic lab=VBNF}
+C {devices/lab_pin.sym} 370 2230 0 1 {name=lcnfc sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 370 2200 0 1 {name=lcnfd sig_type=std_logic lab=AVSS}
+T {10 pF to AVSS} 390 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 2200 0 0 {name=MBNN
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 2170 0 1 {name=lbnna sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 680 2200 0 0 {name=lbnnb sig_type=std_logic lab=CFRST}
+C {devices/lab_pin.sym} 720 2230 0 1 {name=lbnnc sig_type=std_logic lab=VBNF}
+C {devices/lab_pin.sym} 720 2200 0 1 {name=lbnnd sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2200 0 0 {name=MBNP
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2170 0 1 {name=lbnpa sig_type=std_logic lab=VBNF}
+C {devices/lab_pin.sym} 980 2200 0 0 {name=lbnpb sig_type=std_logic lab=CFRSTB}
+C {devices/lab_pin.sym} 1020 2230 0 1 {name=lbnpc sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1020 2200 0 1 {name=lbnpd sig_type=std_logic lab=AVDD}
+T {bypass, closed while CFRST is high} 1040 2240 0 0 0.2 0.2 {}

@@ -7,16 +7,12 @@ dogwood-drain model block: the charge amplifier with the reset and its compensat
 * with its closed-loop rise. The same at 0.1, 10 and 30 nA gives the charge
 * amplifier's share against CSAOUT's level, which the leakage sets.
 .include $ROOT/benches/fixture.sp
-.include $ROOT/spice/shaper.sp
-.include $ROOT/spice/integ.sp
 
 .param idet=1n
 
-* SUPPLIES AND REFERENCE
+* SUPPLIES
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
-VREFSUP refsup 0 {vdd}
-IREF refsup IREF 1u
 
 * CONTROLS: active, reset switch open
 VPD pdsrc 0 0
@@ -24,9 +20,9 @@ XPD PD pdsrc driver
 VRST rstsrc 0 0
 XRST CFRST rstsrc driver
 
-* DETECTOR AND THE AC SIGNAL, drawn out of IN
+* REFERENCE, DETECTOR AND THE AC SIGNAL, drawn out of IN
 VMARK mark 0 0
-XDET IN mark detector idet={idet} q=0
+XH IN IREF AVDD mark harness idet={idet} q=0
 IAC IN 0 DC 0 AC 1
 
 * THE CHANNEL'S FRONT, AS IN dogwood_afe
@@ -34,7 +30,7 @@ xlspd PD pd_a pdb_a DVDD 0 AVDD 0 lvlshift
 xlsrst CFRST cfrst_a cfrstb_a DVDD 0 AVDD 0 lvlshift
 xbias IREF vinrep vgg ibcsa ibtia ibint pd_a pdb_a AVDD 0 bias
 xfe IN csaout fold vgg shin_core cfrst_a 0 fe_core
-xcsa fold csaout ibcsa pd_a pdb_a AVDD 0 csa_amp
+xcsa fold csaout ibcsa pd_a pdb_a cfrst_a cfrstb_a AVDD 0 csa_amp
 VSHIN shin_core shin 0
 
 * THE LOAD: SHAPER AND INTEGRATOR, 2 pF AT OUT

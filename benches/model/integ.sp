@@ -10,17 +10,14 @@ dogwood-drain model block: the integrator with its output pole, SHOUT to OUT, an
 * The same AC run at 0.1, 10 and 30 nA (scale) gives the stage's response at
 * the levels that each leakage sets.
 .include $ROOT/benches/fixture.sp
-.include $ROOT/spice/shaper.sp
-.include $ROOT/spice/integ.sp
 
 * the leakage relative to 1 nA: the runs at 0.1, 10 and 30 nA set it
 .param scale=1
 
-* SUPPLIES AND REFERENCE
+* SUPPLIES
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
-VREFSUP refsup 0 {vdd}
-IREF refsup IREF 1u
+XIREF IREF AVDD reference
 
 * CONTROLS: active
 VPD pdsrc 0 0

@@ -4,17 +4,12 @@ dogwood-drain model block: the channel's levels against I_DET, AVDD to OUT at 1 
 * decks hold their pins at; an AC run from AVDD gives the ripple coefficient;
 * a transient with PD high gives OUT's power-down level.
 .include $ROOT/benches/fixture.sp
-.include $ROOT/spice/shaper.sp
-.include $ROOT/spice/integ.sp
-.include $ROOT/spice/dogwood_fe.sp
 
 .param idet=1n pdon=0
 
-* SUPPLIES AND REFERENCE; AC 1 on AVDD alone
+* SUPPLIES; AC 1 on AVDD alone
 VAVDD AVDD 0 DC {vdd} AC 1
 VDVDD DVDD 0 {dvdd}
-VREFSUP refsup 0 {vdd}
-IREF refsup IREF 1u
 
 * CONTROLS: reset switch open; PD high when pdon is 1
 VPD pdsrc 0 {pdon*dvdd}
@@ -22,9 +17,9 @@ XPD PD pdsrc driver
 VRST rstsrc 0 0
 XRST CFRST rstsrc driver
 
-* DETECTOR, NO SIGNAL
+* REFERENCE AND DETECTOR, NO SIGNAL
 VMARK mark 0 0
-XDET IN mark detector idet={idet} q=0
+XH IN IREF AVDD mark harness idet={idet} q=0
 
 XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST dogwood_afe
 COUT OUT 0 2p

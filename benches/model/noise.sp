@@ -5,17 +5,12 @@ dogwood-drain model block: the channel's output noise and its gain from IN, for 
 * 0.1 and 10 nA are the .noise ENC that the model's own noise runs are set
 * against (make model-noise).
 .include $ROOT/benches/fixture.sp
-.include $ROOT/spice/shaper.sp
-.include $ROOT/spice/integ.sp
-.include $ROOT/spice/dogwood_fe.sp
 
 .param idet=1n q=10f
 
-* SUPPLIES AND REFERENCE
+* SUPPLIES
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
-VREFSUP refsup 0 {vdd}
-IREF refsup IREF 1u
 
 * CONTROLS: active, reset switch open
 VPD pdsrc 0 0
@@ -23,9 +18,9 @@ XPD PD pdsrc driver
 VRST rstsrc 0 0
 XRST CFRST rstsrc driver
 
-* DETECTOR AND THE AC INPUT
+* REFERENCE, DETECTOR AND THE AC INPUT
 VMARK mark 0 DC 0 AC 1
-XDET IN mark detector idet={idet} q={q}
+XH IN IREF AVDD mark harness idet={idet} q={q}
 
 XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST dogwood_afe
 COUT OUT 0 2p
