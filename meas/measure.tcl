@@ -374,6 +374,22 @@ proc meas::worst {values} {
     return [tcl::mathfunc::max {*}$values]
 }
 
+# The least room, sample by sample, between a level and the top of its swing
+# at the same instant (positive while the level stays under its top).
+proc meas::least_headroom {tops levels} {
+    if {[llength $tops] == 0} {
+        error "no samples for a headroom"
+    }
+    if {[llength $tops] != [llength $levels]} {
+        error "[llength $tops] tops against [llength $levels] levels"
+    }
+    set least 1e99
+    foreach top $tops level $levels {
+        set least [expr {min($least, $top - $level)}]
+    }
+    return $least
+}
+
 # LOOP GAIN
 
 # Complex numbers are {re im} pairs.

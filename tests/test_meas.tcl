@@ -209,6 +209,26 @@ test worst-2 {an empty list fails} -body {
     meas::worst {}
 } -returnCodes error -result {nothing to pick the worst of}
 
+# HEADROOM
+
+test headroom-1 {the least room is taken sample by sample, in both orders} -body {
+    # the top sags while the level rises: least room 0.12 at the third sample
+    list [meas::least_headroom {1.40 1.38 1.36 1.39} {0.70 1.00 1.24 1.10}] \
+         [meas::least_headroom {1.39 1.36 1.38 1.40} {1.10 1.24 1.00 0.70}]
+} -match glob -result {0.12* 0.12*}
+
+test headroom-2 {a level over its top gives a negative room, not its size} -body {
+    meas::least_headroom {1.30 1.30} {1.00 1.35}
+} -match glob -result {-0.05*}
+
+test headroom-3 {unequal columns fail} -body {
+    meas::least_headroom {1.3 1.3} {1.0}
+} -returnCodes error -result {2 tops against 1 levels}
+
+test headroom-4 {no samples fail} -body {
+    meas::least_headroom {} {}
+} -returnCodes error -result {no samples for a headroom}
+
 # LOOP GAIN
 
 # Probe data of a loop broken between an inverting amplifier (gain A(s), output
@@ -302,6 +322,31 @@ test post-3 {an unknown bench fails} -body {
 } -returnCodes error -match glob -result {*no bench nosuch*}
 
 file delete -force $run_dir
+
+# Ripple run folders as the ripple deck leaves them (tests/cases/ripple_run.tcl).
+source $cases/ripple_run.tcl
+set ripple_dir [file join [::tcltest::temporaryDirectory] run_ripple_[pid]]
+set dead_dir [file join [::tcltest::temporaryDirectory] run_ripple_dead_[pid]]
+write_ripple_run $ripple_dir 0
+write_ripple_run $dead_dir 1
+
+test post-4 {ripple is taken from the quiet baseline, and the gain under ripple} -body {
+    set figures [dict create]
+    foreach line [split [run_post ripple $ripple_dir] \n] {
+        lassign [split $line =] name value
+        dict set figures [string trim $name] [string trim $value]
+    }
+    list [near [dict get $figures out_ripple_uv] 400 0.01] \
+         [near [dict get $figures ripple_e] 312.1 0.01] \
+         [near [dict get $figures csaout_ripple_uv] 200 0.01] \
+         [near [dict get $figures ripple_gain_err_pct] 1.0 0.02]
+} -result {1 1 1 1}
+
+test post-5 {a dead OUT fails the ripple bench} -body {
+    run_post ripple $dead_dir
+} -returnCodes error -match glob -result {*post ripple: no interior extremum*}
+
+file delete -force $ripple_dir $dead_dir
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
