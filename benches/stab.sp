@@ -58,7 +58,7 @@ foreach node csa tia int csa_hold
   alterparam v{$loop} = 1
   alterparam i{$loop} = 0
   reset
-  ac dec 20 100 1g
+  ac dec 20 0.01 1g
   let vr = real(v({$loop}_x))
   let vi = imag(v({$loop}_x))
   let ir = -real(i(vp{$loop}))
@@ -68,7 +68,7 @@ foreach node csa tia int csa_hold
   alterparam v{$loop} = 0
   alterparam i{$loop} = 1
   reset
-  ac dec 20 100 1g
+  ac dec 20 0.01 1g
   let vr = real(v({$loop}_x))
   let vi = imag(v({$loop}_x))
   let ir = -real(i(vp{$loop}))

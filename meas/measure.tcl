@@ -128,6 +128,23 @@ proc meas::enc {rms_v volts_per_electron} {
     return [expr {$rms_v / $volts_per_electron}]
 }
 
+# ENC with the reset's two copies carrying full shot noise: the continuous-reset
+# theory gives M1 about `ratio` (0.96) of the detector's share in amplitude
+# and M2 the same scale; the kit's weakly inverted pfet gives less in .noise.
+# Shares are the .noise groups in e- rms.
+proc meas::enc_full_shot {enc detector m1 m2 {ratio 0.96}} {
+    foreach {name value} [list ENC $enc detector $detector M1 $m1] {
+        if {$value <= 0} {
+            error "$name share must be positive, got $value"
+        }
+    }
+    if {$m2 < 0} {
+        error "M2 share must not be negative, got $m2"
+    }
+    set scale [expr {$ratio * $detector / $m1}]
+    return [expr {sqrt($enc ** 2 + ($scale ** 2 - 1.0) * ($m1 ** 2 + $m2 ** 2))}]
+}
+
 # PULSES
 
 proc meas::mean_between {ts vs t1 t2} {

@@ -14,15 +14,24 @@ set rows {
     leak    gain_shift_30n_pct "Gain shift"                    "I_DET 0.1 to 30 nA, 10 fC"            "%"      all
     lin     inl_pct          "Integral nonlinearity"           "1 to 50 fC, I_DET 0.1, 1 and 10 nA"   "% FS"   all
     lin     csaout_max_v     "Highest CSAOUT"                  "50 fC, I_DET 10 nA"                   "V"      all
+    lin     csa_headroom_mv  "CSAOUT headroom"                 "under the top of its swing, 1 to 50 fC, 0.1 to 10 nA" "mV" all
     ripple  ripple_e         "Supply ripple at OUT"            "10 mV, 1 MHz on AVDD, in electrons"   "e-"     all
+    ripple  ripple_gain_err_pct "Gain error under ripple"      "10 fC, 10 mV, 1 MHz on AVDD"          "%"      all
     wake    swf_open_us      "Reset switch opens"              "after power-down release, 1 MHz CLK"  "us"     all
     wake    ready_us         "READY rises"                     "after power-down release, 1 MHz CLK"  "us"     all
     wake    gain_err_pct     "Gain error after wake-up"        "10 fC, 60 us after release"           "%"      all
     wake    baseline_err_mv  "Baseline error after wake-up"    "from 60 us after release"             "mV"     all
+    wake    fg_hold_mv       "Fold gate line FG after wake-up" "15.5 us after release, against always on" "mV" all
+    wake    fg_60_mv         "Fold gate line FG after wake-up" "60 us after release, against always on" "mV"  all
+    wake    vbnf_60_mv       "Sink gate line VBNF after wake-up" "60 us after release, against always on" "mV" all
     startup settle_us        "Start-up"                        "supply ramps to OUT within 2 mV"      "us"     all
-    iact    iavdd_ua         "AVDD current, active"            "I_DET 1 nA"                           "uA"     tt
+    iact    iavdd_ua         "AVDD current, active"            "I_DET 1 nA, reference output included" "uA"    tt
+    iact    iavdd_hi_ua      "AVDD current, active"            "IREF 5 % high"                        "uA"     tt
+    iact    iref_ua          "IREF from the bench's reference" "PMOS mirror, 1 uA into its diode"     "uA"     tt
     ipd     iavdd_na         "AVDD current, power-down"        "70 C, I_DET 1 nA"                     "nA"     all
     ipd     idvdd_na         "DVDD current, power-down"        "70 C, CLK running"                    "nA"     all
+    ipd     iref_na          "IREF current, power-down"        "70 C, pin open"                       "nA"     all
+    ipd     pin_margin_mv    "Highest pin under AVDD"          "IREF, IN, OUT in power-down, 70 C"    "mV"     all
     stab    pm_csa_deg       "Phase margin, charge amplifier"  "SWF open"                             "deg"    all
     stab    pm_csa_hold_deg  "Phase margin, charge amplifier"  "SWF closed"                           "deg"    all
     stab    pm_tia_deg       "Phase margin, shaper"            ""                                     "deg"    all
@@ -117,6 +126,27 @@ if {$mode eq "shares"} {
         }
         puts "| $group | [join $cells { | }] |"
     }
+    exit 0
+} elseif {$mode eq "shot"} {
+    # ENC from .noise and with M1 and M2 at full shot noise (meas::enc_full_shot)
+    source [file join [file dirname [file normalize [info script]]] .. meas measure.tcl]
+    set noise {}
+    set full {}
+    foreach corner $corners {
+        set got [figures_of [folder_of enc $corner]]
+        foreach name {enc_e enc_detector_e enc_m1_e enc_m2_e} {
+            if {![dict exists $got $name]} {
+                fail "no $name in the enc run at $corner"
+            }
+        }
+        lappend noise [show [dict get $got enc_e]]
+        lappend full [show [meas::enc_full_shot [dict get $got enc_e] [dict get $got enc_detector_e] \
+            [dict get $got enc_m1_e] [dict get $got enc_m2_e]]]
+    }
+    puts "| ENC (e- rms) | [join $corners { | }] |"
+    puts "|---|[string repeat ---| [llength $corners]]"
+    puts "| from .noise | [join $noise { | }] |"
+    puts "| M1 and M2 at full shot noise (estimate) | [join $full { | }] |"
     exit 0
 } elseif {$mode ne "table"} {
     fail "unknown mode $mode"

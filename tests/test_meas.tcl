@@ -77,6 +77,17 @@ test core-3 {a core with no M1 device fails} -body {
     meas::core_groups $cases/core_no_m1.spice
 } -returnCodes error -match glob -result {*no device of fe_core is m1}
 
+test enc-5 {M1 and M2 scaled to full shot noise} -body {
+    # detector 100, M1 48 (half of 0.96 x 100), M2 10 e-: scale 2, so M1 and M2
+    # add 3 x (48^2 + 10^2) = 7212 e-^2 to 160^2
+    list [near [meas::enc_full_shot 160 100 48 10] [expr {sqrt(160.0 ** 2 + 7212)}] 1e-9] \
+         [near [meas::enc_full_shot 160 100 96 10] 160 1e-9]
+} -result {1 1}
+
+test enc-6 {a zero M1 share fails} -body {
+    meas::enc_full_shot 160 100 0 10
+} -returnCodes error -result {M1 share must be positive, got 0}
+
 # PULSES
 
 test pulse-1 {CR-RC peak amplitude and peaking time} -body {

@@ -465,8 +465,8 @@ C {devices/lab_pin.sym} 370 1300 0 1 {name=lcfgd sig_type=std_logic lab=AVDD}
 T {C_FG 12 x 3.4 pF to AVDD:
 tau 160 us, V_SG quiet under ripple} 390 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1300 0 0 {name=MBFGN
-W=1
-L=0.5
+W=4
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -482,8 +482,8 @@ C {devices/lab_pin.sym} 680 1300 0 0 {name=lbfgnb sig_type=std_logic lab=CFRST}
 C {devices/lab_pin.sym} 720 1330 0 1 {name=lbfgnc sig_type=std_logic lab=FG}
 C {devices/lab_pin.sym} 720 1300 0 1 {name=lbfgnd sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1300 0 0 {name=MBFGP
-W=1
-L=0.5
+W=4
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -498,7 +498,7 @@ C {devices/lab_pin.sym} 1020 1270 0 1 {name=lbfgpa sig_type=std_logic lab=FG}
 C {devices/lab_pin.sym} 980 1300 0 0 {name=lbfgpb sig_type=std_logic lab=CFRSTB}
 C {devices/lab_pin.sym} 1020 1330 0 1 {name=lbfgpc sig_type=std_logic lab=IBCSA}
 C {devices/lab_pin.sym} 1020 1300 0 1 {name=lbfgpd sig_type=std_logic lab=AVDD}
-T {bypass, closed while CFRST is high} 1040 1340 0 0 0.2 0.2 {}
+T {bypass, closed while CFRST is high; W 4 L 0.15: on at ss_cold with the line near mid-supply} 1040 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1600 0 0 {name=RPCF[9:0]
 L=200
 model=res_high_po_0p35
@@ -527,8 +527,8 @@ C {devices/lab_pin.sym} 370 1630 0 1 {name=lcpcc sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 370 1600 0 1 {name=lcpcd sig_type=std_logic lab=AVDD}
 T {10 pF to AVDD} 390 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1600 0 0 {name=MBPCN
-W=1
-L=0.5
+W=4
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -544,8 +544,8 @@ C {devices/lab_pin.sym} 680 1600 0 0 {name=lbpcnb sig_type=std_logic lab=CFRST}
 C {devices/lab_pin.sym} 720 1630 0 1 {name=lbpcnc sig_type=std_logic lab=VBPCF}
 C {devices/lab_pin.sym} 720 1600 0 1 {name=lbpcnd sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1600 0 0 {name=MBPCP
-W=1
-L=0.5
+W=4
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -560,7 +560,7 @@ C {devices/lab_pin.sym} 1020 1570 0 1 {name=lbpcpa sig_type=std_logic lab=VBPCF}
 C {devices/lab_pin.sym} 980 1600 0 0 {name=lbpcpb sig_type=std_logic lab=CFRSTB}
 C {devices/lab_pin.sym} 1020 1630 0 1 {name=lbpcpc sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 1020 1600 0 1 {name=lbpcpd sig_type=std_logic lab=AVDD}
-T {bypass, closed while CFRST is high} 1040 1640 0 0 0.2 0.2 {}
+T {bypass, closed while CFRST is high; W 4 L 0.15: on at ss_cold with the line near mid-supply} 1040 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1900 0 0 {name=RNCF[9:0]
 L=200
 model=res_high_po_0p35
@@ -589,8 +589,8 @@ C {devices/lab_pin.sym} 370 1930 0 1 {name=lcncc sig_type=std_logic lab=AVSS}
 C {devices/lab_pin.sym} 370 1900 0 1 {name=lcncd sig_type=std_logic lab=AVSS}
 T {10 pF to AVSS} 390 1940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1900 0 0 {name=MBNCN
-W=1
-L=0.5
+W=4
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -606,8 +606,8 @@ C {devices/lab_pin.sym} 680 1900 0 0 {name=lbncnb sig_type=std_logic lab=CFRST}
 C {devices/lab_pin.sym} 720 1930 0 1 {name=lbncnc sig_type=std_logic lab=VBNCF}
 C {devices/lab_pin.sym} 720 1900 0 1 {name=lbncnd sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1900 0 0 {name=MBNCP
-W=1
-L=0.5
+W=4
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -622,7 +622,7 @@ C {devices/lab_pin.sym} 1020 1870 0 1 {name=lbncpa sig_type=std_logic lab=VBNCF}
 C {devices/lab_pin.sym} 980 1900 0 0 {name=lbncpb sig_type=std_logic lab=CFRSTB}
 C {devices/lab_pin.sym} 1020 1930 0 1 {name=lbncpc sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 1020 1900 0 1 {name=lbncpd sig_type=std_logic lab=AVDD}
-T {bypass, closed while CFRST is high} 1040 1940 0 0 0.2 0.2 {}
+T {bypass, closed while CFRST is high; W 4 L 0.15: on at ss_cold with the line near mid-supply} 1040 1940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 2200 0 0 {name=RNF[9:0]
 L=200
 model=res_high_po_0p35
@@ -651,8 +651,8 @@ C {devices/lab_pin.sym} 370 2230 0 1 {name=lcnfc sig_type=std_logic lab=AVSS}
 C {devices/lab_pin.sym} 370 2200 0 1 {name=lcnfd sig_type=std_logic lab=AVSS}
 T {10 pF to AVSS} 390 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 2200 0 0 {name=MBNN
-W=1
-L=0.5
+W=4
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -668,8 +668,8 @@ C {devices/lab_pin.sym} 680 2200 0 0 {name=lbnnb sig_type=std_logic lab=CFRST}
 C {devices/lab_pin.sym} 720 2230 0 1 {name=lbnnc sig_type=std_logic lab=VBNF}
 C {devices/lab_pin.sym} 720 2200 0 1 {name=lbnnd sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 2200 0 0 {name=MBNP
-W=1
-L=0.5
+W=4
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -684,4 +684,4 @@ C {devices/lab_pin.sym} 1020 2170 0 1 {name=lbnpa sig_type=std_logic lab=VBNF}
 C {devices/lab_pin.sym} 980 2200 0 0 {name=lbnpb sig_type=std_logic lab=CFRSTB}
 C {devices/lab_pin.sym} 1020 2230 0 1 {name=lbnpc sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1020 2200 0 1 {name=lbnpd sig_type=std_logic lab=AVDD}
-T {bypass, closed while CFRST is high} 1040 2240 0 0 0.2 0.2 {}
+T {bypass, closed while CFRST is high; W 4 L 0.15: on at ss_cold with the line near mid-supply} 1040 2240 0 0 0.2 0.2 {}

@@ -81,6 +81,29 @@ Each entry is a failure met in simulation, its cause and the fix.
   The cost is 33 uA of AVDD current (461 uA at tt) and supply ripple at ss_cold, up from
   366 to 474 e- against 500.
 
+## Quiet bias (filtered gate lines)
+
+- **Filtering the fold gate line alone made the charge amplifier noisier.** With only FG
+  filtered (4 Mohm, 40 pF), ENC at ff_hot went from 249.5 to 218.9 e-, but csa_amp's share
+  rose to 140 e-: the cascoded diode MPBC of the IBCSA leg shares VBPC with the fold
+  cascode MPC, and their noise had cancelled in part through the unfiltered FG. Fix: the
+  cascode lines VBPC and VBNC and the output sink's VBN filtered too (192.4 e- with three
+  lines, 175.8 e- with all four; `signoff sim signoff/dogwood.toml enc --corner ff_hot` on
+  experiment netlists).
+- **The output sink's filtered line VBNF was 103 mV off at the end of the hold at ss_cold.**
+  Its bypass (a W 1 L 0.5 transmission gate) sits at 0.88 V on a 1.62 V supply, where
+  neither half has overdrive, so the 10 pF line had not followed VBN when CFRST fell, and
+  then settled only through 2 Mohm: 12.2 mV off 60 us after the release (the wake rows still
+  met: gain error 0.19 %, baseline 0.40 mV). Fix: every bypass W 4 L 0.15; `signoff sim
+  signoff/dogwood.toml wake` then prints VBNF 0.51 mV off at the hold and 0.05 mV at 60 us
+  at ss_cold, every filtered line within 2.1 mV at the hold and 0.3 mV at 60 us at every
+  corner.
+- **The charge amplifier's loop was refused as "not negative feedback".** The filters put a
+  pole-zero pair at 1 to 3 kHz, where the loop gain is 1e3 to 1e4, and the loop read
+  -90.6 deg at the sweep's first point, 100 Hz (its DC gain is 4.8e6 and its dominant pole
+  0.5 Hz). Fix: the stab sweep starts at 10 mHz, where the loop reads -0.7 deg; pm_csa is
+  117 deg at tt (`signoff sim signoff/dogwood.toml stab --corner tt`).
+
 ## Core layout
 
 - **Via4 could not land on a MIM top plate.** Magic refuses a via stacked on the
