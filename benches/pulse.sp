@@ -20,12 +20,17 @@ XH IN IREF AVDD mark harness idet={idet} q={q}
 XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST dogwood_afe
 COUT OUT 0 2p
 
-.save v(OUT) v(mark)
+.save v(OUT) v(mark) v(IN) v(IREF)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 9u 0 5n
+* the pins' levels at rest, before the pulse
+meas tran vin avg v(IN) from=2u to=3u
+meas tran viref avg v(IREF) from=2u to=3u
+echo "in_pin_v = $&vin"
+echo "iref_pin_v = $&viref"
 linearize v(out) v(mark)
 wrdata pulse.dat v(out) v(mark)
 echo "charge_fc 10" > run.par

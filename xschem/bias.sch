@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 300 30 0 0 {name=l105 sig_type=std_logic lab=AVSS}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l106 sig_type=std_logic lab=AVSS}
 T {174k, 0.17 V: degeneration for 1/f} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNC
-W=160
+W=80
 L=4
 nf=1
 mult=1
@@ -59,8 +59,8 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l107 sig_type=std_logic lab=DNC}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l108 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l109 sig_type=std_logic lab=SNC}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l110 sig_type=std_logic lab=AVSS}
-T {40 units, 40 uA} 640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=RNC[3:0]
+T {20 units, 20 uA} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=RNC[1:0]
 W=0.35
 L=18.4
 model=res_high_po
@@ -423,7 +423,7 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=lrxc sig_type=std_logic lab=AVSS}
 T {120k: IREF pin 0.12 V above NG,
 the cascode gate} 40 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MKC
-W=120
+W=60
 L=0.5
 nf=1
 mult=1

@@ -14,7 +14,7 @@ C {devices/ipin.sym} -200 -380 0 0 {name=p9 lab=CFRSTB}
 C {devices/iopin.sym} -200 -500 0 0 {name=p6 lab=AVDD}
 C {devices/iopin.sym} -200 -460 0 0 {name=p7 lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -350 0 0 {name=MPB
-W=160
+W=80
 L=2
 nf=1
 mult=1
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 20 -380 0 1 {name=l8 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 20 -320 0 1 {name=l9 sig_type=std_logic lab=PBX}
 C {devices/lab_pin.sym} -20 -350 0 0 {name=l10 sig_type=std_logic lab=IBCSA}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l11 sig_type=std_logic lab=AVDD}
-T {IBCSA input, 40 uA: a 6:1 mirror keeps the diode's noise out of the fold} -60 -300 0 0 0.3 0.3 {}
+T {IBCSA input, 20 uA: a 12:1 mirror; FG's filter keeps the diode's noise out of the fold} -60 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 350 -350 0 0 {name=MPF
 W=960
 L=2
@@ -50,12 +50,12 @@ C {devices/lab_pin.sym} 370 -380 0 1 {name=l12 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 370 -320 0 1 {name=l13 sig_type=std_logic lab=FX}
 C {devices/lab_pin.sym} 330 -350 0 0 {name=l14 sig_type=std_logic lab=FG}
 C {devices/lab_pin.sym} 370 -350 0 1 {name=l15 sig_type=std_logic lab=AVDD}
-T {fold source 6 x 40 uA;
+T {fold source 12 x 20 uA;
 L 2u; wide: V_SD,sat ~0.12 V} 290 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MPBC
-W=320
+W=160
 L=1
-nf=32
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -26,9 +26,9 @@ VPD pdsrc 0 0
 XPD PD pdsrc driver
 xlspd PD pd_a pdb_a DVDD 0 AVDD 0 lvlshift
 xbias IREF vinrep vgg ibcsa ibtia ibint pd_a pdb_a AVDD 0 bias
-* the charge amplifier's 40 uA bias leg, its mirror diode stood in for by a
+* the charge amplifier's 20 uA bias leg, its mirror diode stood in for by a
 * resistor that holds IBCSA about a V_SG below AVDD
-RIBCSA AVDD ibcsa 18k
+RIBCSA AVDD ibcsa 36k
 
 * SOURCE: N I_DET and AC 1 A into SHIN, C_O to CSAOUT's level
 ISRC 0 src DC {nidet*scale} AC 1

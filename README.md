@@ -22,19 +22,7 @@ switch) is drawn in Magic and simulated extracted.
  CLK, RST_N, PD --> seq (sky130_fd_sc_hd cells on DVDD) --> CFRST, READY
 ```
 
-## Pins
-
-| pin | direction | level | function |
-|---|---|---|---|
-| IN | in | 0.49 to 0.58 V | detector anode; electrons arrive, I_DET 0.1 to 10 nA is drawn out |
-| OUT | out | baseline 0.48 to 0.78 V | shaped pulse, positive for electrons, 6.85 to 8.40 mV/fC over the corners; the baseline rises with I_DET (leak bench, `notes/mismatch.md`); driven through 10.9 kohm, rows hold with a 2 pF load |
-| AVDD, AVSS | supply | 1.62 to 1.98 V | analog supply; AVSS is the substrate |
-| DVDD, DVSS | supply | 1.62 to 1.98 V | sequencer supply, independent of AVDD |
-| IREF | in | 0.90 to 1.04 V | 1 uA sourced into the pin; shunted to AVSS in power-down |
-| PD | in | DVDD | power-down, high = down, asynchronous |
-| CLK | in | DVDD | 1 MHz clock for the sequencer |
-| RST_N | in | DVDD | reset, low = reset, asynchronous |
-| READY | out | DVDD | rises 60 clock cycles after power-down release |
+The macro's pins, their levels and what they do are in the datasheet's pin table.
 
 ## Results
 

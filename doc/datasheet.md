@@ -39,8 +39,18 @@ VINREP, a replica of the input device's V_GS, so IN, SHIN and the integrator's i
 same level.
 
 The bias block makes every bias current from the 1 uA reference at IREF, and VINREP and VGG.
-In power-down every current source is cut at its gate, CSAOUT is clamped to AVSS, the switch
-SWF across C_F closes and the leakage flows from AVSS.
+The reference reaches the fold current with a gain of about 240, so in the charge amplifier
+the four gate lines that the bias chain drives are filtered: the fold source's FG through
+4 Mohm with 40 pF of gate capacitance (a corner near 1 kHz), the cascodes' VBPCF and VBNCF and
+the output sink's VBNF each through 2 Mohm with 10 pF. A transmission gate across each
+filter's resistor is closed while CFRST is high, so that the diode lines, at 2.5 to 20 uA,
+charge the capacitors in the 15.5 us hold; the sequencer raises CFRST with PD at once. With
+the bench's reference (a pfet_01v8 mirror on AVDD), the reference's share of ENC is about
+9 e-.
+
+In power-down every current source is cut at its gate, the IREF pin is opened (the chip's
+reference then rises to AVDD and carries a few pA), CSAOUT is clamped to AVSS, the switch SWF
+across C_F closes and the leakage flows from AVSS.
 
 ### Power-down and wake-up
 
@@ -67,7 +77,7 @@ two gate inputs.
 | OUT | out | 0.48 to 1.35 V | shaped pulse, positive for electrons, on a baseline that rises with I_DET (`notes/mismatch.md`); driven through 10.9 kohm, the figures hold with a 2 pF load |
 | AVDD, AVSS | supply | 1.62 to 1.98 V | analog supply; AVSS is the substrate |
 | DVDD, DVSS | supply | 1.62 to 1.98 V | sequencer supply, independent of AVDD |
-| IREF | in | 0.90 to 1.04 V | 1 uA sourced into the pin; shunted to AVSS in power-down |
+| IREF | in | 0.91 to 1.17 V | 1 uA +-5 % sourced into the pin by the chip's reference on AVDD, which needs 0.45 V of compliance at 1.62 V (pulse bench, `iref_pin_v`); the pin is open in power-down |
 | PD | in | DVDD | power-down, high = down, asynchronous, works with no clock |
 | CLK | in | DVDD | 1 MHz clock for the sequencer |
 | RST_N | in | DVDD | reset, low = reset, asynchronous |
@@ -83,7 +93,7 @@ two gate inputs.
 | detector capacitance | | 2 | | pF |
 | detector leakage I_DET | 0.1 | 1 | 10 (30) | nA |
 | signal charge (electrons) | 1 | | 50 | fC |
-| IREF | | 1 | | uA |
+| IREF | 0.95 | 1 | 1.05 | uA |
 | CLK | | 1 | | MHz |
 | load on OUT | | 2 | | pF |
 

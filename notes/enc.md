@@ -52,3 +52,28 @@ Both the design target (at most 300 e- at every corner with the core extracted) 
 stretch row (250 e-) are met. A further step was found and not built: IREF at 4 uA with the
 reference diode and RX scaled, which gave 266 / 271 / 276 e- on the bias work's schematic
 (before the back end's change) and settles faster, but it changes the reference pin's level.
+
+## With the chip's reference: design target 200 e-
+
+From here every bench feeds IREF from the harness in `benches/fixture.sp` (a pfet_01v8 W 10
+L 10 mirror on AVDD's level, its gate line decoupled by 100 pF), not from an ideal source, and
+the design target is ENC at most 200 e- at every corner, core extracted, the other blocks from
+their schematics. Runs are `signoff sim signoff/dogwood.toml enc --corner C` unless named.
+
+| attempt | change | ENC tt / ss_cold / ff_hot (e-) | reference's share (e-) | run | kept |
+|---|---|---|---|---|---|
+| 8 | attempt 7 fed by the harness | 225.9 / 217.7 / 249.5 | 84.6 / 74.5 / 101.5 | schematic of attempt 7 with the harness | the baseline |
+| 9a | FG alone filtered: 4 Mohm (20 x res_high_po_0p35 L 200) and 40 pF of pfet gate to AVDD, bypassed while CFRST is high | ff_hot 218.9 | | experiment netlist, not committed | no: csa_amp's share rose to 140 e- (notes/failures.md) |
+| 9b | FG, VBPC and VBNC filtered (2 Mohm, 10 pF each for the cascode lines) | ff_hot 192.4 | | experiment netlist, not committed | superseded by 9 |
+| 9 | FG, VBPC, VBNC and VBN filtered (VBN 2 Mohm, 10 pF of nfet gate to AVSS), W 1 L 0.5 bypasses | 173.6 / 178.0 / 175.8 | 8.9 / 9.4 / 9.2 | `signoff sim signoff/dogwood.toml enc`, committed schematic (cdb1d64) | yes |
+| 10 | attempt 9 with W 4 L 0.15 bypasses (wake: notes/failures.md) and the core's tie-down diode | see the full run below | | | yes |
+
+Attempt 9 meets the design target at every corner; the rows enc_target (own, at most 200 e-)
+and the locked enc and enc_stretch judge it. Shares after attempt 9 at ff_hot: csa_amp 48.8,
+bias 29.5, reference 9.2, detector 87.8, M1 69.8, R_F2 72.9 e-. The filters' own resistors
+add about 20 e- in quadrature (the FG chain's share of the csa_amp group).
+
+A fault (tests/faults/fg_bypass_on_pd.patch: FG's bypass gates on PDB and PD, so it stays
+closed while active) gives 247.7 to 284.5 e-, above the target at every corner
+(`signoff sim signoff/dogwood.toml enc` on a patched copy): worse than no filter at all, as in
+attempt 9a.

@@ -32,6 +32,26 @@ every other block from its schematic (worst of tt, ss_cold and ff_hot).
   (0.41 to 0.48 V), and the VBNC leg runs at 4 uA.
 - AVDD current at tt is 474.6 uA (row 500 uA).
 
+## The chip's reference and a quiet bias
+Reviewed by reading before it was built (doc/design_review.rst, C1 to C9).
+- Every bench feeds IREF from the harness in benches/fixture.sp: a pfet_01v8 W 10 L 10 mirror on
+  AVDD's level, its diode fed by an ideal 1 uA sink from a copy of AVDD, its gate line
+  decoupled to AVDD by 100 pF. AVDD meters the output device, which is what the macro takes from
+  the chip's reference; the diode's 1 uA is the chip's, shared by its pixels.
+- The bias block opens the IREF pin in power-down: a transmission gate (nfet and pfet W 2 L 0.5)
+  between the pin and REFIN, the node of MN0, RX and MKC's gate; the shunt to AVSS moved to
+  REFIN. The pin sits at 0.91 to 1.17 V when active (pulse bench), so the chip's source needs
+  0.45 V of compliance at ss_cold; in power-down it rises to AVDD and carries a few pA.
+- csa_amp filters the four gate lines that the bias chain drives: FG (MPF, MPL1, MPL2) through
+  4 Mohm with 40 pF of pfet gate to AVDD, VBPCF (MPC, MPBC) and VBNCF (MNC, MN2) and VBNF (MN1)
+  each through 2 Mohm with 10 pF of gate capacitance. Each filter has a W 4 L 0.15
+  transmission-gate bypass closed while CFRST is high: the diode lines at 2.5 to 40 uA charge
+  the capacitors in the hold, and the sequencer raises CFRST asynchronously with PD, so the
+  power-down clamps reach the filtered lines through the bypass.
+- Rows of the project for it: enc_target (ENC at most 200 e- at every corner), iact_hi (IREF
+  5 % high, at most 500 uA at tt), csa_headroom (at least 50 mV), pin_margin (no pin above AVDD
+  in power-down), ripple_gain (gain under ripple within 1 %), antenna (0 violations).
+
 ## The core
 fe_core is drawn (layout/fe_core.tcl) as the plan asks. MIN's 22 fingers have an end dummy on
 each side. RSW is one 20-segment snake of 998 um. The wire-load estimates CW* are gone from the
