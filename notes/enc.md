@@ -66,7 +66,7 @@ their schematics. Runs are `signoff sim signoff/dogwood.toml enc --corner C` unl
 | 9a | FG alone filtered: 4 Mohm (20 x res_high_po_0p35 L 200) and 40 pF of pfet gate to AVDD, bypassed while CFRST is high | ff_hot 218.9 | | experiment netlist, not committed | no: csa_amp's share rose to 140 e- (notes/failures.md) |
 | 9b | FG, VBPC and VBNC filtered (2 Mohm, 10 pF each for the cascode lines) | ff_hot 192.4 | | experiment netlist, not committed | superseded by 9 |
 | 9 | FG, VBPC, VBNC and VBN filtered (VBN 2 Mohm, 10 pF of nfet gate to AVSS), W 1 L 0.5 bypasses | 173.6 / 178.0 / 175.8 | 8.9 / 9.4 / 9.2 | `signoff sim signoff/dogwood.toml enc`, committed schematic (cdb1d64) | yes |
-| 10 | attempt 9 with W 4 L 0.15 bypasses (wake: notes/failures.md) and the core's tie-down diode | see the full run below | | | yes |
+| 10 | attempt 9 with W 4 L 0.15 bypasses (wake: notes/failures.md) and IBCSA 20 uA (12:1 fold mirror) | 173.7 / 178.1 / 175.9 | 9.1 / 9.6 / 9.3 | `signoff sim signoff/dogwood.toml enc`, schematic of c9b3009 | yes |
 
 Attempt 9 meets the design target at every corner; the rows enc_target (own, at most 200 e-)
 and the locked enc and enc_stretch judge it. Shares after attempt 9 at ff_hot: csa_amp 48.8,

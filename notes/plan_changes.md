@@ -45,9 +45,13 @@ Reviewed by reading before it was built (doc/design_review.rst, C1 to C9).
 - csa_amp filters the four gate lines that the bias chain drives: FG (MPF, MPL1, MPL2) through
   4 Mohm with 40 pF of pfet gate to AVDD, VBPCF (MPC, MPBC) and VBNCF (MNC, MN2) and VBNF (MN1)
   each through 2 Mohm with 10 pF of gate capacitance. Each filter has a W 4 L 0.15
-  transmission-gate bypass closed while CFRST is high: the diode lines at 2.5 to 40 uA charge
+  transmission-gate bypass closed while CFRST is high: the diode lines at 2.5 to 20 uA charge
   the capacitors in the hold, and the sequencer raises CFRST asynchronously with PD, so the
   power-down clamps reach the filtered lines through the bypass.
+- IBCSA falls from 40 to 20 uA (bias MNC 80/4 with two RNC, MKC 60/0.5; csa_amp MPB 80/2 and
+  MPBC 160/1, a 12:1 mirror to MPF): the 6:1 mirror had kept the diode's noise out of the fold,
+  which FG's filter now does. AVDD current at tt falls from 469.9 to 449.5 uA, 477.6 uA with
+  1.05 uA into the pin (iact bench), and ENC moves by under 0.2 e-.
 - Rows of the project for it: enc_target (ENC at most 200 e- at every corner), iact_hi (IREF
   5 % high, at most 500 uA at tt), csa_headroom (at least 50 mV), pin_margin (no pin above AVDD
   in power-down), ripple_gain (gain under ripple within 1 %), antenna (0 violations).
