@@ -4,7 +4,10 @@ Design review
 The plan was reviewed twice by reading only, before and after the first
 circuits, by reviewers who had no part in it, and each later change of the
 architecture once more (V: the bias and amplifiers, P: the drawn core and
-the output pole, Q: the sequencer's clock gate shut in reset). Each row is a case that held
+the output pole, Q: the sequencer's clock gate shut in reset, C: the filtered bias lines, the
+opened IREF pin and the bench's PMOS reference). W are the cases of a review of the
+signed-off release (netlists, layout, benches and measurement code), B those of a review of
+the plan beyond the specification that bear on the bias. Each row is a case that held
 for the plan, what was changed, and the run that covers it. Severity: high
 means a row of the specification fails, medium means a row fails at one
 corner or under one condition, low means a margin or a record.
@@ -292,3 +295,143 @@ specification, the plan and that page only, with hand estimates.
        edge; its six cases (clock stopped low, stopped high, running) give 0 unknown outputs
        on the RTL and on the netlist of kit cells.
      - ``seq``, row seq_reset
+   * - W1
+     - SWF's gate hangs on the 58 um CFRST metal2 strip with no diode: Magic's antennacheck
+       on the drawn core reports a metal2 ratio of 670.8 against 400.
+     - medium
+     - A tie-down diode (diode_pw2nd_05v5) on SWF's gate in fe_core's schematic and layout;
+       the command bench ``antenna`` runs Magic's antennacheck on every drawn cell, with an
+       own row of 0 violations. A fault patch removes the diode from the layout.
+     - ``antenna``, row antenna; tests/test_antenna.tcl
+   * - W2
+     - Power-down shunted IREF to AVSS, so a chip's PMOS reference would dump about 1 uA into
+       AVSS, 20 times the power-down row, unseen by a bench with an ideal source.
+     - high
+     - A transmission gate opens the pin in power-down; the shunt acts on the internal node
+       REFIN. Every bench feeds IREF from the harness's PMOS mirror, whose output device AVDD
+       meters.
+     - ``ipd`` (iavdd_na, iref_na), row pin_margin
+   * - W3
+     - IREF reaches the fold current with a gain of about 240; with the PMOS mirror as the
+       reference, ENC at ff_hot is 249.5 e- (the reference's share 101.5 e-).
+     - high
+     - The four gate lines the bias chain drives in csa_amp (FG, VBPCF, VBNCF, VBNF) are RC
+       filtered, each bypassed while CFRST is high; IBCSA at 20 uA. ENC 173.7 / 178.1 /
+       175.9 e- at tt / ss_cold / ff_hot on the schematic (attempt 10 in notes/enc.md), the
+       reference's share about 9 e-. Fault: FG's bypass left closed while active gives 248 to
+       284 e-.
+     - ``enc``, rows enc, enc_stretch and enc_target (own, at most 200 e-)
+   * - W4
+     - Active current 474.6 uA at tt scales with IREF, so a reference 5.4 % high fails the
+       500 uA row.
+     - medium
+     - IBCSA 40 -> 20 uA; IREF's tolerance (+-5 %) in the datasheet's pin table; iact runs a
+       second channel with 1.05 uA into the pin: 449.5 and 477.6 uA at tt.
+     - ``iact``, rows iact and iact_hi
+   * - W5
+     - ripple's figure was OUT's deviation from its own mean, so a dead OUT passed.
+     - medium
+     - The deviation is taken from the quiet run's baseline, and a 10 fC pulse in the rippled
+       run (less the rippled run without it) must keep its gain within 1 % of the quiet run's.
+     - ``ripple``, row ripple_gain; tests/test_meas.tcl post-4 and post-5 (a dead OUT fails)
+   * - W6
+     - The kit's pfet noise gives M1 0.79 of the detector's share in amplitude where the
+       continuous-reset theory expects about 0.96.
+     - low
+     - No row changes. The datasheet's noise section gives ENC with M1 and M2 scaled to full
+       shot noise (meas::enc_full_shot) beside the .noise figure, as an estimate.
+     - ``enc``; ``tclsh scripts/datasheet_table.tcl DIR shot``; tests/test_meas.tcl enc-5
+   * - W7
+     - Files opened with summaries of themselves, the README and the datasheet repeated the pin
+       table, citations lacked titles, meas::column_like was dead code, ten decks repeated one
+       preamble.
+     - low
+     - Openers dropped; the pins in the datasheet only; a References section with both
+       documents, cited by title and section; column_like removed; one harness in
+       benches/fixture.sp for every channel and model deck. The schematics' wires come when
+       each block is drawn.
+     - reading
+   * - B1
+     - A capacitor on the 1 uA reference line cannot be charged in the 15.5 us hold.
+     - medium
+     - No capacitor added on the reference line: the filters sit on the diode lines (2.5 to
+       20 uA) through their bypasses. wake prints each filtered line against the always-on
+       channel at 15.5 us and 60 us after the release: within 0.9 mV and 0.22 mV at every
+       corner.
+     - ``wake`` (fg_hold_mv, fg_60_mv and the other lines), rows wake_baseline and wake_gain
+   * - B3
+     - Degenerating the fold source takes 0.34 to 0.42 V, but the top of CSAOUT has about
+       0.12 V to spare at ss_cold.
+     - medium
+     - No degeneration; lin prints the least room between CSAOUT and the top of its swing
+       (V(FX) less MPC's saturation voltage) over every run.
+     - ``lin``, row csa_headroom (own, at least 50 mV)
+   * - B4
+     - With the IREF pin opened in power-down, an ideal bench source drives it into a junction.
+     - high
+     - Every bench feeds IREF from the harness's PMOS mirror, its output metered by ipd and
+       iact; ipd prints the highest and lowest of IREF, IN and OUT in power-down.
+     - ``ipd``, row pin_margin (own, at least 0 mV)
+   * - C1
+     - The harness's ideal 1 uA sink keeps running in power-down; counted in AVDD, the
+       power-down current would be at least 1 uA against 50 nA.
+     - high
+     - The harness's diode stands on a copy of AVDD: AVDD meters the mirror's output device,
+       which is what the macro takes from the chip's reference; the diode's current is the
+       chip's, shared by its pixels. ipd prints the pin's current in power-down (iref_na, a
+       few pA) and iavdd_na includes it.
+     - ``ipd``, rows ipd and pin_margin
+   * - C2
+     - The bypass transmission gates (W 1 L 0.5) are near threshold at ss_cold with the line
+       near mid-supply, so a filtered line may not follow in the hold and then settles through
+       the filter's own time constant.
+     - medium
+     - Held for VBNF: 103 mV off at the hold and 12 mV at 60 us at ss_cold (notes/failures.md).
+       Every bypass is now W 4 L 0.15.
+     - ``wake``, each line's ``*_hold_mv`` and ``*_60_mv``
+   * - C3
+     - REFIN, shunted in power-down, is charged by 1 uA alone after the release; with a large
+       decoupling the chain would still move when the bypasses open.
+     - medium
+     - No capacitor added on REFIN; FG, which follows the whole chain, is within 0.08 mV of
+       the always-on channel at the end of the hold at every corner.
+     - ``wake``, fg_hold_mv
+   * - C4
+     - A settled value taken at the end of a transient may still carry a 160 us tail.
+     - low
+     - wake compares with an always-on channel of the same run, which starts from its
+       operating point with CFRST low, not with an end value.
+     - ``wake``
+   * - C5
+     - The MOS capacitors sit near threshold, so their capacitance may be well under its
+       nominal value at ss_cold.
+     - low
+     - Not run as its own check: the filters' transfer is not printed. The enc and ripple rows
+       include the kit's capacitance at each corner, and ENC is within 4.4 e- over the
+       corners.
+     - ``enc``, ``ripple``
+   * - C6
+     - About 70 pF of gate and 50 res_high_po units are 0.025 to 0.03 mm^2 per pixel.
+     - low
+     - A record for drawing csa_amp (notes/plan_changes.md); no row bounds the area.
+     - reading
+   * - C7
+     - The harness's sink is noiseless; .noise shows the filters only with CFRST low.
+     - low
+     - The enc bench runs active with CFRST low and prints the reference's share
+       (enc_reference_e); the noise of a real reference generator is not run.
+     - ``enc``
+   * - C8
+     - If CFRST rose only on a clock edge after PD, the open bypasses would slow the
+       power-down clamps by the filters' time constants.
+     - low
+     - The sequencer raises CFRST asynchronously with PD (rtl/seq.sv, its reset), so every
+       bypass closes at once.
+     - ``seq``, row seq_bench
+   * - C9
+     - The detector's leakage has no defined source in power-down; the input could drift
+       below AVSS.
+     - low
+     - SWF closes in power-down and the leakage flows from AVSS; ipd prints the lowest of
+       IREF, IN and OUT (vpin_min_mv, IN about -0.9 mV at ff_hot).
+     - ``ipd``
