@@ -1,14 +1,4 @@
 # fe_core: the charge-sensitive core of dogwood-drain, drawn in Magic.
-# Every device comes from the kit's generators; wiring is painted.
-# Run from the project root (make layout); writes build/layout/fe_core.gds.
-#
-# Floor plan, on one vertical axis through C_F, MIN and M1:
-#   7 x 7 MIM array: C_F at the centre, 24 C_O around it, a ring of 24 dummies;
-#   MIN below it, 22 fingers and an end dummy each side, SWF at its right;
-#   7 x 7 PMOS array: the M1 stack at the centre, 24 M2 stacks, 24 dummy stacks.
-# RSW stands left of the MIM array. IN runs down the axis and left to RSW;
-# CSAOUT runs down right of MIN to SWF and the PMOS array, so the two never
-# cross. SHIN, on met5, leaves the MIM array upwards and comes down the right.
 
 load fe_core -silent
 units microns
@@ -255,6 +245,13 @@ stack $xswm -47.5 1 4
 r metal4 [expr $xswm - 0.3] -53.6 [expr $xswm + 0.3] -47.5
 r metal1 [expr $xs - 0.145] [expr $ys + 0.215] [expr $xs + 0.145] [expr $ys + 1.5]
 stack $xs [expr $ys + 1.3] 1 2
+# D1: tie-down of SWF's gate, under CFRST's met2 and up to it by via1.
+# CFRST's 58 um of met2 give the 0.063 um2 gate a ratio of 671, over met2's
+# 400. With the kit's least diode (0.45 x 0.45) Magic's check passes the net
+# up to about 1 mm of met2; it adds 0.3 fF to a driven net.
+set xd 20.4
+place diode_pw2nd_05v5 D1 $xd [expr $ys + 1.3] w 0.45 l 0.45
+stack $xd [expr $ys + 1.3] 1 2
 
 # PORTS, in the schematic's order
 pin IN 1 metal5 1.0 -48 2.6 -47

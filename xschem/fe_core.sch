@@ -57,6 +57,19 @@ C {devices/lab_pin.sym} 680 -300 0 0 {name=l16 sig_type=std_logic lab=CFRST}
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l17 sig_type=std_logic lab=AVSS}
 T {minimum size; CSAOUT side:
 smaller pedestal at IN} 640 -250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/diode.sym} 880 -300 0 0 {name=D1
+model=diode_pw2nd_05v5
+area=0.2025
+perim=1.8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 880 -330 0 1 {name=l53 sig_type=std_logic lab=CFRST}
+C {devices/lab_pin.sym} 880 -270 0 1 {name=l54 sig_type=std_logic lab=AVSS}
+T {tie-down, SWF's gate: met2
+ratio 671 > 400 without it;
+kit's least, 0.45 x 0.45,
+holds to ~1 mm of met2;
+0.3 fF on a driven net} 845 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1050 -300 0 0 {name=RSW
 L=1000
 model=res_high_po_0p35
