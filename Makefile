@@ -11,7 +11,7 @@ CORNER   ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists seq seq-test layout layout-png pulse bench curves crossings test test-meas signoff clean model-sweep model-noise
+.PHONY: all netlists seq seq-test layout layout-png antenna pulse bench curves crossings test test-meas signoff clean model-sweep model-noise
 
 all: netlists seq layout
 
@@ -39,15 +39,22 @@ seq-test: seq
 	tclsh tests/test_seq_bench.tcl
 	tclsh scripts/seq_bench.tcl build/seq_test
 
-# LAYOUT: the core, drawn by a Magic script
+# LAYOUT: each drawn cell, layout/NAME.tcl, a Magic script that writes
+# build/layout/NAME.gds (the core, fe_core)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-layout: build/layout/fe_core.gds
+layout: $(LAYOUTS)
 
-build/layout/fe_core.gds: layout/fe_core.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout; rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fe_core.tcl >build/layout/fe_core.log 2>&1
-	@test -s $@ || { echo "no $@; see build/layout/fe_core.log"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1
+	@test -s $@ || { echo "no $@; see build/layout/$*.log"; exit 1; }
+
+# Magic's antenna check of every drawn cell (scripts/antenna.tcl, the bench
+# antenna), in build/antenna
+antenna:
+	tclsh scripts/antenna.tcl
 
 layout-png: build/layout/fe_core.gds
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/fe_core.gds doc/fe_core_layout.png
