@@ -248,7 +248,7 @@ stack $xs [expr $ys + 1.3] 1 2
 # D1: tie-down of SWF's gate, under CFRST's met2 and up to it by via1.
 # CFRST's 58 um of met2 give the 0.063 um2 gate a ratio of 671, over met2's
 # 400. With the kit's least diode (0.45 x 0.45) Magic's check passes the net
-# up to about 1 mm of met2; it adds 0.3 fF to a driven net.
+# up to about 1 mm of met2; it adds 0.3 fF, and 2 pA at 70 C, to a driven net.
 set xd 20.4
 place diode_pw2nd_05v5 D1 $xd [expr $ys + 1.3] w 0.45 l 0.45
 stack $xd [expr $ys + 1.3] 1 2

@@ -69,7 +69,7 @@ T {tie-down, SWF's gate: met2
 ratio 671 > 400 without it;
 kit's least, 0.45 x 0.45,
 holds to ~1 mm of met2;
-0.3 fF on a driven net} 845 -250 0 0 0.3 0.3 {}
+0.3 fF, 2 pA at 70 C} 845 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1050 -300 0 0 {name=RSW
 L=1000
 model=res_high_po_0p35
