@@ -101,6 +101,17 @@ Each entry is a failure met in simulation, its cause and the fix.
   one. Fix: the MIM loop has its own flag.
 - **Magic's `plot pnm` paints no layers without a display.** The layout picture is
   drawn by KLayout (`scripts/plot_layout.py`).
+- **SWF's gate broke the met2 antenna rule.** Magic's `antennacheck` (signoff runs no
+  antenna rules on an analog layout) gave an effective ratio of 670.757 against met2's
+  limit of 400 at SWF's gate (`tests/cases/antenna_violation.log`). Cause: CFRST reaches
+  the minimum-size switch (0.42 x 0.15 um, 0.063 um2 of gate) over 58 um of met2 from the
+  cell's edge, with no diffusion on the net. Fix: a tie-down diode D1
+  (sky130_fd_pr__diode_pw2nd_05v5, 0.45 x 0.45 um, anode on the substrate, AVSS) under
+  CFRST's met2 beside SWF, in the schematic and the layout. With it the check passes the
+  net up to about 1 mm of met2. The row antenna (`scripts/antenna.tcl`) gives 0 violations in
+  `signoff run -j 2 signoff/dogwood.toml` on the tree of commit ab215b4 (SIGNOFF PASS), and
+  its fault `antenna_no_diode` gives 1; `signoff run -j 2 signoff/fe_core.toml` on the same
+  tree passed DRC, LVS and extraction with D1 (SIGNOFF PASS).
 
 ## Noise and ripple margins
 
