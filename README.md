@@ -39,11 +39,13 @@ switch) is drawn in Magic and simulated extracted.
 ## Results
 
 The datasheet, with min, typ and max over the corners, the noise shares and the main curves, is
-[doc/datasheet.md](doc/datasheet.md). The figures below are from `signoff run
-signoff/dogwood.toml` on the tree of commit 297d108, which ended SIGNOFF PASS (the clean-clone
-`.ci/run` of commit 74a8e08 gave the same values and SIGNOFF PASS for both configurations),
-and, for the core's own rows, `signoff run signoff/fe_core.toml` in the clean-clone CI run of commit
-5aea808 (SIGNOFF PASS; the core has not changed since). In the channel's benches the core is its extracted layout (capacitance only) and
+[doc/datasheet.md](doc/datasheet.md). The figures below are from `signoff run -j 2
+signoff/dogwood.toml` and `signoff run -j 2 signoff/fe_core.toml` on the tree of commit ab215b4,
+the core with its tie-down diode D1 on SWF's gate, which both ended SIGNOFF PASS. Against the
+run of commit 297d108 (and the clean-clone `.ci/run` of commit 74a8e08) the three rows of
+mismatch samples moved, as D1's place in the extracted core shifts the fixed-seed draws of the
+devices after it (`notes/mismatch.md`), and the AVDD current in power-down rose by 2 pA, D1's
+leakage at 70 C; every other figure is unchanged. In the channel's benches the core is its extracted layout (capacitance only) and
 every other block its schematic with estimated wire loads. Each figure is the worst over the
 corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, R and C high) and ff_hot (1.98 V, 70 C, R and C
 low) unless a corner is named.
@@ -55,7 +57,7 @@ low) unless a corner is named.
 | gain shift, 0.1 to 10 nA | at most 3 % | 0.42 % | ff_hot | leak |
 | gain shift, 0.1 to 30 nA, stretch | at most 3 % | 1.09 % | ff_hot | leak |
 | INL, 1 to 50 fC at 0.1, 1 and 10 nA | at most 1 % FS | 0.12 % FS | ff_hot | lin |
-| INL, 8 mismatch samples | at most 1 % FS | 0.078 % FS | tt | lin |
+| INL, 8 mismatch samples | at most 1 % FS | 0.074 % FS | tt | lin |
 | ripple, 10 mV at 1 MHz on AVDD | at most 500 e- | 268 e- | ss_cold | ripple |
 | wake-up baseline error from 60 us | at most 2 mV | 0.041 mV | tt | wake |
 | wake-up gain error at 60 us | at most 1 % | 0.41 % | ff_hot | wake |
@@ -69,15 +71,16 @@ low) unless a corner is named.
 | phase margin, integrator | at least 55 deg | 110 deg | ff_hot | stab |
 | start-up, baseline within 2 mV | at most 100 us | 39 us | ss_cold | startup |
 | INL at 10 nA (own row) | at most 1 % FS | 0.12 % FS | ff_hot | lin |
-| gain shift, 8 mismatch samples (own row) | at most 3 % | 0.38 % | tt | leak |
+| gain shift, 8 mismatch samples (own row) | at most 3 % | 0.59 % | tt | leak |
 | reset switch opens after release (own row) | 15 to 17 us | 15.5 us | | wake |
 | core: C_O/C_F and I_M2/I_M1 against 24, extracted | at most 1 % | 0.22 % | ff_hot | ratio |
-| core: sigma of I_M2/I_M1, 8 mismatch samples | at most 3 % | 1.13 % | tt | ratio |
+| core: sigma of I_M2/I_M1, 8 mismatch samples | at most 3 % | 1.87 % | tt | ratio |
 | model against transistors, 10 fC peak | at most 3 % | 0.14 % | ss_cold | model |
 | model's gain (own row) | 6.2 to 9.2 mV/fC | 6.86 to 8.40 mV/fC | | model |
 | sequencer bench failures | 0 | 0 | | seq |
 | unknown outputs after reset | 0 | 0 | | seq |
 | router and antenna violations | 0 | 0 and 0 | | flow |
+| antenna violations of the drawn core, Magic (own row) | 0 | 0 | | antenna |
 | setup and hold slack, slow corner, 5 % derate | at least 0 ns | 2.89 and 0.63 ns | | flow |
 | setup and hold slack, fast corner, 5 % derate | at least 0 ns | 4.17 and 0.16 ns | | flow |
 
@@ -131,7 +134,8 @@ make test      # the measurement tests and a whole signoff run of every configur
 `make crossings` runs the short benches at the crossings of the ranges. Outside CI, `make curves`
 draws the datasheet's curves, `make model-sweep` and `make model-noise` run the model's long
 records (`notes/model_sweep.md`, `notes/model.md`), `make flow` lays out the sequencer and
-`make seq-test` runs its logic benches.
+`make seq-test` runs its logic benches. `make antenna` runs Magic's antenna check on every drawn
+cell (scripts/antenna.tcl, the bench antenna), which signoff does not run on an analog layout.
 
 ## Layout of the tree
 

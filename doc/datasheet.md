@@ -94,9 +94,10 @@ capacitors high) and ff_hot (AVDD 1.98 V, DVDD 1.62 V, 70 C, resistors and capac
 
 AVDD and DVDD 1.62 to 1.98 V, 0 to 70 C, C_det 2 pF, I_DET 1 nA, 2 pF on OUT, unless stated.
 typ is the tt corner; min and max are the least and greatest of tt, ss_cold and ff_hot. Every
-figure is from one `signoff run signoff/dogwood.toml -j 6` on the tree of commit 297d108,
-which ended SIGNOFF PASS; the clean-clone `.ci/run` of commit 74a8e08 gave the same values
-for every row. In the analog benches the core is its extracted layout (capacitance
+figure is from one `signoff run signoff/dogwood.toml -j 2` on the tree of commit ab215b4, the
+core with its tie-down diode D1 on SWF's gate, which ended SIGNOFF PASS. Against the run of
+commit 297d108 (and the clean-clone `.ci/run` of commit 74a8e08) only the AVDD current in
+power-down moved, by 1.6 to 2.4 pA: D1 leaks 2.0 pA at 1.8 V and 70 C (tt). In the analog benches the core is its extracted layout (capacitance
 only) and every other analog block its schematic with estimated wire loads; the sequencer is
 its synthesised netlist of kit cells as transistors. The model's rows are the real-number
 model against those transistors, and the slacks are OpenSTA on the routed sequencer. The table
@@ -121,7 +122,7 @@ is printed by `tclsh scripts/datasheet_table.tcl` from that run's folders and pa
 | Baseline error after wake-up | from 60 us after release | 0.0347 | 0.041 | 0.041 | mV | wake |
 | Start-up | supply ramps to OUT within 2 mV | 37.5 | 38.4 | 39.1 | us | startup |
 | AVDD current, active | I_DET 1 nA |  | 475 |  | uA | iact |
-| AVDD current, power-down | 70 C, I_DET 1 nA | 0.208 | 0.354 | 0.691 | nA | ipd |
+| AVDD current, power-down | 70 C, I_DET 1 nA | 0.21 | 0.356 | 0.693 | nA | ipd |
 | DVDD current, power-down | 70 C, CLK running | 0.621 | 0.621 | 1.37 | nA | ipd |
 | Phase margin, charge amplifier | SWF open | 94.5 | 104 | 114 | deg | stab |
 | Phase margin, charge amplifier | SWF closed | 85.9 | 99.9 | 112 | deg | stab |
@@ -159,8 +160,8 @@ is largest (stretch row: 1.09 % at ff_hot).
 ![Wake-up at tt](curve_wake.png)
 
 The curves are written by `make curves` (scripts/curves.tcl) from `signoff sim` runs on the
-tree of commit 297d108, with the same netlists as the table; build/curves/curves.md lists each
-run and its figures.
+tree of commit 297d108, before the tie-down diode D1 on SWF's gate; build/curves/curves.md
+lists each run and its figures.
 
 ## Noise
 
@@ -221,13 +222,14 @@ the model is no substitute for the lin bench.
 
 ![The core, fe_core: 152 x 158 um](fe_core_layout.png)
 
-The core (MIN, C_F, the reset and its 24 copies, SWF and RSW) is drawn by layout/fe_core.tcl in
+The core (MIN, C_F, the reset and its 24 copies, SWF with its tie-down diode, and RSW) is drawn by layout/fe_core.tcl in
 Magic with the kit's device generators: a 7 x 7 MIM array with C_F at its centre, 24 C_O and a
 dummy ring; a 7 x 7 PMOS array with M1 at its centre, 24 M2 stacks, a dummy ring and one n-well
-on CSAOUT; MIN with end dummies. It is 152 x 158 um, DRC-clean and LVS-matched, with C_O/C_F and
-I_M2/I_M1 within 0.22 % of 24 extracted and a one-sigma I_M2/I_M1 spread of 1.13 % over 8
-mismatch samples (`signoff run signoff/fe_core.toml` in the clean-clone CI run of commit
-5aea808; the core has not changed since). The picture is written by `make layout-png`
+on CSAOUT; MIN with end dummies. It is 152 x 158 um, DRC-clean, LVS-matched and free of
+antenna violations in Magic's check (the row antenna), with C_O/C_F and I_M2/I_M1 within
+0.22 % of 24 extracted and a one-sigma I_M2/I_M1 spread of 1.87 % over 8 mismatch samples
+(`signoff run -j 2 signoff/fe_core.toml` on the tree of commit ab215b4; 1.13 % before D1,
+whose place in the extracted netlist shifts the fixed-seed draws of the devices after it). The picture is written by `make layout-png`
 (scripts/plot_layout.py). The other analog blocks are schematics.
 
 ![The routed sequencer](seq_layout.png)
