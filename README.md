@@ -27,44 +27,46 @@ The macro's pins, their levels and what they do are in the datasheet's pin table
 ## Results
 
 The datasheet, with min, typ and max over the corners, the noise shares and the main curves, is
-[doc/datasheet.md](doc/datasheet.md). The figures below are from `signoff run -j 2
-signoff/dogwood.toml` and `signoff run -j 2 signoff/fe_core.toml` on the tree of commit ab215b4,
-the core with its tie-down diode D1 on SWF's gate, which both ended SIGNOFF PASS. Against the
-run of commit 297d108 (and the clean-clone `.ci/run` of commit 74a8e08) the three rows of
-mismatch samples moved, as D1's place in the extracted core shifts the fixed-seed draws of the
-devices after it (`notes/mismatch.md`), and the AVDD current in power-down rose by 2 pA, D1's
-leakage at 70 C; every other figure is unchanged. In the channel's benches the core is its extracted layout (capacitance only) and
-every other block its schematic with estimated wire loads. Each figure is the worst over the
-corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, R and C high) and ff_hot (1.98 V, 70 C, R and C
-low) unless a corner is named.
+[doc/datasheet.md](doc/datasheet.md). The figures below are from `signoff run -j 6
+signoff/dogwood.toml` and `signoff run -j 6 signoff/fe_core.toml` on the tree of commit 2bdd911,
+which both ended SIGNOFF PASS. Every bench feeds IREF from a PMOS mirror on AVDD's level, as a
+chip's reference would (benches/fixture.sp). In the channel's benches the core is its extracted
+layout (capacitance only) and every other block its schematic with estimated wire loads. Each
+figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, R and C high) and
+ff_hot (1.98 V, 70 C, R and C low) unless a corner is named.
 
 | row | limit | result | worst at | bench |
 |---|---|---|---|---|
-| ENC, 2 pF, 1 nA, core extracted | at most 350 e- | 228 e- (209 at tt, 204 at ss_cold) | ff_hot | enc |
-| ENC, stretch | at most 250 e- | 228 e-, met | ff_hot | enc |
-| gain shift, 0.1 to 10 nA | at most 3 % | 0.42 % | ff_hot | leak |
-| gain shift, 0.1 to 30 nA, stretch | at most 3 % | 1.09 % | ff_hot | leak |
-| INL, 1 to 50 fC at 0.1, 1 and 10 nA | at most 1 % FS | 0.12 % FS | ff_hot | lin |
-| INL, 8 mismatch samples | at most 1 % FS | 0.074 % FS | tt | lin |
-| ripple, 10 mV at 1 MHz on AVDD | at most 500 e- | 268 e- | ss_cold | ripple |
-| wake-up baseline error from 60 us | at most 2 mV | 0.041 mV | tt | wake |
-| wake-up gain error at 60 us | at most 1 % | 0.41 % | ff_hot | wake |
-| AVDD current in power-down, 70 C | at most 50 nA | 0.69 nA | ff_hot | ipd |
-| AVDD current, active | at most 500 uA | 475 uA | tt | iact |
-| peaking time, typical | 0.9 to 1.1 us | 1.006 us | tt | pulse |
-| peaking time, every corner | 0.6 to 1.4 us | 0.855 to 1.185 us | | pulse |
-| phase margin, charge amplifier | at least 55 deg | 94 deg | ff_hot | stab |
-| phase margin, charge amplifier with SWF closed | at least 55 deg | 86 deg | ff_hot | stab |
-| phase margin, shaper | at least 55 deg | 69 deg | ff_hot | stab |
-| phase margin, integrator | at least 55 deg | 110 deg | ff_hot | stab |
+| ENC, 2 pF, 1 nA, core extracted | at most 350 e- | 178 e- (174 at tt, 176 at ff_hot) | ss_cold | enc |
+| ENC, stretch | at most 250 e- | 178 e-, met | ss_cold | enc |
+| gain shift, 0.1 to 10 nA | at most 3 % | 0.60 % | ff_hot | leak |
+| gain shift, 0.1 to 30 nA, stretch | at most 3 % | 1.16 % | ff_hot | leak |
+| INL, 1 to 50 fC at 0.1, 1 and 10 nA | at most 1 % FS | 0.19 % FS | ff_hot | lin |
+| INL, 8 mismatch samples | at most 1 % FS | 0.12 % FS | tt | lin |
+| ripple, 10 mV at 1 MHz on AVDD | at most 500 e- | 92 e- | ff_hot | ripple |
+| wake-up baseline error from 60 us | at most 2 mV | 0.060 mV | tt | wake |
+| wake-up gain error at 60 us | at most 1 % | 0.50 % | ff_hot | wake |
+| AVDD current in power-down, 70 C | at most 50 nA | 0.66 nA | ff_hot | ipd |
+| AVDD current, active | at most 500 uA | 449 uA | tt | iact |
+| peaking time, typical | 0.9 to 1.1 us | 1.015 us | tt | pulse |
+| peaking time, every corner | 0.6 to 1.4 us | 0.866 to 1.195 us | | pulse |
+| phase margin, charge amplifier | at least 55 deg | 106 deg | ff_hot | stab |
+| phase margin, charge amplifier with SWF closed | at least 55 deg | 98 deg | ff_hot | stab |
+| phase margin, shaper | at least 55 deg | 66 deg | ff_hot | stab |
+| phase margin, integrator | at least 55 deg | 111 deg | ff_hot | stab |
 | start-up, baseline within 2 mV | at most 100 us | 39 us | ss_cold | startup |
+| ENC with the chip's reference (own row, design target) | at most 200 e- | 178 e- | ss_cold | enc |
+| active current, IREF 5 % high (own row) | at most 500 uA | 478 uA | tt | iact |
+| CSAOUT headroom under the top of its swing (own row) | at least 50 mV | 129 mV | ss_cold | lin |
+| highest pin in power-down, under AVDD (own row) | at least 0 mV | 0 mV (IREF rises to AVDD) | tt | ipd |
+| gain under ripple against the quiet run (own row) | at most 1 % | 0.003 % | ff_hot | ripple |
 | INL at 10 nA (own row) | at most 1 % FS | 0.12 % FS | ff_hot | lin |
-| gain shift, 8 mismatch samples (own row) | at most 3 % | 0.59 % | tt | leak |
+| gain shift, 8 mismatch samples (own row) | at most 3 % | 0.58 % | tt | leak |
 | reset switch opens after release (own row) | 15 to 17 us | 15.5 us | | wake |
 | core: C_O/C_F and I_M2/I_M1 against 24, extracted | at most 1 % | 0.22 % | ff_hot | ratio |
 | core: sigma of I_M2/I_M1, 8 mismatch samples | at most 3 % | 1.87 % | tt | ratio |
-| model against transistors, 10 fC peak | at most 3 % | 0.14 % | ss_cold | model |
-| model's gain (own row) | 6.2 to 9.2 mV/fC | 6.86 to 8.40 mV/fC | | model |
+| model against transistors, 10 fC peak | at most 3 % | 0.21 % | ff_hot | model |
+| model's gain (own row) | 6.2 to 9.2 mV/fC | 6.84 to 8.35 mV/fC | | model |
 | sequencer bench failures | 0 | 0 | | seq |
 | unknown outputs after reset | 0 | 0 | | seq |
 | router and antenna violations | 0 | 0 and 0 | | flow |
@@ -72,16 +74,18 @@ low) unless a corner is named.
 | setup and hold slack, slow corner, 5 % derate | at least 0 ns | 2.89 and 0.63 ns | | flow |
 | setup and hold slack, fast corner, 5 % derate | at least 0 ns | 4.17 and 0.16 ns | | flow |
 
-The design targets for margin are met with the core extracted: ENC at most 300 e- at every
-corner (228 e-) and ripple at most 425 e- (268 e-). The steps that got there are in
-`notes/enc.md`, the changes to the plan in `notes/plan_changes.md`, and the crossings of the
-ranges (`make crossings`, outside CI) in `notes/crossings.md`.
+The design target, ENC at most 200 e- at every corner with the chip's reference, is met with
+the core extracted (173.7 / 178.1 / 175.9 e- at tt / ss_cold / ff_hot). The fold, cascode and
+sink gate lines of the charge amplifier are RC filtered and bypassed while CFRST is high; the
+steps that got there are in `notes/enc.md`, the changes to the plan in `notes/plan_changes.md`,
+the review's cases in `doc/design_review.rst`, and the crossings of the ranges (`make
+crossings`, outside CI) in `notes/crossings.md`.
 
-Noise shares at ff_hot, from the same run (enc_*_e, e- rms, summed in quadrature to 228 e-):
+Noise shares at ss_cold, from the same run (enc_*_e, e- rms, summed in quadrature to 178 e-):
 
-| charge amplifier | bias | detector shot | R_F2 | M1 | MIN | tia_amp | R3 | int_amp | R4 | switch and RSW | R_OUT | M2 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 121 | 99 | 88 | 73 | 70 | 56 | 48 | 44 | 32 | 21 | 20 | 18 | 15 |
+| detector shot | M1 | R_F2 | R3 | MIN | tia_amp | charge amplifier | int_amp | bias | R4 | switch and RSW | R_OUT | M2 | reference |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 107 | 79 | 72 | 44 | 39 | 37 | 36 | 26 | 24 | 22 | 21 | 18 | 16 | 10 |
 
 signoff/pending is empty: every row of the specification is built and met.
 DVDD draws 0.62 to 1.37 nA in power-down at 70 C (ipd, CLK running), as the sequencer's

@@ -104,10 +104,10 @@ capacitors high) and ff_hot (AVDD 1.98 V, DVDD 1.62 V, 70 C, resistors and capac
 
 AVDD and DVDD 1.62 to 1.98 V, 0 to 70 C, C_det 2 pF, I_DET 1 nA, 2 pF on OUT, unless stated.
 typ is the tt corner; min and max are the least and greatest of tt, ss_cold and ff_hot. Every
-figure is from one `signoff run signoff/dogwood.toml -j 2` on the tree of commit ab215b4, the
-core with its tie-down diode D1 on SWF's gate, which ended SIGNOFF PASS. Against the run of
-commit 297d108 (and the clean-clone `.ci/run` of commit 74a8e08) only the AVDD current in
-power-down moved, by 1.6 to 2.4 pA: D1 leaks 2.0 pA at 1.8 V and 70 C (tt). In the analog benches the core is its extracted layout (capacitance
+figure is from one `signoff run signoff/dogwood.toml -j 6` on the tree of commit 2bdd911,
+which ended SIGNOFF PASS. IREF is fed by a pfet_01v8 mirror on AVDD's level (W 10 L 10, its
+diode fed by 1 uA, its gate line decoupled by 100 pF), as a chip's reference would feed it, and
+AVDD's current includes the mirror's output. In the analog benches the core is its extracted layout (capacitance
 only) and every other analog block its schematic with estimated wire loads; the sequencer is
 its synthesised netlist of kit cells as transistors. The model's rows are the real-number
 model against those transistors, and the slacks are OpenSTA on the routed sequencer. The table
@@ -115,35 +115,50 @@ is printed by `tclsh scripts/datasheet_table.tcl` from that run's folders and pa
 
 | parameter | conditions | min | typ | max | unit | bench |
 |---|---|---|---|---|---|---|
-| ENC | C_det 2 pF, I_DET 1 nA | 204 | 209 | 228 | e- rms | enc |
-| Gain at OUT | 10 fC, I_DET 1 nA | 6.85 | 7.59 | 8.40 | mV/fC | pulse |
-| Peaking time | 10 fC, I_DET 1 nA | 0.855 | 1.01 | 1.19 | us | pulse |
-| OUT baseline | I_DET 1 nA | 505 | 554 | 595 | mV | pulse |
-| OUT baseline | I_DET 0.1 nA | 491 | 539 | 579 | mV | leak |
-| OUT baseline | I_DET 10 nA | 644 | 708 | 762 | mV | leak |
-| Gain shift | I_DET 0.1 to 10 nA, 10 fC | 0.27 | 0.27 | 0.418 | % | leak |
-| Gain shift | I_DET 0.1 to 30 nA, 10 fC | 0.787 | 0.964 | 1.09 | % | leak |
-| Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 0.0383 | 0.0705 | 0.115 | % FS | lin |
+| ENC | C_det 2 pF, I_DET 1 nA | 174 | 174 | 178 | e- rms | enc |
+| Gain at OUT | 10 fC, I_DET 1 nA | 6.84 | 7.58 | 8.37 | mV/fC | pulse |
+| Peaking time | 10 fC, I_DET 1 nA | 0.866 | 1.02 | 1.19 | us | pulse |
+| OUT baseline | I_DET 1 nA | 505 | 554 | 594 | mV | pulse |
+| OUT baseline | I_DET 0.1 nA | 491 | 538 | 577 | mV | leak |
+| OUT baseline | I_DET 10 nA | 644 | 707 | 761 | mV | leak |
+| Gain shift | I_DET 0.1 to 10 nA, 10 fC | 0.309 | 0.328 | 0.598 | % | leak |
+| Gain shift | I_DET 0.1 to 30 nA, 10 fC | 0.858 | 1.02 | 1.16 | % | leak |
+| Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 0.0599 | 0.0988 | 0.187 | % FS | lin |
 | Highest CSAOUT | 50 fC, I_DET 10 nA | 1.14 | 1.21 | 1.25 | V | lin |
-| Supply ripple at OUT | 10 mV, 1 MHz on AVDD, in electrons | 92.7 | 92.7 | 268 | e- | ripple |
+| CSAOUT headroom | under the top of its swing, 1 to 50 fC, 0.1 to 10 nA | 129 | 354 | 607 | mV | lin |
+| Supply ripple at OUT | 10 mV, 1 MHz on AVDD, in electrons | 64.0 | 78.2 | 91.8 | e- | ripple |
+| Gain error under ripple | 10 fC, 10 mV, 1 MHz on AVDD | 0.00256 | 0.00256 | 0.00281 | % | ripple |
 | Reset switch opens | after power-down release, 1 MHz CLK | 15.5 | 15.5 | 15.5 | us | wake |
 | READY rises | after power-down release, 1 MHz CLK | 59.5 | 59.5 | 59.5 | us | wake |
-| Gain error after wake-up | 10 fC, 60 us after release | 0.242 | 0.313 | 0.41 | % | wake |
-| Baseline error after wake-up | from 60 us after release | 0.0347 | 0.041 | 0.041 | mV | wake |
-| Start-up | supply ramps to OUT within 2 mV | 37.5 | 38.4 | 39.1 | us | startup |
-| AVDD current, active | I_DET 1 nA |  | 475 |  | uA | iact |
-| AVDD current, power-down | 70 C, I_DET 1 nA | 0.21 | 0.356 | 0.693 | nA | ipd |
+| Gain error after wake-up | 10 fC, 60 us after release | 0.29 | 0.379 | 0.505 | % | wake |
+| Baseline error after wake-up | from 60 us after release | 0.0499 | 0.0599 | 0.0599 | mV | wake |
+| Fold gate line FG after wake-up | 15.5 us after release, against always on | -0.078 | -0.0558 | -0.0251 | mV | wake |
+| Fold gate line FG after wake-up | 60 us after release, against always on | -0.0727 | -0.0727 | -0.0421 | mV | wake |
+| Sink gate line VBNF after wake-up | 60 us after release, against always on | 0.179 | 0.233 | 0.233 | mV | wake |
+| Start-up | supply ramps to OUT within 2 mV | 37.6 | 38.3 | 39.0 | us | startup |
+| AVDD current, active | I_DET 1 nA, reference output included |  | 449 |  | uA | iact |
+| AVDD current, active | IREF 5 % high |  | 478 |  | uA | iact |
+| IREF from the bench's reference | PMOS mirror, 1 uA into its diode |  | 0.988 |  | uA | iact |
+| AVDD current, power-down | 70 C, I_DET 1 nA | 0.193 | 0.331 | 0.657 | nA | ipd |
 | DVDD current, power-down | 70 C, CLK running | 0.621 | 0.621 | 1.37 | nA | ipd |
-| Phase margin, charge amplifier | SWF open | 94.5 | 104 | 114 | deg | stab |
-| Phase margin, charge amplifier | SWF closed | 85.9 | 99.9 | 112 | deg | stab |
-| Phase margin, shaper |  | 69.2 | 76.0 | 79.7 | deg | stab |
-| Phase margin, integrator | 2 pF load | 110 | 117 | 124 | deg | stab |
-| Model against transistors | peak for 10 fC, I_DET 1 nA | 0.0351 | 0.049 | 0.14 | % | model |
-| Model's gain at OUT | 10 fC, I_DET 1 nA | 6.86 | 7.60 | 8.40 | mV/fC | model |
+| IREF current, power-down | 70 C, pin open | 0.00329 | 0.00443 | 0.00621 | nA | ipd |
+| Highest pin under AVDD | IREF, IN, OUT in power-down, 70 C | 0 | 0 | 0.001 | mV | ipd |
+| Phase margin, charge amplifier | SWF open | 106 | 117 | 128 | deg | stab |
+| Phase margin, charge amplifier | SWF closed | 98.2 | 113 | 123 | deg | stab |
+| Phase margin, shaper |  | 65.9 | 72.0 | 76.6 | deg | stab |
+| Phase margin, integrator | 2 pF load | 111 | 117 | 124 | deg | stab |
+| Model against transistors | peak for 10 fC, I_DET 1 nA | 0.0457 | 0.185 | 0.214 | % | model |
+| Model's gain at OUT | 10 fC, I_DET 1 nA | 6.84 | 7.57 | 8.35 | mV/fC | model |
 | Sequencer setup slack | slow Liberty corner, 10 ns, 5 % derate |  | 2.89 |  | ns | flow |
 | Sequencer hold slack | slow Liberty corner, 5 % derate |  | 0.627 |  | ns | flow |
 | Sequencer setup slack | fast Liberty corner, 10 ns, 5 % derate |  | 4.17 |  | ns | flow |
 | Sequencer hold slack | fast Liberty corner, 5 % derate |  | 0.157 |  | ns | flow |
+
+In power-down the highest pin is IREF: opened, it is pulled to AVDD by the chip's reference,
+whose output then carries 3 to 6 pA; no pin rises above AVDD. The CSAOUT headroom is the
+least room, over the lin bench's 24 pulses, between CSAOUT and V(FX) less the fold cascode
+MPC's saturation voltage. INL at ff_hot and 1 nA is 0.19 % FS, against 0.12 % FS before the
+bias filters; the cause is not traced.
 
 The noise is a small-signal estimate from `.noise`: ngspice's devices are silent in a transient,
 and the reset's non-stationary noise that grows with the signal charge is not in it (the model
@@ -170,8 +185,8 @@ is largest (stretch row: 1.09 % at ff_hot).
 ![Wake-up at tt](curve_wake.png)
 
 The curves are written by `make curves` (scripts/curves.tcl) from `signoff sim` runs on the
-tree of commit 297d108, before the tie-down diode D1 on SWF's gate; build/curves/curves.md
-lists each run and its figures.
+circuits and benches of commit 2bdd911, the same as the table's; build/curves/curves.md lists
+each run and its figures.
 
 ## Noise
 
@@ -180,22 +195,37 @@ ENC at 1 us peaking, from `.noise` at OUT with the core extracted, in e- rms, by
 
 | share | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| charge amplifier (csa_amp) | 100 | 89.1 | 121 |
-| detector shot noise, 2qI | 97.3 | 107 | 87.8 |
-| bias | 75.6 | 62.2 | 98.7 |
-| reset device M1 | 73.6 | 78.6 | 69.9 |
-| R_F2 | 71.4 | 71.7 | 72.7 |
-| input device MIN | 45.4 | 38.9 | 55.7 |
-| R3 | 43.8 | 44.4 | 44.0 |
-| shaper's op-amp | 41.0 | 36.9 | 47.7 |
-| integrator's op-amp | 28.4 | 26.1 | 32.2 |
+| detector shot noise, 2qI | 97.1 | 107 | 87.8 |
+| reset device M1 | 73.5 | 78.5 | 69.8 |
+| R_F2 | 71.5 | 71.7 | 72.9 |
+| input device MIN | 45.3 | 39.0 | 55.0 |
+| R3 | 43.8 | 44.4 | 44.2 |
+| shaper's op-amp | 41.2 | 37.3 | 47.7 |
+| charge amplifier (csa_amp), its bias filters included | 39.5 | 35.5 | 49.1 |
+| integrator's op-amp | 28.6 | 26.4 | 32.4 |
+| bias | 25.6 | 23.7 | 29.5 |
 | R4 | 21.3 | 21.5 | 21.4 |
-| SWF and RSW | 20.6 | 21.5 | 19.8 |
+| SWF and RSW | 20.4 | 21.4 | 19.5 |
 | R_OUT | 18.1 | 18.4 | 18.1 |
-| compensation M2 | 15.2 | 16.2 | 14.5 |
+| compensation M2 | 15.2 | 16.2 | 14.6 |
+| the bench's reference (PMOS mirror) | 9.13 | 9.64 | 9.28 |
 
-The charge amplifier's own devices, its bias lines and the detector's shot noise are the largest
-shares. M1 carries the leakage, so its share grows with I_DET as the detector's does.
+The detector's shot noise and the reset are the largest shares; the bias filters hold the
+reference's and the bias chain's share under 30 e-. M1 carries the leakage, so its share grows
+with I_DET as the detector's does.
+
+M1 carries exactly I_DET, yet the kit's pfet noise model gives it 0.79 of the detector's share
+in amplitude, where the continuous-reset theory (De Geronimo and O'Connor, "A CMOS detector
+leakage current self-adaptable continuous reset system", section 2.4.1, Eq. 8) expects about
+0.96 for a device in saturation in weak inversion. With M1's and M2's shares scaled so
+that M1 carries 0.96 of the detector's, ENC would be (an estimate, `tclsh
+scripts/datasheet_table.tcl build/signoff/dogwood shot`, meas::enc_full_shot, from the same
+run):
+
+| ENC (e- rms) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| from .noise | 174 | 178 | 176 |
+| M1 and M2 at full shot noise (estimate) | 183 | 190 | 182 |
 
 ![ENC against detector capacitance](curve_enc_cdet.png)
 
@@ -203,10 +233,11 @@ shares. M1 carries the leakage, so its share grows with I_DET as the detector's 
 
 | I_DET (nA) | 0.1 | 0.3 | 1 | 3 | 10 | 30 |
 |---|---|---|---|---|---|---|
-| ENC at tt (e- rms) | 174 | 182 | 209 | 271 | 414 | 646 |
+| ENC at tt (e- rms) | 129 | 140 | 174 | 245 | 397 | 635 |
 
 The ENC row holds at 1 nA. At 10 nA the shot noise of the leakage, carried once by the
-detector and once by M1, sets the ENC above 400 e-.
+detector and once by M1, sets the ENC near 400 e- (397 at tt, 427 at ss_cold). ENC rises to
+201 / 199 / 215 e- at 5 pF (tt / ss_cold / ff_hot).
 
 ## Real-number model
 
@@ -218,8 +249,8 @@ the closed-loop rise of each amplifier, the shaper's and integrator's poles and 
 pole, OUT's baseline against I_DET, the wake-up with the switch held by the sequencer's own
 RTL, an AVDD ripple coefficient and seeded noise sized from the `.noise` density. Its
 parameters come from block runs at the same corner (the command bench `model`,
-scripts/model.tcl). Against the transistors at the same corner it reads the 10 fC peak 0.035
-to 0.14 % off (row model_agree, at most 3 %; table above).
+scripts/model.tcl). Against the transistors at the same corner it reads the 10 fC peak 0.046
+to 0.21 % off (row model_agree, at most 3 %; table above).
 
 From the model at tt (`make model-noise`, `make model-sweep`; `notes/model.md` and
 `notes/model_sweep.md` give the runs): ENC 217 e- at 1 nA against 209 e- from `.noise`, 160

@@ -1,5 +1,28 @@
 # The model's sweep: gain and INL from 1 to 50 fC at 0.1 to 30 nA
 
+## Run with the filtered bias (commit 2bdd911's circuits)
+
+`make model-sweep` on the circuits and benches of commit 2bdd911 (the bias filters, IBCSA at
+20 uA, the core's tie-down diode, IREF from the benches' PMOS mirror), the same commands as
+below:
+
+| I_DET (nA) | pulses | lowest gain (mV/fC) | highest gain (mV/fC) | gain at 10 fC (mV/fC) | slope (mV/fC) | INL (% FS) | INL on the lin bench's charges (% FS) |
+|---|---|---|---|---|---|---|---|
+| 0.1 | 50 | 7.5798 | 7.5916 | 7.5899 | 7.5796 | 0.027 | 0.025 |
+| 1 | 50 | 7.5652 | 7.5712 | 7.5691 | 7.5645 | 0.009 | 0.006 |
+| 3 | 50 | 7.5638 | 7.5688 | 7.5638 | 7.5682 | 0.022 | 0.018 |
+| 10 | 50 | 7.5715 | 7.5876 | 7.5739 | 7.5877 | 0.038 | 0.034 |
+| 30 | 50 | 7.6105 | 7.6253 | 7.6140 | 7.6260 | 0.029 | 0.022 |
+
+Failed pulses: none. Against the transistors at tt (`make curves`, build/curves/curves.md, the
+same circuits): gain for 10 fC against 1 nA's +0.328 / +0.218 / +1.025 % at 0.1 / 10 / 30 nA
+(model +0.275 / +0.063 / +0.593 %); INL 0.079 / 0.096 / 0.099 % FS at 0.1 / 1 / 10 nA (model
+0.025 / 0.006 / 0.034 %). As before, the model holds the gain shift within a factor of about
+2 and is no stand-in for the lin bench at 1 and 10 nA. The sections below are the record of
+commit e8d1df5's circuits.
+
+## Run of commit e8d1df5
+
 From the model (`model/dogwood_fe.sv`, Icarus) with parameters from the extracted core's block
 runs at tt: `make model-sweep` on commit e8d1df5's tree, which runs
 `signoff sim signoff/dogwood.toml model --corner tt --out build/sim_model_tt` and then
