@@ -1,12 +1,4 @@
-# Magic's antenna check on every drawn cell: the GDS that layout/NAME.tcl
-# writes (build/layout/NAME.gds, made first by make layout) is read back,
-# extracted and checked against the kit's antenna rules, which signoff runs
-# on no analog layout. Prints violations_NAME = N for each cell and
-# violations = N in all.
-# Run from the project's root: tclsh scripts/antenna.tcl   (or make antenna)
-# It works in $SIGNOFF_DIR when signoff runs it, else in build/antenna. A
-# failed make or Magic run, a missing GDS or an unread report ends it
-# non-zero, with no figure printed.
+# Magic's antenna check of every drawn cell's GDS: tclsh scripts/antenna.tcl
 
 namespace eval antenna {}
 

@@ -1,5 +1,4 @@
 # Tests of scripts/antenna.tcl, the reader of Magic's antennacheck log.
-# Run from anywhere: tclsh tests/test_antenna.tcl   (or make test-meas)
 package require tcltest
 namespace import ::tcltest::*
 
