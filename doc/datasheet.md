@@ -252,13 +252,13 @@ parameters come from block runs at the same corner (the command bench `model`,
 scripts/model.tcl). Against the transistors at the same corner it reads the 10 fC peak 0.046
 to 0.21 % off (row model_agree, at most 3 %; table above).
 
-From the model at tt (`make model-noise`, `make model-sweep`; `notes/model.md` and
-`notes/model_sweep.md` give the runs): ENC 217 e- at 1 nA against 209 e- from `.noise`, 160
-against 174 e- at 0.1 nA and 400 against 415 e- at 10 nA; ENC at 50 fC is 1.20 times ENC at
-1 fC, the reset's non-stationary share ("continuous reset system", section 2.4.2). The model's
-gain shift from 0.1 to 10 nA is 0.22 % (transistors 0.27 %), but its INL is 1.7 to 12 times lower
-than the transistors', because the large-signal swing of CSAOUT during a pulse is not in it:
-the model is no substitute for the lin bench.
+From the model at tt (`make model-noise`, `make model-sweep` on the circuits of commit 2bdd911;
+`notes/model.md` and `notes/model_sweep.md` give the runs): ENC 183 e- at 1 nA against 174 e-
+from `.noise`, 116 against 129 e- at 0.1 nA and 385 against 398 e- at 10 nA; ENC at 50 fC is
+1.25 times ENC at 1 fC, the reset's non-stationary share ("continuous reset system", section
+2.4.2). The model's gain shift from 0.1 to 10 nA is 0.28 % (transistors 0.33 %), but its INL
+is 3 to 16 times lower than the transistors', because the large-signal swing of CSAOUT during
+a pulse is not in it: the model is no substitute for the lin bench.
 
 ## Layout
 

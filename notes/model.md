@@ -165,6 +165,25 @@ section 2.4.2), and the rest (amplifiers, M2, R_F2; 29.9 fA/rtHz at tt), which s
 Before commit 2b7087d the detector's share was in the fixed rest, so that it did not grow with
 the leakage.
 
+## The model's noise with the filtered bias (commit 2bdd911's circuits)
+
+`make model-noise` on the circuits and benches of commit 2bdd911 (the bias filters, IBCSA at
+20 uA, IREF from the benches' PMOS mirror), the same commands and seeds as the run below
+(11.5 min with the model sweep before it, two runs at once):
+
+| I_DET (nA) | charge (fC) | ENC, model (e-) | ENC of the noisy peak, model (e-) | .noise ENC, transistors (e-) | model / .noise |
+|---|---|---|---|---|---|
+| 1 | 0 | 182.7 | - | 173.7 | 1.052 |
+| 0.1 | 0 | 115.5 | - | 129.3 | 0.894 |
+| 10 | 0 | 385.4 | - | 397.9 | 0.969 |
+| 1 | 1 | 173.7 | 173.7 | - | - |
+| 1 | 10 | 175.2 | 175.2 | - | - |
+| 1 | 50 | 216.7 | 216.8 | - | - |
+
+ENC under 50 fC is 1.248 times ENC under 1 fC at 1 nA; each ENC from 300 samples carries a
+standard error of about 4.1 %. The model lies within 11 % of the transistors' .noise ENC (at
+0.1 nA, 2.6 standard errors low). The section below is the record of commit e8d1df5's circuits.
+
 ## The model's noise, measured from its own runs
 
 `make model-noise` on commit e8d1df5's tree: the model bench at tt, then
