@@ -248,7 +248,7 @@ proc post::ripple {} {
         error "ripple_pulse.dat has [llength $pts] rows against [llength $ts] in ripple.dat"
     }
     set difference [lmap a [meas::column $p v(out)] b [meas::column $t v(out)] {expr {$a - $b}}]
-    set t1 [meas::edge $pts [meas::column $p v(mark)] rise [expr {$start}]]
+    set t1 [meas::edge $pts [meas::column $p v(mark)] rise $start]
     lassign [meas::pulse_peak $pts $difference $t1 5e-6] rippled
     volts_per_electron $rippled $q
     meas::say gain_rippled_mv_fc [expr {$rippled * 1e3 / $q}]

@@ -6,17 +6,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/scripts/antenna.tcl
 set cases $root/tests/cases
 
-proc slurp {path} {
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
-
 # the log of the core before its tie-down diode, changed as a case needs
 proc violation_log {args} {
     global cases
-    string map $args [slurp $cases/antenna_violation.log]
+    string map $args [antenna::slurp $cases/antenna_violation.log]
 }
 
 # COUNTS
@@ -78,7 +71,7 @@ test fail-9 {a violation that left no feedback fails} -body {
 
 test fail-10 {feedback from a check that printed nothing fails} -body {
     set text [string map {"antenna: feedback = 0" "antenna: feedback = 2"} \
-        [slurp $cases/antenna_clean.log]]
+        [antenna::slurp $cases/antenna_clean.log]]
     antenna::count $text fe_core
 } -returnCodes error -result {0 violations printed but 2 feedback areas: was debug on?}
 
