@@ -18,7 +18,7 @@ XRST CFRST rstsrc driver
 VMARK mark 0 DC 0 AC 1 PULSE(0 1 3u 1n 1n 9n)
 XH IN IREF AVDD mark harness idet={idet} q={q} cdet={cdet}
 
-XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST dogwood_afe
+XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST AVDDOK dogwood_afe
 COUT OUT 0 2p
 
 .control

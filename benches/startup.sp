@@ -29,7 +29,7 @@ XHR INR IREFR AVDDR mark harness idet=1n q=0
 XDUT IN OUT AVDD 0 DVDD 0 IREF PD CLK RST_N READY dogwood_fe
 COUT OUT 0 2p
 CREADY READY 0 10f
-XREF INR OUTR AVDDR 0 DVDDR 0 IREFR PDR CFRSTR dogwood_afe
+XREF INR OUTR AVDDR 0 DVDDR 0 IREFR PDR CFRSTR AVDDOKR dogwood_afe
 COUTR OUTR 0 2p
 
 .save v(OUT) v(OUTR) v(READY)

@@ -27,7 +27,7 @@ XHR INR IREFR AVDD mark harness idet=1n q=10f
 XDUT IN OUT AVDD 0 DVDD 0 IREF PD CLK RST_N READY dogwood_fe
 COUT OUT 0 2p
 CREADY READY 0 10f
-XREF INR OUTR AVDD 0 DVDD 0 IREFR PDR CFRSTR dogwood_afe
+XREF INR OUTR AVDD 0 DVDD 0 IREFR PDR CFRSTR AVDDOKR dogwood_afe
 COUTR OUTR 0 2p
 
 .save v(OUT) v(OUTR) v(mark) v(PD) v(READY) v(xdut.cfrst) v(xdut.xafe.cfrst_a)

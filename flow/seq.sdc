@@ -20,12 +20,12 @@ set_timing_derate -late  1.05 -net_delay
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# PD and RST_N reset every register asynchronously. Their release is
+# PD, RST_N and avdd_ok reset every register asynchronously. Their release is
 # asynchronous to CLK: the two-flop synchroniser takes it, and every other
 # register's next state equals its reset state until sync2 rises. The reset
 # keeps a bound of one period to every register; its removal (hold) check
 # against CLK is cut, as no clock phase can be required of the release.
-set async_inputs [get_ports {pd rst_n}]
+set async_inputs [get_ports {pd rst_n avdd_ok}]
 set_input_delay 0.0 -clock clk $async_inputs
 set_max_delay $period -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs

@@ -14,9 +14,35 @@ module dogwood_fe #(
   output logic READY   // high 60 cycles after release
 );
   logic cfrst;         // reset switch across C_F held closed while high
+  logic avdd_ok = 1'b0; // AVDD's power-on flag (cell avdd_por), on DVDD
+
+  // AVDD's power-on flag: it rises T_POR_NS after AVDD passes AVDD_ON and
+  // falls at once when AVDD drops below it; while low it resets the sequencer.
+  // AVDD up by 1 ns counts as settled, as in the decks' operating point.
+  // The schematic's timer runs 10 to 25 us over the corners
+  // (benches/startup_avdd_late.sp); the model takes one value.
+  localparam real AVDD_ON  = 1.0;      // V
+  localparam real T_POR_NS = 15000.0;  // ns
+  wire avdd_up = (AVDD > AVDD_ON);
+  integer por_epoch = 0;
+  initial begin
+    #1 avdd_ok = avdd_up;
+    forever begin
+      @(avdd_up);
+      por_epoch = por_epoch + 1;
+      if (!avdd_up) avdd_ok = 1'b0;
+      else fork
+        begin : timer
+          integer epoch;
+          epoch = por_epoch;
+          #(T_POR_NS) if (avdd_up && epoch == por_epoch) avdd_ok = 1'b1;
+        end
+      join_none
+    end
+  end
 
   // the sequencer's own RTL
-  seq u_seq (.clk(CLK), .rst_n(RST_N), .pd(PD), .cfrst(cfrst), .ready(READY));
+  seq u_seq (.clk(CLK), .rst_n(RST_N), .pd(PD), .avdd_ok(avdd_ok), .cfrst(cfrst), .ready(READY));
 
   localparam real K_B = 1.380649e-23;
   localparam real Q_E = 1.602176634e-19;

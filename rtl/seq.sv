@@ -1,8 +1,12 @@
 // Wake-up sequencer: holds the feedback reset, then flags ready and stops its clock.
+// avdd_ok comes from the analog bias (AVDD level): low while AVDD is absent, in
+// power-down and until the bias carries current. Like PD and RST_N it resets
+// the sequencer, so the hold runs from the last of the three releases.
 module seq (
   input  logic clk,
   input  logic rst_n,
   input  logic pd,
+  input  logic avdd_ok,
   output logic cfrst,
   output logic ready
 );
@@ -18,7 +22,7 @@ module seq (
   logic [5:0] count;
   logic       run, gclk, set_n;
 
-  assign arst_n = rst_n & ~pd;
+  assign arst_n = rst_n & ~pd & avdd_ok;
 
   // CLOCK GATE
   // Shut in reset and after READY, so that CLK then reaches only two gate inputs.

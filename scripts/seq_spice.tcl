@@ -13,7 +13,7 @@ if {$argc == 2} {
 }
 
 # subcircuit ports, in this order
-set ports  {CLK RST_N PD CFRST READY DVDD DVSS}
+set ports  {CLK RST_N PD AVDD_OK CFRST READY DVDD DVSS}
 set supply {VPWR DVDD VPB DVDD VGND DVSS VNB DVSS}
 
 proc die {msg} {
@@ -75,7 +75,7 @@ if {![regexp {module\s+seq\s*\(([^)]*)\)\s*;(.*?)\mendmodule} $v -> vports body]
     die "no module seq in $vin"
 }
 set vports [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $vports]
-if {[llength $vports] != 5} { die "module seq has ports {$vports}, expected 5" }
+if {[llength $vports] != [llength $ports] - 2} { die "module seq has ports {$vports}, expected [expr {[llength $ports] - 2}]" }
 
 # alias map for assign statements
 set alias [dict create]

@@ -1,10 +1,13 @@
 * dogwood-drain front end: the analog channel and the macro with its sequencer.
 * Leaf cells come from their xschem netlists; shaper and integ from spice/.
 
-.subckt dogwood_afe IN OUT AVDD AVSS DVDD DVSS IREF PD CFRST
+.subckt dogwood_afe IN OUT AVDD AVSS DVDD DVSS IREF PD CFRST AVDDOK
 * CONTROL LEVELS
 xlspd PD pd_a pdb_a DVDD DVSS AVDD AVSS lvlshift
 xlsrst CFRST cfrst_a cfrstb_a DVDD DVSS AVDD AVSS lvlshift
+
+* AVDD POWER-ON FLAG, into DVDD for the sequencer
+xpor AVDDOK AVDD AVSS DVDD DVSS avdd_por
 
 * BIAS
 xbias IREF vinrep vgg ibcsa ibtia ibint pd_a pdb_a AVDD AVSS bias
@@ -25,7 +28,10 @@ CWCTL cfrst_a AVSS 20f
 .ends dogwood_afe
 
 .subckt dogwood_fe IN OUT AVDD AVSS DVDD DVSS IREF PD CLK RST_N READY
-xseq CLK RST_N PD cfrst READY DVDD DVSS seq
-xafe IN OUT AVDD AVSS DVDD DVSS IREF PD cfrst dogwood_afe
+* AVDD's power-on flag resets the sequencer until AVDD has been up for its
+* timer, so the hold starts again whenever AVDD arrives late.
+xseq CLK RST_N PD avddok cfrst READY DVDD DVSS seq
+xafe IN OUT AVDD AVSS DVDD DVSS IREF PD cfrst avddok dogwood_afe
 CWCFRST cfrst DVSS 10f
+CWAVDDOK avddok DVSS 20f
 .ends dogwood_fe

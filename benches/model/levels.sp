@@ -21,7 +21,7 @@ XRST CFRST rstsrc driver
 VMARK mark 0 0
 XH IN IREF AVDD mark harness idet={idet} q=0
 
-XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST dogwood_afe
+XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST AVDDOK dogwood_afe
 COUT OUT 0 2p
 
 .control
