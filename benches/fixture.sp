@@ -21,21 +21,25 @@ BSHOT IN 0 I = V(shot)*sqrt(2*1.602176634e-19*idet/(4*1.380649e-23*(temper+273.1
 * its diode fed by an ideal sink and its gate line decoupled to AVDD. The diode
 * stands on a copy of AVDD (ripple and ramps too), so that AVDD's source meters
 * the output device alone, as the macro's own share of the chip's reference.
-* VMET meters what reaches the pin: v.xh.xiref.vmet in a deck with a harness XH.
-.subckt reference IREF AVDD params: iref=1u
+* VMET meters what reaches the pin: v.xh.xiref.vmet in a deck with a harness XH;
+* VMD meters the diode. ton = 0: the sink is on from the operating point;
+* ton > 0: it switches on at ton, and the gate line charges from AVDD (a
+* reference starting from rest).
+.subckt reference IREF AVDD params: iref=1u ton=0
 ECOPY sup 0 AVDD 0 1
-XMD gate gate sup sup sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
+VMD gate dd 0
+XMD dd gate sup sup sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
 VMET out IREF 0
 XMO out gate AVDD AVDD sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
 CDEC gate AVDD 100p
-ISINK gate 0 {iref}
+ISINK gate 0 PWL(0 {ton > 0 ? 0 : iref} {ton + 1n} {ton > 0 ? 0 : iref} {ton + 2n} {iref})
 .ends
 
 * HARNESS
 * What every channel deck puts around the macro: the chip's reference into
 * IREF and the detector on IN.
-.subckt harness IN IREF AVDD MARK params: idet=1n q=10f cdet=2p iref=1u
-XIREF IREF AVDD reference iref={iref}
+.subckt harness IN IREF AVDD MARK params: idet=1n q=10f cdet=2p iref=1u ton=0
+XIREF IREF AVDD reference iref={iref} ton={ton}
 XDET IN MARK detector idet={idet} q={q} cdet={cdet}
 .ends
 

@@ -435,3 +435,206 @@ specification, the plan and that page only, with hand estimates.
      - SWF closes in power-down and the leakage flows from AVSS; ipd prints the lowest of
        IREF, IN and OUT (vpin_min_mv, IN about -0.9 mV at ff_hot).
      - ``ipd``
+
+Power-up with the quiet bias
+----------------------------
+
+X are the cases of a review of the quiet bias (its changed schematics, benches and notes, with
+scratch decks at tt). The bypasses of the bias filters open when CFRST falls, which the
+sequencer timed by its count alone. Figures are from ``signoff sim signoff/dogwood.toml
+startup_avdd_late startup_ref_rest -j 6`` on the tree that carries the change (core extracted,
+other blocks from their schematics), unless a row names a scratch run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - The reference starts from rest (its 1 uA sink on at 1 us, 100 pF gate line) with PD low
+       from the start: IBCSA is 1.1 V off when the bypasses open; OUT is within 2 mV only from
+       285 us.
+     - medium
+     - A rule of use in the datasheet's power-up section: IREF within 1 % before PD or RST_N
+       is released. Row startup_ref_rest: PD released at 170 us, once the reference's diode is
+       within 1 % (0.37 to 0.58 % off at the release); OUT settles 17.3 to 19.2 us after it.
+       The rule broken is a record (``notes/powerup.md``).
+     - ``startup_ref_rest``, row startup_ref_rest
+   * - X2
+     - DVDD up, the count done, PD low, then AVDD in 10 us: the bypasses are open from the
+       start and OUT is within 2 mV only 171 us after the ramp's end.
+     - high
+     - AVDD's power-on flag (cell avdd_por) resets the sequencer until AVDD has been up for
+       its timer, so the hold runs again from AVDD's arrival. OUT settles 23.6 to 33.0 us after
+       the ramp's end; the flag rises 5.8 to 13.7 us after it. Fault avdd_ok_strapped (the
+       sequencer's input tied to DVDD).
+     - ``startup_avdd_late``, row startup_avdd_late
+   * - X3
+     - Ten 50 fC hits leave the filtered lines a few mV off for 100 us; INL at ff_hot rose
+       from 0.12 to 0.19 % FS and gain shift from 0.42 to 0.60 % with the filters, cause not
+       traced.
+     - low
+     - Traced at ff_hot with each filter's bypass held closed in a scratch copy: FG's filter
+       alone accounts for it (INL 0.187 -> 0.122 % FS, gain shift 0.598 -> 0.463 %); the
+       cascode and sink filters move neither. FG's filter is the one the noise needs, so every
+       filter stays (``notes/powerup.md``).
+     - ``lin``, ``leak`` (scratch copies)
+
+F is the reading of the first plan, a flag on the bias current (a copy of the reference
+diode against a weak pull-up). Its scratch run put the flag 2.9 to 3.1 us after a power-down
+release, and it was replaced before it was built; the cases that bear on the plan as built
+are answered in G.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The unpowered, uncharged flag reads "ok": as AVDD ramps, the inverter follows AVDD
+       before the sense node does.
+     - high
+     - The flag as built starts "not ok": its timer node FLK sits on a capacitor to AVSS and
+       the Schmitt trigger holds OKA low until FLK has charged.
+     - ``startup_avdd_late`` (flag_us)
+   * - F2
+     - The flag's output floats with AVDD absent.
+     - high
+     - A DVDD keeper holds OKA low while AVDD is absent; it turns off once OKA is driven high.
+     - ``startup_avdd_late`` (DVDD first)
+   * - F3
+     - An analog flag on the sequencer's asynchronous reset: slow edges and runts.
+     - high
+     - A Schmitt trigger on FLK; the release passes the sequencer's two-flop synchroniser as
+       PD and RST_N do (``rtl/seq.sv``, ``flow/seq.sdc``).
+     - ``seq``, row seq_bench
+   * - F4
+     - The flag means a fraction of the bias current, not a working channel; slow ramps.
+     - medium
+     - See G1.
+     - G1
+   * - F5
+     - The flag comes after a power-down release and moves the hold.
+     - medium
+     - Confirmed by a scratch run (2.9 to 3.1 us, ``notes/failures.md``); the flag as built does
+       not depend on PD and is high through power-down with AVDD steady.
+     - ``wake``, row wake_swf_open
+   * - F6
+     - DVDD-level highs holding AVDD pfets off in power-down at ff_hot (AVDD 1.98, DVDD 1.62).
+     - medium
+     - The level shifters take PD and CFRST on nfet gates only (cross-coupled, ``lvlshift``);
+       AVDD current in power-down stays at the ipd row's figure.
+     - ``ipd``, row ipd
+   * - F7
+     - AVDD first: the level shifters' outputs are undefined with DVDD absent.
+     - medium
+     - They are full latches whose capacitors set their outputs high at AVDD's power-up
+       (power-down, reset closed); a record with AVDD first (``notes/powerup.md``).
+     - record
+   * - F8
+     - The benches do not prove READY honest, nor slow ramps, dips or AVDD first.
+     - medium
+     - See G1, G2, G5, G6.
+     - G
+   * - F9
+     - The planted fault tests only a wire.
+     - medium
+     - See G9.
+     - G9
+   * - F10
+     - Dropping the cascode filters argued from noise alone.
+     - low
+     - No filter is dropped (X3).
+     - X3
+   * - F11
+     - The flag's current in power-down and at its transitions.
+     - low
+     - The flag as built draws 11 to 56 pA from AVDD once its timer has run (the cell alone,
+       five corners); ipd includes it.
+     - ``ipd``
+
+G is the reading of the plan as built (``notes/plan_changes.md``, "Power-up"). One reviewer
+read it with the specification only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - A slow AVDD ramp: the timer's node follows AVDD, so the flag rises below the operating
+       range and the bypasses may open on a rising AVDD.
+     - high
+     - Open as a limit of the flag, held by a rule of use. The cell alone: on a 100 us ramp the
+       flag rises at AVDD 1.58 to 1.64 V, on a 1 ms ramp at 1.09 to 1.29 V (five corners and
+       temperatures). The datasheet asks for AVDD from 0 to 1.62 V within 100 us, or PD or
+       RST_N held until AVDD is in range; a record of the channel on a 1 ms ramp is in
+       ``notes/powerup.md``. A level detector is not built.
+     - record
+   * - G2
+     - Dips and brown-outs: a dip to 1.0 or 1.2 V leaves the flag high; a dip to 0.5 V drops
+       it but skips the timer.
+     - high
+     - Open as a limit, held by a rule of use: AVDD below 1.62 V is outside the operating
+       range, and the chip asserts PD or RST_N through any such excursion. The cell alone:
+       dips to 1.0 V (20 us) and 1.2 V (200 us) leave OK high; to 0.5 V (20 us) OK falls and
+       rises again at once; to 0 V for 1 ms the timer runs again (7.1 to 12.5 us).
+     - record
+   * - G3
+     - The DVDD keeper against the AVDD inverter at AVDD 1.62, DVDD 1.98.
+     - medium
+     - Confirmed for the first sizing (OKA 0.68 V against a trip of 0.82 V); keeper L 8
+       gives 1.50 V at ss, 0 C and 1.53 V at ss, 70 C (``notes/failures.md``).
+     - ``startup_avdd_late`` at ss_cold
+   * - G4
+     - The timer's spread over corners and temperatures.
+     - medium
+     - The cell alone after a 10 us ramp: 5.2 us (ff, 0 C, 1.98 V) to 13.7 us (ss, 0 C,
+       1.62 V); 13.4 us at ss, 70 C. With the hold, OUT settles at most 33.0 us after the ramp.
+     - ``startup_avdd_late``
+   * - G5
+     - startup_avdd_late's reference is on from the operating point; with DVDD first the
+       datasheet's IREF rule is broken by construction; READY is not checked.
+     - high
+     - The rule reads: IREF within 1 % before the last of PD's release, RST_N's release and
+       the flag's rise (at least 5 us after AVDD reaches 1.62 V); the harness's reference
+       follows AVDD's ramp from its operating point, as a reference on the chip's own supply
+       would. The row is the one the case asks for (2 mV baseline).
+     - ``startup_avdd_late``, ``startup_ref_rest``
+   * - G6
+     - AVDD first, or DVDD returning while AVDD is steady: the sequencer's flops start
+       arbitrary.
+     - high
+     - A rule of use: RST_N low while DVDD ramps (the chip's reset). The level shifters'
+       power-up state holds the analog part in power-down meanwhile; a record in
+       ``notes/powerup.md``.
+     - record
+   * - G7
+     - Runts on the asynchronous reset.
+     - low
+     - The Schmitt trigger on FLK gives one edge on a ramp; the release is synchronised.
+       No runt bench on the transistors.
+     - ``seq``
+   * - G8
+     - Power-down current with the flag.
+     - low
+     - ipd runs with the flag in the macro at 70 C, from its operating point.
+     - ``ipd``, row ipd
+   * - G9
+     - The planted fault tests only a wire; nothing plants a slip inside the flag.
+     - medium
+     - The fault ties the sequencer's input to DVDD, as a flag left out would; it is caught at
+       every corner by startup_avdd_late. No fault inside the flag is planted.
+     - fault avdd_ok_strapped

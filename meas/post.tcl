@@ -290,14 +290,36 @@ proc post::wake {} {
     meas::say swf_open_us [expr {([meas::edge $ts [meas::column $t v(xdut.xafe.cfrst_a)] fall] - $release) * 1e6}]
 }
 
+# Start-up benches (startup, startup_avdd_late, startup_ref_rest): OUT's
+# settling from from_us (the supplies' start, AVDD's ramp end or PD's release)
+# to within tolerance_mv of the always-on channel's end level. A bench whose
+# reference starts from rest also names reference_within_pct: its diode's
+# current over the 0.5 us before the release must be that close to its end
+# value, or the run does not test the rule of use and fails.
 proc post::startup {} {
+    variable params
     set t [table startup.dat]
     set ts [meas::column $t time]
     set end [lindex $ts end]
+    set from [expr {[param from_us] * 1e-6}]
+    if {[dict exists $params reference_within_pct]} {
+        set id [meas::column $t idiode]
+        set at_release [meas::mean_between $ts $id [expr {$from - 0.5e-6}] $from]
+        set final [meas::mean_between $ts $id [expr {$end - 20e-6}] $end]
+        set err [expr {abs($at_release / $final - 1.0) * 100.0}]
+        meas::say reference_err_pct $err
+        if {$err > [param reference_within_pct]} {
+            error [format "the reference is %.3g %% off its end value at the release, more than %s %%" $err [param reference_within_pct]]
+        }
+    }
     set settled [meas::mean_between $ts [meas::column $t v(outr)] [expr {$end - 20e-6}] $end]
     set tol [expr {[param tolerance_mv] * 1e-3}]
-    meas::say settle_us [expr {[meas::settle_time $ts [meas::column $t v(out)] $settled $tol 0.0] * 1e6}]
-    meas::say ready_us [expr {[meas::edge $ts [meas::column $t v(ready)] rise] * 1e6}]
+    meas::say settle_us [expr {[meas::settle_time $ts [meas::column $t v(out)] $settled $tol $from] * 1e6}]
+    meas::say ready_us [expr {([meas::edge $ts [meas::column $t v(ready)] rise $from] - $from) * 1e6}]
+    if {[dict exists $t v(xdut.avddok)]} {
+        meas::say flag_us [expr {([meas::edge $ts [meas::column $t v(xdut.avddok)] rise] - $from) * 1e6}]
+        meas::say swf_open_us [expr {([meas::edge $ts [meas::column $t v(xdut.xafe.cfrst_a)] fall $from] - $from) * 1e6}]
+    }
 }
 
 proc post::stab {} {

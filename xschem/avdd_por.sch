@@ -204,7 +204,7 @@ C {devices/lab_pin.sym} 360 800 0 1 {name=lond sig_type=std_logic lab=AVSS}
 T {AVDD-level flag OKA} 60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 800 0 0 {name=MKP
 W=0.42
-L=2
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -219,7 +219,7 @@ C {devices/lab_pin.sym} 660 770 0 1 {name=lkpa sig_type=std_logic lab=OKA}
 C {devices/lab_pin.sym} 620 800 0 0 {name=lkpb sig_type=std_logic lab=OKB}
 C {devices/lab_pin.sym} 660 830 0 1 {name=lkpc sig_type=std_logic lab=DVSS}
 C {devices/lab_pin.sym} 660 800 0 1 {name=lkpd sig_type=std_logic lab=DVSS}
-T {keeper on DVDD: holds OKA low while AVDD is absent;\nMOP overrides it, then it turns off (no static current)} 660 840 0 0 0.2 0.2 {}
+T {keeper on DVDD, L 8 so that MOP wins by a wide margin at\nAVDD 1.62 with DVDD 1.98: holds OKA low while AVDD is absent;\nMOP overrides it, then it turns off (no static current)} 660 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 800 0 0 {name=MIP
 W=1
 L=0.35

@@ -208,3 +208,22 @@ Each entry is a failure met in simulation, its cause and the fix.
   the ungated CLK net (nine clkbuf cells, two sinks), which would toggle at 1 MHz in
   power-down and after READY and draw 245 to 447 nA from DVDD. Fix: the tree is built on gclk
   alone (`CTS_ARGS ... -clk_nets gclk`); the routed netlist draws 2.14 nA at ff_hot, 70 C.
+
+## Power-up
+
+- **The filtered bias lines started from a dead bias when AVDD came after DVDD.** The
+  sequencer timed the bypasses' opening by its count alone; with DVDD up, the count done and
+  PD low, a late AVDD found the bypasses open and OUT settled through the filters' 160 us
+  (171 us after a 10 us ramp, scratch run at tt). Fix: AVDD's power-on flag (cell avdd_por)
+  resets the sequencer until AVDD has been up for its timer; own row startup_avdd_late.
+- **A first flag that sensed the bias current rose 3 us after a power-down release.** It
+  compared a copy of the reference diode (gate on NG) with a weak pull-up; NG charges from
+  the pin's 1 uA alone after the release, so the flag, and with it the hold, would have come
+  three clock cycles late at every corner (scratch run of the channel, 2.92 to 3.08 us), past
+  the own row wake_swf_open (15 to 17 us); its unpowered state also read as "ok". Fix: a
+  flag that does not depend on PD, a timer on AVDD alone (avdd_por).
+- **The flag's DVDD keeper could hold OKA under the DVDD inverter's trip.** With the keeper
+  at W 0.42 L 2 and its gate at DVDD 1.98 V, the AVDD inverter (AVDD 1.62 V, ss, 0 C) held OKA
+  at 0.68 V against a trip of 0.82 V (operating point of the two devices alone). Fix: keeper
+  L 8; OKA then sits at 1.50 V in that fight (1.53 V at ss, 70 C), and the keeper turns off as
+  soon as the inverter after it flips.

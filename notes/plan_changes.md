@@ -101,3 +101,27 @@ only while CLK is low. A release within a gate delay of a rising CLK edge can le
 or metastable and give a short first gclk pulse. Only sync1 then has a D input that differs
 from its output, and the synchroniser's second stage absorbs it as it would a late release.
 The sequencer is 32 cells. DVDD current in power-down at 70 C falls to 1.4 nA at ff_hot.
+
+## Power-up
+Reviewed by reading before it was built (doc/design_review.rst, F1 to F11 on a first plan,
+G1 to G9 on this one).
+- A new leaf cell, avdd_por (xschem/avdd_por.sch), AVDD's power-on flag. Eight pfet_01v8
+  W 0.5 L 20 in series, gates at AVSS, charge FLK from AVDD (40 to 120 nA over the corners)
+  into an nfet_01v8 gate (W 10 L 10, about 0.85 pF) to AVSS, so FLK starts at AVSS as AVDD
+  ramps. A pfet (W 1 L 0.5, gate and drain on AVDD) discharges FLK into a falling AVDD. A
+  six-transistor Schmitt trigger on FLK and an inverter make OKA (AVDD level). On DVDD, a
+  keeper (nfet W 0.42 L 8) holds OKA low while AVDD is absent, and an inverter and a buffer
+  make OK. Once FLK is at AVDD nothing flows: 11 to 56 pA from AVDD (the cell alone).
+- The sequencer gains an input avdd_ok = OK, which resets it like PD and RST_N; the release
+  passes the same two-flop synchroniser. CFRST stays high (reset switch and bypasses closed)
+  and READY low while AVDD is absent and for the timer after it arrives; the hold and READY
+  run from the last of the three releases. With AVDD steady the flag is high throughout, and a
+  power-down release is timed as before.
+- Supply orders: together (startup), DVDD first (own row startup_avdd_late), AVDD first (a
+  record; the level shifters' power-up state holds the analog part in power-down until DVDD
+  and the chip's reset come).
+- Rules of use in the datasheet: IREF within 1 % before the release (own row
+  startup_ref_rest), AVDD from 0 to 1.62 V within 100 us, RST_N low while DVDD ramps, PD or
+  RST_N asserted through any AVDD excursion below 1.62 V.
+- The filters' kicks were traced (notes/powerup.md): FG's filter is the cause of the INL and
+  gain-shift rise at ff_hot, and it is the one the noise needs; no filter changes.
