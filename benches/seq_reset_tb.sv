@@ -3,11 +3,11 @@ module seq_reset_tb;
 
   localparam real HALF = 500.0;
 
-  logic pd, clk, rst_n;
+  logic pd, clk, rst_n, avdd_ok;
   logic clock_on;
   wire  cfrst, ready;
 
-  seq dut (.clk(clk), .rst_n(rst_n), .pd(pd), .cfrst(cfrst), .ready(ready));
+  seq dut (.clk(clk), .rst_n(rst_n), .pd(pd), .avdd_ok(avdd_ok), .cfrst(cfrst), .ready(ready));
 
   int samples = 0;
   int unknown = 0;
@@ -43,14 +43,15 @@ module seq_reset_tb;
   end
 
   // POWER-UP CASE
-  // +reset=pd or +reset=rst_n picks the reset held from time 0, +clock=low, high or
-  // running the clock's state; the flops start wherever the netlist leaves them.
+  // +reset=pd, +reset=rst_n or +reset=avdd_ok picks the reset held from time 0,
+  // +clock=low, high or running the clock's state; the flops start wherever the
+  // netlist leaves them. The second reset is RST_N after PD, PD after the others.
   string reset_pin, clock_state;
 
   initial begin
     if (!$value$plusargs("reset=%s", reset_pin)) reset_pin = "pd";
     if (!$value$plusargs("clock=%s", clock_state)) clock_state = "low";
-    if (!(reset_pin == "pd" || reset_pin == "rst_n") ||
+    if (!(reset_pin == "pd" || reset_pin == "rst_n" || reset_pin == "avdd_ok") ||
         !(clock_state == "low" || clock_state == "high" || clock_state == "running")) begin
       $display("seq_reset_tb: bad case reset=%s clock=%s", reset_pin, clock_state);
       $finish;
@@ -61,6 +62,7 @@ module seq_reset_tb;
     clock_on = (clock_state == "running");
     pd = (reset_pin == "pd");
     rst_n = (reset_pin != "rst_n");
+    avdd_ok = (reset_pin != "avdd_ok");
 
     // held in reset from power-up
     #(10.0);
@@ -72,6 +74,7 @@ module seq_reset_tb;
     // released: the count runs to READY and the clock stops
     pd = 1'b0;
     rst_n = 1'b1;
+    avdd_ok = 1'b1;
     sample_over(70_000.0, 140, "counting");
     sample_over(10_000.0, 20, "after READY");
     if (cfrst !== 1'b0 || ready !== 1'b1) begin

@@ -10,9 +10,15 @@ module seq_tb;
 `else
   localparam real SETTLE    = 2.0;  // ns allowed for an output to follow
 `endif
+  // AVDD and its power-on flag, as the model states them
+  localparam real AVDD_LEVEL = 1.8;       // V, from time 0
+  localparam real AVDD_ON    = 1.0;       // V, the flag's threshold
+  localparam real AVDD_LOW   = 0.95;      // V, just below it
+  localparam real AVDD_SAG   = 1.1;       // V, low but above it
+  localparam real T_POR      = 15_000.0;  // ns from AVDD's return to the flag's rise
 
   real  in_current = 0.0;
-  real  avdd = 1.8;
+  real  avdd = AVDD_LEVEL;
   wire  real out_voltage;
   logic pd, clk, rst_n;
   logic clock_on;
@@ -45,10 +51,34 @@ module seq_tb;
     end
   end
 
+  // THE AVDD FLAG AS EXPECTED
+  // Up at 1 ns with AVDD at its level from time 0; low at once when AVDD drops
+  // below AVDD_ON; up T_POR after AVDD last came back above it. AVDD is set
+  // only through set_avdd.
+  logic flag = 1'b0;
+  int   avdd_returns = 0;
+  initial #(1.0) flag = (avdd > AVDD_ON);
+
+  // one timer a return; it sets the flag only if AVDD has not left since
+  task automatic flag_timer(input int n);
+    #(T_POR) if (avdd > AVDD_ON && avdd_returns == n) flag = 1'b1;
+  endtask
+
+  task automatic set_avdd(input real v);
+    if (v <= AVDD_ON) flag = 1'b0;
+    if (v > AVDD_ON && avdd <= AVDD_ON) begin
+      avdd_returns++;
+      fork
+        flag_timer(avdd_returns);
+      join_none
+    end
+    avdd = v;
+  endtask
+
   // EDGES SINCE RELEASE
-  // Edge 1 is the first rising CLK edge after PD falls or RST_N rises, whichever
-  // comes last.
-  assign in_reset = (pd !== 1'b0) || (rst_n !== 1'b1);
+  // Edge 1 is the first rising CLK edge after PD falls, RST_N rises or the AVDD
+  // flag rises, whichever comes last.
+  assign in_reset = (pd !== 1'b0) || (rst_n !== 1'b1) || (flag !== 1'b1);
 
   always @(posedge in_reset) edges = 0;
   always @(posedge clk) begin
@@ -117,7 +147,8 @@ module seq_tb;
     int start_falls, start_rises;
     start_falls = cfrst_falls;
     start_rises = ready_rises;
-    check(pd === 1'b0 && rst_n === 1'b1 && edges == 0, {"count not started from release ", where});
+    check(pd === 1'b0 && rst_n === 1'b1 && dut.avdd_ok === 1'b1 && edges == 0,
+          {"count not started from release ", where});
     wait (edges == HOLD_EDGE - 1);
     #(HALF / 2);
     check(dut.cfrst === 1'b1 && ready === 1'b0, {"early change before edge 16 ", where});
@@ -153,17 +184,31 @@ module seq_tb;
   // reset asserted, then nothing moves while it stays asserted, clock running or
   // not, and no gated clock edge reaches the flops
   task automatic expect_held(input real duration, input string where);
-    int start_falls, start_rises, start_gclk;
+    int start_falls, start_rises, start_gclk, start_flops;
     start_falls = cfrst_falls;
     start_rises = ready_rises;
     start_gclk = gclk_edges;
+    start_flops = flop_changes;
     #(duration);
     check(dut.cfrst === 1'b1 && ready === 1'b0, {"outputs left reset while held ", where});
     check(cfrst_falls == start_falls && ready_rises == start_rises,
           {"outputs moved while held ", where});
-    if (in_reset)
+    if (in_reset) begin
       check(gclk_edges == start_gclk,
             $sformatf("%0d gated clock edges in reset %s", gclk_edges - start_gclk, where));
+      check(flop_changes == start_flops,
+            $sformatf("%0d flop changes in reset %s", flop_changes - start_flops, where));
+    end
+  endtask
+
+  // AVDD back above AVDD_ON: the flag keeps the sequencer in reset for T_POR,
+  // with nothing moving, then rises; the count starts from its rise
+  task automatic avdd_back(input string where);
+    set_avdd(AVDD_LEVEL);
+    expect_held(T_POR - 10.0, {"during the AVDD flag's timer ", where});
+    check(dut.avdd_ok === 1'b0, {"AVDD flag up before its timer ran out ", where});
+    #(20.0);
+    check(dut.avdd_ok === 1'b1 && flag === 1'b1, {"AVDD flag not up T_POR after AVDD came back ", where});
   endtask
 
   // SEQUENCES
@@ -174,6 +219,7 @@ module seq_tb;
     rst_n = 1'b1;
     #(SETTLE);
     check(dut.cfrst === 1'b1 && ready === 1'b0, "outputs not in reset at power-up with PD, no clock");
+    check(dut.avdd_ok === 1'b1, "AVDD flag not up at 1 ns with AVDD at its level from time 0");
     expect_held(20_000.0, "PD, no clock");
 
     // the clock starts; PD is still high
@@ -318,6 +364,151 @@ module seq_tb;
     after_rise(200.0);
     rst_n = 1'b1;
     expect_count("RST_N released after PD");
+
+    // AVDD gone after READY, clock high; back in the clock-low half, so the
+    // flag rises there too (T_POR is a whole number of periods)
+    after_rise(300.0);
+    set_avdd(0.0);
+    expect_reset("AVDD gone after READY, clock high");
+    check(dut.avdd_ok === 1'b0, "AVDD flag not low at once with AVDD gone");
+    expect_held(10_000.0, "AVDD gone");
+    after_rise(750.0);
+    avdd_back("AVDD back in the clock-low half");
+    expect_count("AVDD back in the clock-low half");
+    expect_stopped(20, "AVDD back in the clock-low half");
+
+    // AVDD just below AVDD_ON after READY, clock low; back in the clock-high half
+    after_rise(600.0);
+    set_avdd(AVDD_LOW);
+    expect_reset("AVDD below AVDD_ON after READY, clock low");
+    check(dut.avdd_ok === 1'b0, "AVDD flag not low at once below AVDD_ON");
+    expect_held(5_000.0, "AVDD below AVDD_ON");
+    after_rise(200.0);
+    avdd_back("AVDD back in the clock-high half");
+    expect_count("AVDD back in the clock-high half");
+
+    // AVDD low during the count: before CFRST falls, clock high, then between
+    // CFRST and READY, clock low
+    after_rise(400.0);
+    pd = 1'b1;
+    expect_reset("PD after READY, before AVDD during the count");
+    after_rise(600.0);
+    pd = 1'b0;
+    wait_edges(10);
+    #(250.0);
+    set_avdd(AVDD_LOW);
+    expect_reset("AVDD low at edge 10, clock high");
+    expect_held(3_000.0, "AVDD low from edge 10");
+    after_rise(350.0);
+    avdd_back("after AVDD low at edge 10");
+    wait_edges(35);
+    #(750.0);
+    check(dut.cfrst === 1'b0, "CFRST not 0 at edge 35");
+    set_avdd(0.0);
+    expect_reset("AVDD gone at edge 35, clock low");
+    expect_held(3_000.0, "AVDD gone from edge 35");
+    after_rise(650.0);
+    avdd_back("after AVDD gone at edge 35");
+    expect_count("AVDD back after a mid-count drop");
+
+    // a 10 ns AVDD dip mid-count resets it all, and the count starts again
+    // from the flag's rise T_POR after the dip
+    after_rise(100.0);
+    pd = 1'b1;
+    expect_reset("PD before an AVDD dip");
+    after_rise(550.0);
+    pd = 1'b0;
+    wait_edges(40);
+    #(300.0);
+    check(dut.cfrst === 1'b0, "CFRST not 0 at edge 40");
+    set_avdd(AVDD_LOW);
+    expect_reset("10 ns AVDD dip at edge 40");
+    #(10.0 - SETTLE);
+    avdd_back("after a 10 ns AVDD dip");
+    expect_count("after a 10 ns AVDD dip");
+
+    // a dip while the flag's timer runs starts the timer again from the dip's end
+    after_rise(250.0);
+    set_avdd(AVDD_LOW);
+    expect_reset("AVDD low after READY, before a dip in the timer");
+    expect_held(2_000.0, "AVDD low before a dip in the timer");
+    after_rise(700.0);
+    set_avdd(AVDD_LEVEL);
+    expect_held(7_000.0, "first 7 us of the flag's timer");
+    set_avdd(AVDD_LOW);
+    expect_held(1_000.0, "1 us AVDD dip in the flag's timer");
+    avdd_back("after a 1 us AVDD dip in the flag's timer");
+    expect_count("after a 1 us AVDD dip in the flag's timer");
+
+    // AVDD gone with the clock stopped high after READY; the flag rises with
+    // the clock stopped, and the count starts on the first edge once it runs
+    after_rise(100.0);
+    clock_on = 1'b0;
+    #(1_000.0);
+    check(clk === 1'b1, "clock did not stop high before AVDD");
+    set_avdd(0.0);
+    expect_reset("AVDD gone, clock stopped high");
+    expect_held(5_000.0, "AVDD gone, clock stopped high");
+    avdd_back("AVDD back, clock stopped high");
+    expect_held(5_000.0, "AVDD flag up, clock stopped high");
+    check(edges == 0, "edges counted with the clock stopped after the AVDD flag rose");
+    clock_on = 1'b1;
+    expect_count("AVDD flag up with the clock stopped high");
+
+    // AVDD and PD overlap; the count starts when the last of them lets go.
+    // The flag rises while PD is still high:
+    after_rise(300.0);
+    pd = 1'b1;
+    expect_reset("PD before AVDD");
+    after_rise(600.0);
+    set_avdd(0.0);
+    expect_held(3_000.0, "PD and AVDD gone");
+    after_rise(400.0);
+    avdd_back("AVDD back while PD is high");
+    expect_held(5_000.0, "PD still high after the AVDD flag rose");
+    after_rise(200.0);
+    pd = 1'b0;
+    expect_count("PD released after the AVDD flag");
+    // PD falls while the flag's timer runs:
+    after_rise(300.0);
+    set_avdd(AVDD_LOW);
+    expect_reset("AVDD below AVDD_ON before PD");
+    after_rise(600.0);
+    pd = 1'b1;
+    after_rise(800.0);
+    set_avdd(AVDD_LEVEL);
+    expect_held(5_000.0, "PD high in the AVDD flag's timer");
+    pd = 1'b0;
+    expect_held(T_POR - 5_000.0 - 10.0, "PD released in the AVDD flag's timer");
+    check(dut.avdd_ok === 1'b0, "AVDD flag up before its timer ran out, PD released in it");
+    #(20.0);
+    check(dut.avdd_ok === 1'b1, "AVDD flag not up T_POR after AVDD came back, PD released in it");
+    expect_count("AVDD flag up after PD released");
+
+    // AVDD sagging to AVDD_SAG, above AVDD_ON, neither resets the count nor
+    // moves anything after READY
+    after_rise(600.0);
+    pd = 1'b1;
+    expect_reset("PD before an AVDD sag");
+    after_rise(200.0);
+    pd = 1'b0;
+    fork
+      expect_count("AVDD sagging above AVDD_ON at edge 20");
+      begin
+        wait_edges(20);
+        #(300.0);
+        set_avdd(AVDD_SAG);
+        wait_edges(5);
+        #(300.0);
+        check(dut.avdd_ok === 1'b1, "AVDD flag fell with AVDD above AVDD_ON, during the count");
+        set_avdd(AVDD_LEVEL);
+      end
+    join
+    after_rise(700.0);
+    set_avdd(AVDD_SAG);
+    expect_stopped(10, "AVDD sagging above AVDD_ON after READY");
+    check(dut.avdd_ok === 1'b1, "AVDD flag fell with AVDD above AVDD_ON, after READY");
+    set_avdd(AVDD_LEVEL);
     expect_stopped(100, "at the end");
 
     $display("checks = %0d", checks);
@@ -328,7 +519,7 @@ module seq_tb;
 
   // guard against a sequence that hangs
   initial begin
-    #(2_000_000.0);
+    #(4_000_000.0);
     $display("seq_tb: timed out");
     $display("failures = %0d", failures + 1);
     $finish;

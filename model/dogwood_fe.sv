@@ -14,29 +14,38 @@ module dogwood_fe #(
   output logic READY   // high 60 cycles after release
 );
   logic cfrst;         // reset switch across C_F held closed while high
-  logic avdd_ok = 1'b0; // AVDD's power-on flag (cell avdd_por), on DVDD
+  logic avdd_ok;        // AVDD's power-on flag (cell avdd_por), on DVDD
 
   // AVDD's power-on flag: it rises T_POR_NS after AVDD passes AVDD_ON and
   // falls at once when AVDD drops below it; while low it resets the sequencer.
   // AVDD up by 1 ns counts as settled, as in the decks' operating point.
+  // The flag starts low by an assignment at time 0, after every process has
+  // started, not by a declaration's initial value: that value takes effect
+  // before any process waits, so the sequencer's flops would never see their
+  // reset fall and would keep X.
   // The schematic's timer runs 10 to 25 us over the corners
   // (benches/startup_avdd_late.sp); the model takes one value.
   localparam real AVDD_ON  = 1.0;      // V
   localparam real T_POR_NS = 15000.0;  // ns
   wire avdd_up = (AVDD > AVDD_ON);
   integer por_epoch = 0;
+
+  // One timer a rise of AVDD, holding its own epoch (a task's argument: a
+  // variable in a forked block would be one for all timers, and a timer
+  // started before a dip would then raise the flag early).
+  task automatic por_timer(input integer epoch);
+    #(T_POR_NS) if (avdd_up && epoch == por_epoch) avdd_ok = 1'b1;
+  endtask
+
   initial begin
+    avdd_ok <= 1'b0;
     #1 avdd_ok = avdd_up;
     forever begin
       @(avdd_up);
       por_epoch = por_epoch + 1;
       if (!avdd_up) avdd_ok = 1'b0;
       else fork
-        begin : timer
-          integer epoch;
-          epoch = por_epoch;
-          #(T_POR_NS) if (avdd_up && epoch == por_epoch) avdd_ok = 1'b1;
-        end
+        por_timer(por_epoch);
       join_none
     end
   end

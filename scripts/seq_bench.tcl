@@ -88,7 +88,7 @@ proc seqbench::main {argv} {
         if {[catch {read_counts $out {checks failures} "seq_tb: done"} counts]} {
             die "$log: $counts"
         }
-        if {[dict get $counts checks] < 200} {
+        if {[dict get $counts checks] < 500} {
             die "$log: only [dict get $counts checks] checks made"
         }
         incr failures [dict get $counts failures]
@@ -98,7 +98,7 @@ proc seqbench::main {argv} {
     # RESET TEST, EVERY POWER-UP CASE ON BOTH NETLISTS
     set unknown 0
     foreach netlist {rtl gates} {
-        foreach reset {pd rst_n} {
+        foreach reset {pd rst_n avdd_ok} {
             foreach clock {low high running} {
                 set log $dir/reset_${netlist}_${reset}_$clock.log
                 set out [run $log vvp -n $dir/reset_$netlist.vvp +reset=$reset +clock=$clock]
