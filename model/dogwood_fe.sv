@@ -23,8 +23,10 @@ module dogwood_fe #(
   // started, not by a declaration's initial value: that value takes effect
   // before any process waits, so the sequencer's flops would never see their
   // reset fall and would keep X.
-  // The schematic's timer runs 10 to 25 us over the corners
-  // (benches/startup_avdd_late.sp); the model takes one value.
+  // The schematic's flag rises 5.2 to 13.7 us after the end of a 10 us ramp of
+  // AVDD (12.8 us after AVDD passes 1.0 V at tt; benches/startup_avdd_late.sp
+  // and the cell alone, notes/powerup.md); the model takes 15 us, a whole
+  // number of clock periods, near the long end.
   localparam real AVDD_ON  = 1.0;      // V
   localparam real T_POR_NS = 15000.0;  // ns
   wire avdd_up = (AVDD > AVDD_ON);

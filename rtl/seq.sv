@@ -1,7 +1,8 @@
 // Wake-up sequencer: holds the feedback reset, then flags ready and stops its clock.
-// avdd_ok comes from the analog bias (AVDD level): low while AVDD is absent, in
-// power-down and until the bias carries current. Like PD and RST_N it resets
-// the sequencer, so the hold runs from the last of the three releases.
+// avdd_ok is AVDD's power-on flag (cell avdd_por, brought to DVDD): low while
+// AVDD is absent and for a timer of some 5 to 14 us after it arrives. Like PD
+// and RST_N it resets the sequencer, so the hold runs from the last of the
+// three releases.
 module seq (
   input  logic clk,
   input  logic rst_n,
