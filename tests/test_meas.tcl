@@ -359,6 +359,52 @@ test post-5 {a dead OUT fails the ripple bench} -body {
 
 file delete -force $ripple_dir $dead_dir
 
+# Start-up run folders (tests/cases/startup_run.tcl).
+source $cases/startup_run.tcl
+proc figures_of {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        lassign [split $line =] name value
+        dict set figures [string trim $name] [string trim $value]
+    }
+    return $figures
+}
+set rest_dir [file join [::tcltest::temporaryDirectory] run_rest_[pid]]
+set slow_dir [file join [::tcltest::temporaryDirectory] run_rest_slow_[pid]]
+set late_dir [file join [::tcltest::temporaryDirectory] run_late_[pid]]
+set nopar_dir [file join [::tcltest::temporaryDirectory] run_late_nopar_[pid]]
+write_startup_run $rest_dir rest
+write_startup_run $slow_dir rest 60e-6
+write_startup_run $late_dir late
+write_startup_run $nopar_dir late
+set f [open $nopar_dir/run.par w]; puts $f "tolerance_mv 2"; close $f
+
+test post-6 {start-up settles from the release, the reference checked at it} -body {
+    set figures [figures_of [run_post startup $rest_dir]]
+    # 0.5 * exp(-169 / 30) of 1 uA at the release, against its end value
+    set err [expr {0.5 * exp(-168.75 / 30.0) / (1.0 - 0.5 * exp(-299.0 / 30.0)) * 100}]
+    list [near [dict get $figures settle_us] 32.0 0.001] \
+         [near [dict get $figures ready_us] 59.75 0.001] \
+         [near [dict get $figures reference_err_pct] $err 0.05]
+} -result {1 1 1}
+
+test post-7 {a reference still 3 % off at the release fails the bench} -body {
+    run_post startup $slow_dir
+} -returnCodes error -match glob -result {*the reference is * off its end value at the release*}
+
+test post-8 {AVDD late: settling, the flag and the switch from the ramp's end} -body {
+    set figures [figures_of [run_post startup $late_dir]]
+    list [near [dict get $figures settle_us] 32.0 0.001] \
+         [near [dict get $figures flag_us] 8.25 0.001] \
+         [near [dict get $figures swf_open_us] 23.75 0.001]
+} -result {1 1 1}
+
+test post-9 {a start-up run with no start time fails} -body {
+    run_post startup $nopar_dir
+} -returnCodes error -match glob -result {*run.par has no from_us*}
+
+file delete -force $rest_dir $slow_dir $late_dir $nopar_dir
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

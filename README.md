@@ -19,7 +19,8 @@ switch) is drawn in Magic and simulated extracted.
        |    VGG      |          M2: 24 x M1, drain SHIN          tia_amp (opamp)  int_amp      C_OUT
       MIN (nfet lvt)-+ csa_amp (folded cascode)                  +: VINREP        +: VINREP
  IREF, PD, CFRST --> lvlshift, bias (mirrors, VINREP, VGG, power-down) --> every block
- CLK, RST_N, PD --> seq (sky130_fd_sc_hd cells on DVDD) --> CFRST, READY
+ AVDD --> avdd_por (timer, Schmitt trigger; keeper and buffer on DVDD) --> avdd_ok
+ CLK, RST_N, PD, avdd_ok --> seq (sky130_fd_sc_hd cells on DVDD) --> CFRST, READY
 ```
 
 The macro's pins, their levels and what they do are in the datasheet's pin table.
@@ -133,7 +134,7 @@ cell (scripts/antenna.tcl, the bench antenna), which signoff does not run on an 
 
 | path | contents |
 |---|---|
-| xschem/ | leaf cells: fe_core, csa_amp, opamp (tia_amp), int_amp, bias, lvlshift |
+| xschem/ | leaf cells: fe_core, csa_amp, opamp (tia_amp), int_amp, bias, lvlshift, avdd_por |
 | layout/ | the core's Magic script |
 | spice/ | shaper, integ and the top levels dogwood_afe and dogwood_fe |
 | rtl/ | the sequencer in SystemVerilog |

@@ -16,7 +16,8 @@ and a defined wake-up, sequenced by a small logic block on its own supply.
        |    VGG      |          M2: 24 x M1, drain SHIN          tia_amp (opamp)  int_amp      C_OUT
       MIN (nfet lvt)-+ csa_amp (folded cascode)                  +: VINREP        +: VINREP
  IREF, PD, CFRST --> lvlshift, bias (mirrors, VINREP, VGG, power-down) --> every block
- CLK, RST_N, PD --> seq (sky130_fd_sc_hd cells on DVDD) --> CFRST, READY
+ AVDD --> avdd_por (timer, Schmitt trigger; keeper and buffer on DVDD) --> avdd_ok
+ CLK, RST_N, PD, avdd_ok --> seq (sky130_fd_sc_hd cells on DVDD) --> CFRST, READY
 ```
 
 A folded-cascode charge amplifier with an NMOS input device (MIN) integrates the signal on
@@ -69,6 +70,41 @@ wake-up rows from 60 us after the release. After READY, and all through power-do
 sequencer's clock gate is shut, so no logic toggles in the signal band and CLK reaches only
 two gate inputs.
 
+### Power-up
+
+AVDD and DVDD are independent supplies and may come in any order. AVDD's power-on flag
+(avdd_por: a timer of eight long pfets charging a 0.85 pF gate from AVDD, a Schmitt trigger,
+and a keeper and buffer on DVDD) resets the sequencer while AVDD is absent and for its timer
+after AVDD arrives, so the 16-cycle hold (reset switch and the bias filters' bypasses closed)
+and READY run from the last of PD's release, RST_N's release and the flag's rise. Once the
+timer has run the flag draws 11 to 56 pA from AVDD (the cell alone at five corners and
+temperatures, `notes/powerup.md`); with AVDD steady it stays high, and a power-down release is
+timed as before.
+
+| supply order | what happens | figure | run |
+|---|---|---|---|
+| AVDD and DVDD together, ramps of 10 us, RST_N released at 20 us | hold from RST_N's release | OUT within 2 mV of its settled value SU_ALL us from the ramps' start | startup |
+| DVDD first; RST_N released at 20 us, PD low; AVDD 0 V until 40 us, ramp of 10 us | the flag rises 5.8 to 13.7 us after AVDD's ramp ends, the hold runs again from it | OUT within 2 mV 23.6 to 33.0 us after the ramp's end | startup_avdd_late |
+| AVDD first; DVDD 0 V until 40 us, ramp of 10 us; RST_N held low to 60 us | the level shifters start in power-down (their latches' power-up state) until DVDD and the chip's reset come | AVDD current with DVDD absent 10.9 nA; OUT within 2 mV 18.2 us after RST_N's release (tt) | record, `notes/powerup.md` |
+
+Rules of use, for the chip:
+- **IREF within 1 % before the release.** The macro cannot know its reference's final value.
+  IREF must be within 1 % of its value before the last of PD's release, RST_N's release and
+  the flag's rise (which comes at least 5 us after AVDD's ramp ends). With the bench's
+  reference starting from rest (its 1 uA charging a 100 pF gate line, within 1 % from 159 to
+  165 us) and PD released at 170 us, OUT is within 2 mV 17.3 to 19.2 us after the release
+  (startup_ref_rest). With the rule broken (PD low from the start) OUT is within 2 mV only
+  286.5 us after the supplies' start (record, tt).
+- **AVDD from 0 to 1.62 V within 100 us.** The flag's timer follows a slow ramp: on a 100 us
+  ramp the flag rises at AVDD 1.58 to 1.64 V, on a 1 ms ramp at 1.09 to 1.29 V, before the
+  channel is in its operating range (the cell alone). On a slower ramp the chip holds PD or
+  RST_N until AVDD is in range. RAMP1M_TEXT
+- **PD or RST_N through any AVDD excursion below 1.62 V.** The flag sees only a drop to near
+  0 V: a dip to 1.0 V for 20 us or to 1.2 V for 200 us leaves it high, one to 0.5 V drops it
+  but it rises again at once (the cell alone).
+- **RST_N low while DVDD ramps.** The sequencer's flops start arbitrary on DVDD's power-up; the
+  chip's reset defines them.
+
 ## Pins
 
 | pin | direction | level | function |
@@ -76,12 +112,12 @@ two gate inputs.
 | IN | in | 0.49 to 0.58 V | detector anode; electrons arrive, I_DET 0.1 to 10 nA is drawn out |
 | OUT | out | 0.48 to 1.35 V | shaped pulse, positive for electrons, on a baseline that rises with I_DET (`notes/mismatch.md`); driven through 10.9 kohm, the figures hold with a 2 pF load |
 | AVDD, AVSS | supply | 1.62 to 1.98 V | analog supply; AVSS is the substrate |
-| DVDD, DVSS | supply | 1.62 to 1.98 V | sequencer supply, independent of AVDD |
-| IREF | in | 0.91 to 1.17 V | 1 uA +-5 % sourced into the pin by the chip's reference on AVDD, which needs 0.45 V of compliance at 1.62 V (pulse bench, `iref_pin_v`); the pin is open in power-down |
+| DVDD, DVSS | supply | 1.62 to 1.98 V | sequencer supply, independent of AVDD; either may come first (Power-up) |
+| IREF | in | 0.91 to 1.17 V | 1 uA +-5 % sourced into the pin by the chip's reference on AVDD, which needs 0.45 V of compliance at 1.62 V (pulse bench, `iref_pin_v`); the pin is open in power-down; it must be within 1 % of its value before the release (Power-up) |
 | PD | in | DVDD | power-down, high = down, asynchronous, works with no clock |
 | CLK | in | DVDD | 1 MHz clock for the sequencer |
 | RST_N | in | DVDD | reset, low = reset, asynchronous |
-| READY | out | DVDD | rises 60 CLK cycles after power-down release |
+| READY | out | DVDD | rises 60 CLK cycles after the last of PD's release, RST_N's release and AVDD's power-on flag |
 
 ## Operating conditions
 
@@ -89,6 +125,7 @@ two gate inputs.
 |---|---|---|---|---|
 | AVDD | 1.62 | 1.8 | 1.98 | V |
 | DVDD | 1.62 | 1.8 | 1.98 | V |
+| AVDD ramp, 0 to 1.62 V (Power-up) | | | 100 | us |
 | temperature | 0 | 27 | 70 | C |
 | detector capacitance | | 2 | | pF |
 | detector leakage I_DET | 0.1 | 1 | 10 (30) | nA |
