@@ -41,6 +41,7 @@ tran 10n 250u 0 50n
 linearize v(out) v(outr) v(ready)
 wrdata startup.dat v(out) v(outr) v(ready)
 echo "tolerance_mv 2" > run.par
+echo "covers_us 100" >> run.par
 echo "from_us 0" >> run.par
 .endc
 .end

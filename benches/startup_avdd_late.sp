@@ -1,18 +1,19 @@
-dogwood-drain startup_avdd_late: DVDD first, chip reset released at 20 us, AVDD ramps from 0 at 40 us to full at 50 us, against a channel on steady supplies
+dogwood-drain startup_avdd_late: DVDD first, chip reset released at 8 us, AVDD ramps from 0 at 25 us to full at 35 us, against a channel on steady supplies
 .include $ROOT/benches/fixture.sp
 .include $ROOT/build/seq/seq.sp
 
-* SUPPLIES: DVDD ramps in 10 us; AVDD is 0 V until 40 us, after the chip
-* reset's release, when the hold would have run out, and ramps in 10 us
-VAVDD AVDD 0 PWL(0 0 40u 0 50u {vdd})
-VDVDD DVDD 0 PWL(0 0 10u {dvdd})
+* SUPPLIES: DVDD ramps in 5 us; AVDD is 0 V until 25 us, after the hold
+* counted from the chip reset's release would have run out (23.5 us), and
+* ramps in 10 us
+VAVDD AVDD 0 PWL(0 0 25u 0 35u {vdd})
+VDVDD DVDD 0 PWL(0 0 5u {dvdd})
 
-* MACRO CONTROLS: active, chip reset released at 20 us, clock from 12 us
+* MACRO CONTROLS: active, chip reset released at 8 us, clock from 6 us
 VPD pdsrc 0 0
 XPD PD pdsrc driver
-VRSTN rstnsrc 0 PWL(0 0 20u 0 20.001u {dvdd})
+VRSTN rstnsrc 0 PWL(0 0 8u 0 8.001u {dvdd})
 XRSTN RST_N rstnsrc driver
-XCLK CLK clock level={dvdd} delay=12u
+XCLK CLK clock level={dvdd} delay=6u
 
 * REFERENCE CHANNEL ON STEADY SUPPLIES, reset switch open
 VAVDDR AVDDR 0 {vdd}
@@ -33,15 +34,18 @@ CREADY READY 0 10f
 XREF INR OUTR AVDDR 0 DVDDR 0 IREFR PDR CFRSTR AVDDOKR dogwood_afe
 COUTR OUTR 0 2p
 
-.save v(OUT) v(OUTR) v(READY) v(xdut.avddok) v(xdut.xafe.cfrst_a)
+.save v(OUT) v(OUTR) v(READY) v(xdut.avddok)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 180u 0 50n
-linearize v(out) v(outr) v(ready) v(xdut.avddok) v(xdut.xafe.cfrst_a)
-wrdata startup.dat v(out) v(outr) v(ready) v(xdut.avddok) v(xdut.xafe.cfrst_a)
+* to 110 us after the ramp's end: a settling time up to the row's 100 us is
+* read, a longer one is not settled by the record's end and fails
+tran 10n 145u 0 50n
+linearize v(out) v(outr) v(ready) v(xdut.avddok)
+wrdata startup.dat v(out) v(outr) v(ready) v(xdut.avddok)
 echo "tolerance_mv 2" > run.par
-echo "from_us 50" >> run.par
+echo "covers_us 100" >> run.par
+echo "from_us 35" >> run.par
 .endc
 .end

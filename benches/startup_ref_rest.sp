@@ -45,6 +45,7 @@ let idiode = abs(i(v.xh.xiref.vmd))
 linearize v(out) v(outr) v(ready) idiode
 wrdata startup.dat v(out) v(outr) v(ready) idiode
 echo "tolerance_mv 2" > run.par
+echo "covers_us 100" >> run.par
 echo "from_us 170" >> run.par
 echo "reference_within_pct 1" >> run.par
 .endc

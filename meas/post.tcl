@@ -292,16 +292,23 @@ proc post::wake {} {
 
 # Start-up benches (startup, startup_avdd_late, startup_ref_rest): OUT's
 # settling from from_us (the supplies' start, AVDD's ramp end or PD's release)
-# to within tolerance_mv of the always-on channel's end level. A bench whose
-# reference starts from rest also names reference_within_pct: its diode's
-# current over the 0.5 us before the release must be that close to its end
-# value, or the run does not test the rule of use and fails.
+# to within tolerance_mv of the always-on channel's end level. The record runs
+# at least covers_us past from_us; OUT still outside the band at its end gives
+# the record's length past from_us, a lower bound beyond covers_us, so that a
+# row bounded by covers_us or less fails with a figure. A bench whose reference
+# starts from rest also names reference_within_pct: its diode's current over
+# the 0.5 us before the release must be that close to its end value, or the run
+# does not test the rule of use and fails.
 proc post::startup {} {
     variable params
     set t [table startup.dat]
     set ts [meas::column $t time]
     set end [lindex $ts end]
     set from [expr {[param from_us] * 1e-6}]
+    set span_us [expr {($end - $from) * 1e6}]
+    if {$span_us < [param covers_us]} {
+        error [format "the record runs %.4g us past from_us, less than covers_us %s" $span_us [param covers_us]]
+    }
     if {[dict exists $params reference_within_pct]} {
         set id [meas::column $t idiode]
         set at_release [meas::mean_between $ts $id [expr {$from - 0.5e-6}] $from]
@@ -314,11 +321,16 @@ proc post::startup {} {
     }
     set settled [meas::mean_between $ts [meas::column $t v(outr)] [expr {$end - 20e-6}] $end]
     set tol [expr {[param tolerance_mv] * 1e-3}]
-    meas::say settle_us [expr {[meas::settle_time $ts [meas::column $t v(out)] $settled $tol $from] * 1e6}]
+    if {[catch {meas::settle_time $ts [meas::column $t v(out)] $settled $tol $from} settle]} {
+        if {![string match "not settled*" $settle]} {
+            error $settle
+        }
+        set settle [expr {$end - $from}]
+    }
+    meas::say settle_us [expr {$settle * 1e6}]
     meas::say ready_us [expr {([meas::edge $ts [meas::column $t v(ready)] rise $from] - $from) * 1e6}]
     if {[dict exists $t v(xdut.avddok)]} {
         meas::say flag_us [expr {([meas::edge $ts [meas::column $t v(xdut.avddok)] rise] - $from) * 1e6}]
-        meas::say swf_open_us [expr {([meas::edge $ts [meas::column $t v(xdut.xafe.cfrst_a)] fall $from] - $from) * 1e6}]
     }
 }
 

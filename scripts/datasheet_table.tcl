@@ -25,6 +25,10 @@ set rows {
     wake    fg_60_mv         "Fold gate line FG after wake-up" "60 us after release, against always on" "mV"  all
     wake    vbnf_60_mv       "Sink gate line VBNF after wake-up" "60 us after release, against always on" "mV" all
     startup settle_us        "Start-up"                        "supply ramps to OUT within 2 mV"      "us"     all
+    startup_avdd_late flag_us  "AVDD's power-on flag rises"    "after a 10 us AVDD ramp's end, DVDD first" "us" all
+    startup_avdd_late settle_us "Start-up, AVDD late"          "AVDD ramp's end to OUT within 2 mV"   "us"     all
+    startup_ref_rest reference_err_pct "Reference at PD's release" "from rest, against its end value"  "%"      all
+    startup_ref_rest settle_us "Start-up, reference from rest" "PD's release to OUT within 2 mV"      "us"     all
     iact    iavdd_ua         "AVDD current, active"            "I_DET 1 nA, reference output included" "uA"    tt
     iact    iavdd_hi_ua      "AVDD current, active"            "IREF 5 % high"                        "uA"     tt
     iact    iref_ua          "IREF from the bench's reference" "PMOS mirror, 1 uA into its diode"     "uA"     tt

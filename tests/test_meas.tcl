@@ -377,6 +377,10 @@ write_startup_run $rest_dir rest
 write_startup_run $slow_dir rest 60e-6
 write_startup_run $late_dir late
 write_startup_run $nopar_dir late
+set stuck_dir [file join [::tcltest::temporaryDirectory] run_stuck_[pid]]
+set short_dir [file join [::tcltest::temporaryDirectory] run_short_[pid]]
+write_startup_run $stuck_dir stuck
+write_startup_run $short_dir rest 30e-6 200
 set f [open $nopar_dir/run.par w]; puts $f "tolerance_mv 2"; close $f
 
 test post-6 {start-up settles from the release, the reference checked at it} -body {
@@ -392,18 +396,26 @@ test post-7 {a reference still 3 % off at the release fails the bench} -body {
     run_post startup $slow_dir
 } -returnCodes error -match glob -result {*the reference is * off its end value at the release*}
 
-test post-8 {AVDD late: settling, the flag and the switch from the ramp's end} -body {
+test post-8 {AVDD late: settling and the flag from the ramp's end} -body {
     set figures [figures_of [run_post startup $late_dir]]
     list [near [dict get $figures settle_us] 32.0 0.001] \
-         [near [dict get $figures flag_us] 8.25 0.001] \
-         [near [dict get $figures swf_open_us] 23.75 0.001]
-} -result {1 1 1}
+         [near [dict get $figures flag_us] 8.25 0.001]
+} -result {1 1}
+
+test post-10 {OUT unsettled at the record's end gives the record's length past the release} -body {
+    set figures [figures_of [run_post startup $stuck_dir]]
+    near [dict get $figures settle_us] 130.0 0.001
+} -result 1
+
+test post-11 {a record shorter than covers_us past the release fails} -body {
+    run_post startup $short_dir
+} -returnCodes error -match glob -result {*less than covers_us 200*}
 
 test post-9 {a start-up run with no start time fails} -body {
     run_post startup $nopar_dir
 } -returnCodes error -match glob -result {*run.par has no from_us*}
 
-file delete -force $rest_dir $slow_dir $late_dir $nopar_dir
+file delete -force $rest_dir $slow_dir $late_dir $nopar_dir $stuck_dir $short_dir
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -9,10 +9,11 @@
 # 229.75 us, 59.75 us after the release).
 # kind "late": AVDD's ramp ends at 50 us; OUT settles as above from 50 us, the
 # flag steps up between 58 and 58.5 us (8.25 us after the ramp's end) and
-# CFRST_A falls between 73.5 and 74 us (23.75 us after it); it also rose with
-# AVDD at 45 us, before the ramp's end.
+# CFRST_A falls between 73.5 and 74 us; it also rose with AVDD at 45 us.
+# kind "stuck": as "rest", but OUT stays 50 mV off to the record's end at
+# 300 us, 130 us after the release. covers_us is 100 unless given.
 
-proc write_startup_run {dir kind {tau_ref 30e-6}} {
+proc write_startup_run {dir kind {tau_ref 30e-6} {covers 100}} {
     file mkdir $dir
     # times on the 0.5 us grid by sample index, so that no step lands a sample late
     set k0 [expr {$kind eq "late" ? 100 : 340}]
@@ -27,6 +28,9 @@ proc write_startup_run {dir kind {tau_ref 30e-6}} {
     for {set i 0} {$i <= 600} {incr i} {
         set t [expr {$i * 0.5e-6}]
         set out [expr {$i < $k0 ? 0.0 : 0.6 + 0.05 * exp(-($i - $k0) * 0.05)}]
+        if {$kind eq "stuck" && $i >= $k0} {
+            set out 0.65
+        }
         set ready [expr {$i >= $k0 + 120 ? 1.8 : 0.0}]
         if {$kind eq "late"} {
             set flag [expr {$i >= 117 ? 1.8 : 0.0}]
@@ -40,6 +44,7 @@ proc write_startup_run {dir kind {tau_ref 30e-6}} {
     close $f
     set f [open $dir/run.par w]
     puts $f "tolerance_mv 2"
+    puts $f "covers_us $covers"
     puts $f "from_us [expr {$kind eq "late" ? 50 : 170}]"
     if {$kind ne "late"} {
         puts $f "reference_within_pct 1"

@@ -55,7 +55,9 @@ ff_hot (1.98 V, 70 C, R and C low) unless a corner is named.
 | phase margin, charge amplifier with SWF closed | at least 55 deg | 98 deg | ff_hot | stab |
 | phase margin, shaper | at least 55 deg | 66 deg | ff_hot | stab |
 | phase margin, integrator | at least 55 deg | 111 deg | ff_hot | stab |
-| start-up, baseline within 2 mV | at most 100 us | 39 us | ss_cold | startup |
+| start-up, baseline within 2 mV | at most 100 us | SU_ALL us | ss_cold | startup |
+| start-up, DVDD first and AVDD late, from AVDD's ramp end (own row) | at most 100 us | SU_LATE us | ss_cold | startup_avdd_late |
+| start-up, reference from rest, PD released once it is within 1 % (own row) | at most 100 us | SU_REST us | ss_cold | startup_ref_rest |
 | ENC with the chip's reference (own row, design target) | at most 200 e- | 178 e- | ss_cold | enc |
 | active current, IREF 5 % high (own row) | at most 500 uA | 478 uA | tt | iact |
 | CSAOUT headroom under the top of its swing (own row) | at least 50 mV | 129 mV | ss_cold | lin |
