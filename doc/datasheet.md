@@ -83,8 +83,8 @@ timed as before.
 
 | supply order | what happens | figure | run |
 |---|---|---|---|
-| AVDD and DVDD together, ramps of 10 us, RST_N released at 20 us | hold from RST_N's release | OUT within 2 mV of its settled value SU_ALL us from the ramps' start | startup |
-| DVDD first; RST_N released at 20 us, PD low; AVDD 0 V until 40 us, ramp of 10 us | the flag rises 5.8 to 13.7 us after AVDD's ramp ends, the hold runs again from it | OUT within 2 mV 23.6 to 33.0 us after the ramp's end | startup_avdd_late |
+| AVDD and DVDD together, ramps of 10 us, RST_N released at 20 us | hold from RST_N's release, or from the flag where it comes later (ss_cold: 23.7 us) | OUT within 2 mV of its settled value 37.6 to 43.0 us from the ramps' start (39.0 at most before the flag) | startup |
+| DVDD first; RST_N released at 8 us, PD low; AVDD 0 V until 25 us, ramp of 10 us | the flag rises 5.8 to 13.7 us after AVDD's ramp ends, the hold runs again from it | OUT within 2 mV 23.6 to 33.0 us after the ramp's end | startup_avdd_late |
 | AVDD first; DVDD 0 V until 40 us, ramp of 10 us; RST_N held low to 60 us | the level shifters start in power-down (their latches' power-up state) until DVDD and the chip's reset come | AVDD current with DVDD absent 10.9 nA; OUT within 2 mV 18.2 us after RST_N's release (tt) | record, `notes/powerup.md` |
 
 Rules of use, for the chip:
@@ -98,7 +98,9 @@ Rules of use, for the chip:
 - **AVDD from 0 to 1.62 V within 100 us.** The flag's timer follows a slow ramp: on a 100 us
   ramp the flag rises at AVDD 1.58 to 1.64 V, on a 1 ms ramp at 1.09 to 1.29 V, before the
   channel is in its operating range (the cell alone). On a slower ramp the chip holds PD or
-  RST_N until AVDD is in range. RAMP1M_TEXT
+  RST_N until AVDD is in range. At tt the channel on a 1 ms ramp (DVDD first) raised READY with AVDD at
+  1.62 V and stayed within 0.53 mV of an always-on channel from then on (record,
+  `notes/powerup.md`).
 - **PD or RST_N through any AVDD excursion below 1.62 V.** The flag sees only a drop to near
   0 V: a dip to 1.0 V for 20 us or to 1.2 V for 200 us leaves it high, one to 0.5 V drops it
   but it rises again at once (the cell alone).

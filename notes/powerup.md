@@ -37,13 +37,15 @@ the DVDD inverter's trip: keeper W 0.42 L 2 held OKA at 0.68 V against a trip of
 ## The channel
 
 `signoff sim signoff/dogwood.toml startup_avdd_late startup_ref_rest -j 6` (core extracted,
-other blocks from their schematics; keeper L 2):
+other blocks from their schematics; keeper L 2; startup_avdd_late in its first version, DVDD
+ramped to 10 us, RST_N released at 20 us, AVDD ramped from 40 to 50 us, which its present
+version, DVDD to 5 us, RST_N at 8 us, AVDD from 25 to 35 us, repeats to within 0.04 us in
+`signoff sim ... startup_avdd_late -j 3` with keeper L 8):
 
 | bench | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | startup_avdd_late | settle_us (from AVDD's ramp end) | 26.2 | 33.0 | 23.6 |
 | | flag_us (flag after the ramp's end) | 8.4 | 13.7 | 5.8 |
-| | swf_open_us (CFRST_A falls, after the ramp's end) | 23.5 | 29.5 | 21.5 |
 | | ready_us (after the ramp's end) | 67.5 | 73.5 | 65.5 |
 | startup_ref_rest | reference_err_pct at PD's release | 0.47 | 0.58 | 0.37 |
 | | settle_us (from PD's release at 170 us) | 17.9 | 19.2 | 17.3 |
@@ -60,7 +62,13 @@ Records, scratch copies of the configured decks of that run at tt:
   the flag reaches the sequencer with DVDD at 45 us, and OUT is within 2 mV 18.2 us after
   RST_N's release (CFRST_A falls 15.5 us and READY rises 59.5 us after it). The channel
   draws 449 uA at the end.
-- RAMP1M
+- A slow ramp: startup_avdd_late's deck (its first version: DVDD ramped to 10 us, RST_N
+  released at 20 us) with AVDD ramping from 40 us to 1040 us and the record to 1250 us: the
+  flag rose at 881 us with AVDD at 1.51 V, CFRST_A fell at 897 us and READY rose at 941 us
+  with AVDD at 1.62 V; from READY on, OUT stayed within 0.53 mV of the always-on channel, and
+  within 2 mV from 900 us. The cell alone at tt puts the flag at AVDD 1.21 V on a ramp of the
+  same slope; the difference was not traced. The datasheet keeps the 100 us rule, which the
+  cell alone bears out at all five corners and temperatures.
 
 ## The filters' kicks (X3)
 
