@@ -60,3 +60,16 @@ VCLK src 0 PWL(0 0 0.5u 0 0.50025u {0.25*level} 0.5005u {0.5*level} 0.50075u {0.
 + 0.99975u {0.25*level} 1u 0) r=0 td={delay}
 RDRV src OUT 1k
 .ends
+
+* CLOCK OF N CYCLES
+* The clock above, stopped after its cycles: the sum of four pulse trains of a
+* quarter level each, 0.25 ns apart, gives the same four-step edges. For a
+* bench that needs the sequencer's hold and not READY, so that the edges do
+* not set the time step after the count.
+.subckt clock_n OUT params: level=1.8 delay=0 cycles=1
+VQ1 q1 0 PULSE(0 {level/4} {delay+0.5u} 0.25n 0.25n 0.49875u 1u {cycles})
+VQ2 q2 q1 PULSE(0 {level/4} {delay+0.50025u} 0.25n 0.25n 0.49875u 1u {cycles})
+VQ3 q3 q2 PULSE(0 {level/4} {delay+0.5005u} 0.25n 0.25n 0.49875u 1u {cycles})
+VQ4 src q3 PULSE(0 {level/4} {delay+0.50075u} 0.25n 0.25n 0.49875u 1u {cycles})
+RDRV src OUT 1k
+.ends

@@ -8,12 +8,14 @@ dogwood-drain startup_avdd_late: DVDD first, chip reset released at 8 us, AVDD r
 VAVDD AVDD 0 PWL(0 0 25u 0 35u {vdd})
 VDVDD DVDD 0 PWL(0 0 5u {dvdd})
 
-* MACRO CONTROLS: active, chip reset released at 8 us, clock from 6 us
+* MACRO CONTROLS: active, chip reset released at 8 us, clock from 6 us for 89
+* cycles (to 95.5 us): the hold ends by 70 us at every corner, READY is not
+* judged here
 VPD pdsrc 0 0
 XPD PD pdsrc driver
 VRSTN rstnsrc 0 PWL(0 0 8u 0 8.001u {dvdd})
 XRSTN RST_N rstnsrc driver
-XCLK CLK clock level={dvdd} delay=6u
+XCLK CLK clock_n level={dvdd} delay=6u cycles=89
 
 * REFERENCE CHANNEL ON STEADY SUPPLIES, reset switch open
 VAVDDR AVDDR 0 {vdd}
@@ -41,11 +43,12 @@ set wr_singlescale
 set wr_vecnames
 * to 110 us after the ramp's end: a settling time up to the row's 100 us is
 * read, a longer one is not settled by the record's end and fails
-tran 10n 145u 0 50n
+tran 10n 145u 0 100n
 linearize v(out) v(outr) v(ready) v(xdut.avddok)
 wrdata startup.dat v(out) v(outr) v(ready) v(xdut.avddok)
 echo "tolerance_mv 2" > run.par
 echo "covers_us 100" >> run.par
 echo "from_us 35" >> run.par
+echo "ready_judged 0" >> run.par
 .endc
 .end

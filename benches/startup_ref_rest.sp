@@ -6,15 +6,15 @@ dogwood-drain startup_ref_rest: supplies ramp in 10 us and the reference starts 
 VAVDD AVDD 0 PWL(0 0 10u {vdd})
 VDVDD DVDD 0 PWL(0 0 10u {dvdd})
 
-* MACRO CONTROLS: chip reset released at 20 us, clock from 12 us, PD held
-* until 170 us. The reference's diode is within 1 % of its current from 159
-* to 165 us over the corners (its 1 uA charges 100 pF from AVDD); the
-* post-processing checks it at the release.
+* MACRO CONTROLS: chip reset released at 20 us, clock from 165 us (PD holds
+* the sequencer until then), PD held until 170 us. The reference's diode is
+* within 1 % of its current from 159 to 165 us over the corners (its 1 uA
+* charges 100 pF from AVDD); the post-processing checks it at the release.
 VPD pdsrc 0 PWL(0 {dvdd} 170u {dvdd} 170.001u 0)
 XPD PD pdsrc driver
 VRSTN rstnsrc 0 PWL(0 0 20u 0 20.001u {dvdd})
 XRSTN RST_N rstnsrc driver
-XCLK CLK clock level={dvdd} delay=12u
+XCLK CLK clock level={dvdd} delay=165u
 
 * REFERENCE CHANNEL ON STEADY SUPPLIES, reset switch open
 VAVDDR AVDDR 0 {vdd}
@@ -40,7 +40,7 @@ COUTR OUTR 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 300u 0 50n
+tran 10n 300u 0 100n
 let idiode = abs(i(v.xh.xiref.vmd))
 linearize v(out) v(outr) v(ready) idiode
 wrdata startup.dat v(out) v(outr) v(ready) idiode

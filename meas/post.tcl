@@ -328,7 +328,10 @@ proc post::startup {} {
         set settle [expr {$end - $from}]
     }
     meas::say settle_us [expr {$settle * 1e6}]
-    meas::say ready_us [expr {([meas::edge $ts [meas::column $t v(ready)] rise $from] - $from) * 1e6}]
+    # a bench whose clock stops after the hold says ready_judged 0
+    if {![dict exists $params ready_judged] || [param ready_judged]} {
+        meas::say ready_us [expr {([meas::edge $ts [meas::column $t v(ready)] rise $from] - $from) * 1e6}]
+    }
     if {[dict exists $t v(xdut.avddok)]} {
         meas::say flag_us [expr {([meas::edge $ts [meas::column $t v(xdut.avddok)] rise] - $from) * 1e6}]
     }

@@ -411,6 +411,12 @@ test post-11 {a record shorter than covers_us past the release fails} -body {
     run_post startup $short_dir
 } -returnCodes error -match glob -result {*less than covers_us 200*}
 
+test post-12 {a bench whose clock stops after the hold prints no READY time} -body {
+    set f [open $late_dir/run.par a]; puts $f "ready_judged 0"; close $f
+    set figures [figures_of [run_post startup $late_dir]]
+    list [dict exists $figures ready_us] [near [dict get $figures settle_us] 32.0 0.001]
+} -result {0 1}
+
 test post-9 {a start-up run with no start time fails} -body {
     run_post startup $nopar_dir
 } -returnCodes error -match glob -result {*run.par has no from_us*}

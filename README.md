@@ -8,7 +8,8 @@ exactly 24 times the signal charge passes on, the reset's nonlinear tail cancels
 is supplied with no dead time. A transimpedance shaper, one active integrator and a passive
 output pole give a pulse of 1 us peaking time at OUT. A bias block with power-down makes every
 bias, VINREP and VGG, and a wake-up sequencer on its own supply (DVDD) holds a switch across C_F
-after power-down and then raises READY. The core (MIN, C_F, the reset and its copies, the
+after power-down and then raises READY. AVDD's power-on flag holds the sequencer in reset while
+AVDD is absent and for a timer after it arrives, so the supplies may come in either order. The core (MIN, C_F, the reset and its copies, the
 switch) is drawn in Magic and simulated extracted.
 
 ```
@@ -29,7 +30,7 @@ The macro's pins, their levels and what they do are in the datasheet's pin table
 
 The datasheet, with min, typ and max over the corners, the noise shares and the main curves, is
 [doc/datasheet.md](doc/datasheet.md). The figures below are from `signoff run -j 6
-signoff/dogwood.toml` and `signoff run -j 6 signoff/fe_core.toml` on the tree of commit 2bdd911,
+signoff/dogwood.toml` and `signoff run -j 6 signoff/fe_core.toml` on the tree of commit 74eeee9,
 which both ended SIGNOFF PASS. Every bench feeds IREF from a PMOS mirror on AVDD's level, as a
 chip's reference would (benches/fixture.sp). In the channel's benches the core is its extracted
 layout (capacitance only) and every other block its schematic with estimated wire loads. Each
@@ -47,7 +48,7 @@ ff_hot (1.98 V, 70 C, R and C low) unless a corner is named.
 | ripple, 10 mV at 1 MHz on AVDD | at most 500 e- | 92 e- | ff_hot | ripple |
 | wake-up baseline error from 60 us | at most 2 mV | 0.060 mV | tt | wake |
 | wake-up gain error at 60 us | at most 1 % | 0.50 % | ff_hot | wake |
-| AVDD current in power-down, 70 C | at most 50 nA | 0.66 nA | ff_hot | ipd |
+| AVDD current in power-down, 70 C | at most 50 nA | 0.68 nA | ff_hot | ipd |
 | AVDD current, active | at most 500 uA | 449 uA | tt | iact |
 | peaking time, typical | 0.9 to 1.1 us | 1.015 us | tt | pulse |
 | peaking time, every corner | 0.6 to 1.4 us | 0.866 to 1.195 us | | pulse |
@@ -55,16 +56,16 @@ ff_hot (1.98 V, 70 C, R and C low) unless a corner is named.
 | phase margin, charge amplifier with SWF closed | at least 55 deg | 98 deg | ff_hot | stab |
 | phase margin, shaper | at least 55 deg | 66 deg | ff_hot | stab |
 | phase margin, integrator | at least 55 deg | 111 deg | ff_hot | stab |
-| start-up, baseline within 2 mV | at most 100 us | SU_ALL us | ss_cold | startup |
-| start-up, DVDD first and AVDD late, from AVDD's ramp end (own row) | at most 100 us | SU_LATE us | ss_cold | startup_avdd_late |
-| start-up, reference from rest, PD released once it is within 1 % (own row) | at most 100 us | SU_REST us | ss_cold | startup_ref_rest |
+| start-up, baseline within 2 mV | at most 100 us | 43 us | ss_cold | startup |
+| start-up, DVDD first and AVDD late, from AVDD's ramp end (own row) | at most 100 us | 33 us | ss_cold | startup_avdd_late |
+| start-up, reference from rest, PD released once it is within 1 % (own row) | at most 100 us | 19 us | ss_cold | startup_ref_rest |
 | ENC with the chip's reference (own row, design target) | at most 200 e- | 178 e- | ss_cold | enc |
 | active current, IREF 5 % high (own row) | at most 500 uA | 478 uA | tt | iact |
 | CSAOUT headroom under the top of its swing (own row) | at least 50 mV | 129 mV | ss_cold | lin |
 | highest pin in power-down, under AVDD (own row) | at least 0 mV | 0 mV (IREF rises to AVDD) | tt | ipd |
 | gain under ripple against the quiet run (own row) | at most 1 % | 0.003 % | ff_hot | ripple |
 | INL at 10 nA (own row) | at most 1 % FS | 0.12 % FS | ff_hot | lin |
-| gain shift, 8 mismatch samples (own row) | at most 3 % | 0.58 % | tt | leak |
+| gain shift, 8 mismatch samples (own row) | at most 3 % | 0.38 % | tt | leak |
 | reset switch opens after release (own row) | 15 to 17 us | 15.5 us | | wake |
 | core: C_O/C_F and I_M2/I_M1 against 24, extracted | at most 1 % | 0.22 % | ff_hot | ratio |
 | core: sigma of I_M2/I_M1, 8 mismatch samples | at most 3 % | 1.87 % | tt | ratio |
@@ -74,8 +75,8 @@ ff_hot (1.98 V, 70 C, R and C low) unless a corner is named.
 | unknown outputs after reset | 0 | 0 | | seq |
 | router and antenna violations | 0 | 0 and 0 | | flow |
 | antenna violations of the drawn core, Magic (own row) | 0 | 0 | | antenna |
-| setup and hold slack, slow corner, 5 % derate | at least 0 ns | 2.89 and 0.63 ns | | flow |
-| setup and hold slack, fast corner, 5 % derate | at least 0 ns | 4.17 and 0.16 ns | | flow |
+| setup and hold slack, slow corner, 5 % derate | at least 0 ns | 2.89 and 0.60 ns | | flow |
+| setup and hold slack, fast corner, 5 % derate | at least 0 ns | 4.16 and 0.15 ns | | flow |
 
 The design target, ENC at most 200 e- at every corner with the chip's reference, is met with
 the core extracted (173.7 / 178.1 / 175.9 e- at tt / ss_cold / ff_hot). The fold, cascode and

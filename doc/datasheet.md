@@ -56,7 +56,7 @@ across C_F closes and the leakage flows from AVSS.
 ### Power-down and wake-up
 
 The sequencer (rtl/seq.sv, sky130_fd_sc_hd cells on DVDD) resets asynchronously while PD is
-high or RST_N is low: CFRST high (SWF closed), READY low. On release it counts CLK cycles
+high, RST_N is low or AVDD's power-on flag is low (Power-up): CFRST high (SWF closed), READY low. On release it counts CLK cycles
 through a two-flop synchroniser:
 
 | event | CLK cycles after release | time at 1 MHz |
@@ -143,7 +143,7 @@ capacitors high) and ff_hot (AVDD 1.98 V, DVDD 1.62 V, 70 C, resistors and capac
 
 AVDD and DVDD 1.62 to 1.98 V, 0 to 70 C, C_det 2 pF, I_DET 1 nA, 2 pF on OUT, unless stated.
 typ is the tt corner; min and max are the least and greatest of tt, ss_cold and ff_hot. Every
-figure is from one `signoff run signoff/dogwood.toml -j 6` on the tree of commit 2bdd911,
+figure is from one `signoff run signoff/dogwood.toml -j 6` on the tree of commit 74eeee9,
 which ended SIGNOFF PASS. IREF is fed by a pfet_01v8 mirror on AVDD's level (W 10 L 10, its
 diode fed by 1 uA, its gate line decoupled by 100 pF), as a chip's reference would feed it, and
 AVDD's current includes the mirror's output. In the analog benches the core is its extracted layout (capacitance
@@ -165,21 +165,25 @@ is printed by `tclsh scripts/datasheet_table.tcl` from that run's folders and pa
 | Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 0.0599 | 0.0988 | 0.187 | % FS | lin |
 | Highest CSAOUT | 50 fC, I_DET 10 nA | 1.14 | 1.21 | 1.25 | V | lin |
 | CSAOUT headroom | under the top of its swing, 1 to 50 fC, 0.1 to 10 nA | 129 | 354 | 607 | mV | lin |
-| Supply ripple at OUT | 10 mV, 1 MHz on AVDD, in electrons | 64.0 | 78.2 | 91.8 | e- | ripple |
-| Gain error under ripple | 10 fC, 10 mV, 1 MHz on AVDD | 0.00256 | 0.00256 | 0.00281 | % | ripple |
+| Supply ripple at OUT | 10 mV, 1 MHz on AVDD, in electrons | 64.0 | 78.3 | 91.8 | e- | ripple |
+| Gain error under ripple | 10 fC, 10 mV, 1 MHz on AVDD | 0.00259 | 0.00259 | 0.00285 | % | ripple |
 | Reset switch opens | after power-down release, 1 MHz CLK | 15.5 | 15.5 | 15.5 | us | wake |
 | READY rises | after power-down release, 1 MHz CLK | 59.5 | 59.5 | 59.5 | us | wake |
 | Gain error after wake-up | 10 fC, 60 us after release | 0.29 | 0.379 | 0.505 | % | wake |
-| Baseline error after wake-up | from 60 us after release | 0.0499 | 0.0599 | 0.0599 | mV | wake |
+| Baseline error after wake-up | from 60 us after release | 0.0499 | 0.06 | 0.06 | mV | wake |
 | Fold gate line FG after wake-up | 15.5 us after release, against always on | -0.078 | -0.0558 | -0.0251 | mV | wake |
-| Fold gate line FG after wake-up | 60 us after release, against always on | -0.0727 | -0.0727 | -0.0421 | mV | wake |
-| Sink gate line VBNF after wake-up | 60 us after release, against always on | 0.179 | 0.233 | 0.233 | mV | wake |
-| Start-up | supply ramps to OUT within 2 mV | 37.6 | 38.3 | 39.0 | us | startup |
+| Fold gate line FG after wake-up | 60 us after release, against always on | -0.0729 | -0.0729 | -0.0422 | mV | wake |
+| Sink gate line VBNF after wake-up | 60 us after release, against always on | 0.178 | 0.233 | 0.233 | mV | wake |
+| Start-up | supply ramps to OUT within 2 mV | 37.6 | 38.3 | 43.0 | us | startup |
+| AVDD's power-on flag rises | after a 10 us AVDD ramp's end, DVDD first | 5.79 | 8.39 | 13.7 | us | startup_avdd_late |
+| Start-up, AVDD late | AVDD ramp's end to OUT within 2 mV | 23.6 | 26.2 | 33.0 | us | startup_avdd_late |
+| Reference at PD's release | from rest, against its end value | 0.366 | 0.47 | 0.579 | % | startup_ref_rest |
+| Start-up, reference from rest | PD's release to OUT within 2 mV | 17.3 | 17.9 | 19.2 | us | startup_ref_rest |
 | AVDD current, active | I_DET 1 nA, reference output included |  | 449 |  | uA | iact |
 | AVDD current, active | IREF 5 % high |  | 478 |  | uA | iact |
 | IREF from the bench's reference | PMOS mirror, 1 uA into its diode |  | 0.988 |  | uA | iact |
-| AVDD current, power-down | 70 C, I_DET 1 nA | 0.193 | 0.331 | 0.657 | nA | ipd |
-| DVDD current, power-down | 70 C, CLK running | 0.621 | 0.621 | 1.37 | nA | ipd |
+| AVDD current, power-down | 70 C, I_DET 1 nA | 0.207 | 0.349 | 0.681 | nA | ipd |
+| DVDD current, power-down | 70 C, CLK running | 0.63 | 0.63 | 1.40 | nA | ipd |
 | IREF current, power-down | 70 C, pin open | 0.00329 | 0.00443 | 0.00621 | nA | ipd |
 | Highest pin under AVDD | IREF, IN, OUT in power-down, 70 C | 0 | 0 | 0.001 | mV | ipd |
 | Phase margin, charge amplifier | SWF open | 106 | 117 | 128 | deg | stab |
@@ -188,16 +192,19 @@ is printed by `tclsh scripts/datasheet_table.tcl` from that run's folders and pa
 | Phase margin, integrator | 2 pF load | 111 | 117 | 124 | deg | stab |
 | Model against transistors | peak for 10 fC, I_DET 1 nA | 0.0457 | 0.185 | 0.214 | % | model |
 | Model's gain at OUT | 10 fC, I_DET 1 nA | 6.84 | 7.57 | 8.35 | mV/fC | model |
-| Sequencer setup slack | slow Liberty corner, 10 ns, 5 % derate |  | 2.89 |  | ns | flow |
-| Sequencer hold slack | slow Liberty corner, 5 % derate |  | 0.627 |  | ns | flow |
-| Sequencer setup slack | fast Liberty corner, 10 ns, 5 % derate |  | 4.17 |  | ns | flow |
-| Sequencer hold slack | fast Liberty corner, 5 % derate |  | 0.157 |  | ns | flow |
+| Sequencer setup slack | slow Liberty corner, 10 ns, 5 % derate |  | 2.88 |  | ns | flow |
+| Sequencer hold slack | slow Liberty corner, 5 % derate |  | 0.601 |  | ns | flow |
+| Sequencer setup slack | fast Liberty corner, 10 ns, 5 % derate |  | 4.16 |  | ns | flow |
+| Sequencer hold slack | fast Liberty corner, 5 % derate |  | 0.147 |  | ns | flow |
 
 In power-down the highest pin is IREF: opened, it is pulled to AVDD by the chip's reference,
 whose output then carries 3 to 6 pA; no pin rises above AVDD. The CSAOUT headroom is the
 least room, over the lin bench's 24 pulses, between CSAOUT and V(FX) less the fold cascode
 MPC's saturation voltage. INL at ff_hot and 1 nA is 0.19 % FS, against 0.12 % FS before the
-bias filters; the cause is not traced.
+bias filters: the fold gate line's filter holds the kick of each pulse for some 160 us, and
+with that filter bypassed in a scratch copy INL is 0.12 % FS and the gain shift 0.46 % at
+ff_hot (`notes/powerup.md`). That filter keeps the bias chain's noise out of the fold current,
+so it stays.
 
 The noise is a small-signal estimate from `.noise`: ngspice's devices are silent in a transient,
 and the reset's non-stationary noise that grows with the signal charge is not in it (the model
@@ -224,7 +231,8 @@ is largest (stretch row: 1.09 % at ff_hot).
 ![Wake-up at tt](curve_wake.png)
 
 The curves are written by `make curves` (scripts/curves.tcl) from `signoff sim` runs on the
-circuits and benches of commit 2bdd911, the same as the table's; build/curves/curves.md lists
+circuits and benches of commit 2bdd911, whose channel the table's commit keeps (it adds AVDD's
+power-on flag, which is high throughout those benches); build/curves/curves.md lists
 each run and its figures.
 
 ## Noise

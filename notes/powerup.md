@@ -39,14 +39,17 @@ the DVDD inverter's trip: keeper W 0.42 L 2 held OKA at 0.68 V against a trip of
 `signoff sim signoff/dogwood.toml startup_avdd_late startup_ref_rest -j 6` (core extracted,
 other blocks from their schematics; keeper L 2; startup_avdd_late in its first version, DVDD
 ramped to 10 us, RST_N released at 20 us, AVDD ramped from 40 to 50 us, which its present
-version, DVDD to 5 us, RST_N at 8 us, AVDD from 25 to 35 us, repeats to within 0.04 us in
-`signoff sim ... startup_avdd_late -j 3` with keeper L 8):
+version, DVDD to 5 us, RST_N at 8 us, AVDD from 25 to 35 us, a clock of 89 cycles and a
+100 ns step limit, repeats to within 0.04 us with keeper L 8 in
+`signoff sim signoff/dogwood.toml startup_avdd_late startup_ref_rest -j 6`, where
+startup_ref_rest, its clock from 165 us and a 100 ns step limit, repeats to within 0.01 us;
+the run of commit 74eeee9 gives the same figures):
 
 | bench | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | startup_avdd_late | settle_us (from AVDD's ramp end) | 26.2 | 33.0 | 23.6 |
 | | flag_us (flag after the ramp's end) | 8.4 | 13.7 | 5.8 |
-| | ready_us (after the ramp's end) | 67.5 | 73.5 | 65.5 |
+| | ready_us (after the ramp's end; first version only) | 67.5 | 73.5 | 65.5 |
 | startup_ref_rest | reference_err_pct at PD's release | 0.47 | 0.58 | 0.37 |
 | | settle_us (from PD's release at 170 us) | 17.9 | 19.2 | 17.3 |
 | | ready_us (after the release) | 59.5 | 59.5 | 59.5 |
@@ -92,3 +95,13 @@ current carries a charge-dependent tail. The cascode and sink filters move neith
 FG's filter is the one the noise needs (it keeps the reference's and the bias chain's noise out
 of the fold current), so every filter stays; INL and gain shift are far inside their 1 % and
 3 % rows.
+
+## The fault
+
+tests/faults/avdd_ok_strapped.patch ties the sequencer's avdd_ok to DVDD. On a patched copy,
+`signoff sim signoff/dogwood.toml startup_avdd_late` gives settle_us = 110 at tt, ss_cold and
+ff_hot: OUT is still outside 2 mV at the record's end, 110 us after the ramp, and the post
+prints that length as a lower bound (covers_us 100), so the row fails with a figure. The
+bench's clock stops after 89 cycles and its step limit is 100 ns, so that the fault's three
+sequential runs take about 2.3 min each (tt, alone: 187 s with the clock to the end and a
+50 ns limit, 139 s as now).
