@@ -307,6 +307,16 @@ proc run_post {bench dir} {
     exec tclsh $root/meas/post.tcl $bench $dir 2>@1
 }
 
+# the "name = value" lines a post printed, as a dict
+proc figures_of {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        lassign [split $line =] name value
+        dict set figures [string trim $name] [string trim $value]
+    }
+    return $figures
+}
+
 # A run folder as the pulse deck leaves it: its parameters and the CR-RC table.
 set run_dir [file join [::tcltest::temporaryDirectory] run_pulse_[pid]]
 file mkdir $run_dir
@@ -314,11 +324,7 @@ file copy -force $cases/run_pulse/run.par $cases/crrc.dat $run_dir
 file rename -force $run_dir/crrc.dat $run_dir/pulse.dat
 
 test post-1 {pulse figures of a known CR-RC run} -body {
-    set figures [dict create]
-    foreach line [split [run_post pulse $run_dir] \n] {
-        lassign [split $line =] name value
-        dict set figures [string trim $name] [string trim $value]
-    }
+    set figures [figures_of [run_post pulse $run_dir]]
     list [near [dict get $figures tpeak_us] 1.0 0.01] \
          [near [dict get $figures gain_mv_fc] 8.0 1e-3] \
          [near [dict get $figures baseline_mv] 500 1e-6]
@@ -342,11 +348,7 @@ write_ripple_run $ripple_dir 0
 write_ripple_run $dead_dir 1
 
 test post-4 {ripple is taken from the quiet baseline, and the gain under ripple} -body {
-    set figures [dict create]
-    foreach line [split [run_post ripple $ripple_dir] \n] {
-        lassign [split $line =] name value
-        dict set figures [string trim $name] [string trim $value]
-    }
+    set figures [figures_of [run_post ripple $ripple_dir]]
     list [near [dict get $figures out_ripple_uv] 400 0.01] \
          [near [dict get $figures ripple_e] 312.1 0.01] \
          [near [dict get $figures csaout_ripple_uv] 200 0.01] \
@@ -361,14 +363,6 @@ file delete -force $ripple_dir $dead_dir
 
 # Start-up run folders (tests/cases/startup_run.tcl).
 source $cases/startup_run.tcl
-proc figures_of {text} {
-    set figures [dict create]
-    foreach line [split $text \n] {
-        lassign [split $line =] name value
-        dict set figures [string trim $name] [string trim $value]
-    }
-    return $figures
-}
 set rest_dir [file join [::tcltest::temporaryDirectory] run_rest_[pid]]
 set slow_dir [file join [::tcltest::temporaryDirectory] run_rest_slow_[pid]]
 set late_dir [file join [::tcltest::temporaryDirectory] run_late_[pid]]
