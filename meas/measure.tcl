@@ -290,7 +290,7 @@ proc meas::settle_time {ts vs ref tol t_start} {
         return 0.0
     }
     if {$last_out == [lindex $ts end]} {
-        error "not settled within $tol of $ref by the end of the record"
+        return -code error -errorcode {MEAS UNSETTLED} "not settled within $tol of $ref by the end of the record"
     }
     return [expr {$last_out - $t_start}]
 }

@@ -321,10 +321,9 @@ proc post::startup {} {
     }
     set settled [meas::mean_between $ts [meas::column $t v(outr)] [expr {$end - 20e-6}] $end]
     set tol [expr {[param tolerance_mv] * 1e-3}]
-    if {[catch {meas::settle_time $ts [meas::column $t v(out)] $settled $tol $from} settle]} {
-        if {![string match "not settled*" $settle]} {
-            error $settle
-        }
+    try {
+        set settle [meas::settle_time $ts [meas::column $t v(out)] $settled $tol $from]
+    } trap {MEAS UNSETTLED} {} {
         set settle [expr {$end - $from}]
     }
     meas::say settle_us [expr {$settle * 1e6}]

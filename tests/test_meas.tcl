@@ -138,6 +138,12 @@ test settle-2 {a record that ends outside the band has not settled} -body {
     meas::settle_time [meas::column $t time] [meas::column $t v(out)] 0.59 0.002 0
 } -returnCodes error -match glob -result {not settled*}
 
+test settle-3 {an unsettled record carries its own error code} -body {
+    set t [meas::read_table $cases/settle.dat]
+    catch {meas::settle_time [meas::column $t time] [meas::column $t v(out)] 0.59 0.002 0} message options
+    dict get $options -errorcode
+} -result {MEAS UNSETTLED}
+
 test decay-1 {time constant of an exponential decay after its peak} -body {
     set ts {}
     set vs {}
