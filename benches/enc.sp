@@ -2,7 +2,7 @@ dogwood-drain enc: output noise at OUT with the detector's shot noise, and the g
 .include $ROOT/benches/fixture.sp
 
 * cdet is swept by the datasheet's curves (make curves)
-.param idet=1n q=10f cdet=2p
+.param idet=1n q=10f cdet=2p tsel=1
 
 * SUPPLIES
 VAVDD AVDD 0 {vdd}
@@ -18,7 +18,10 @@ XRST CFRST rstsrc driver
 VMARK mark 0 DC 0 AC 1 PULSE(0 1 3u 1n 1n 9n)
 XH IN IREF AVDD mark harness idet={idet} q={q} cdet={cdet}
 
-XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST AVDDOK dogwood_afe
+* MODE PINS: the peaking time tsel, the test pulse off
+XMODE TSEL0 TSEL1 TPEN TP AVDD DVDD mode_pins tsel={tsel}
+
+XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST AVDDOK TSEL0 TSEL1 TPEN TP dogwood_afe
 COUT OUT 0 2p
 
 .control

@@ -1,6 +1,8 @@
 * SPICE LEVELS ABOVE THE LEAVES
 .include ../spice/shaper.sp
 .include ../spice/integ.sp
+.include ../spice/tsel_dec.sp
+.include ../spice/tp_mux.sp
 .include ../spice/dogwood_fe.sp
 
 * DETECTOR
@@ -41,6 +43,30 @@ ISINK gate 0 PWL(0 {ton > 0 ? 0 : iref} {ton + 1n} {ton > 0 ? 0 : iref} {ton + 2
 .subckt harness IN IREF AVDD MARK params: idet=1n q=10f cdet=2p iref=1u ton=0
 XIREF IREF AVDD reference iref={iref} ton={ton}
 XDET IN MARK detector idet={idet} q={q} cdet={cdet}
+.ends
+
+* MODE PINS
+* The macro's mode pins as a chip sets them: TSEL0 and TSEL1 at DVDD's level
+* through 1 kohm for the peaking time tsel (0.5, 1 or 2 us), TPEN likewise, and
+* the test-pulse line TP at its idle level, AVDD, through 1 kohm.
+.subckt mode_pins TSEL0 TSEL1 TPEN TP AVDD DVDD params: tsel=1 tpen=0
+E0 s0 0 DVDD 0 {tsel < 0.75 ? 1 : 0}
+R0 s0 TSEL0 1k
+E1 s1 0 DVDD 0 {tsel > 1.5 ? 1 : 0}
+R1 s1 TSEL1 1k
+EP sp 0 DVDD 0 {tpen > 0.5 ? 1 : 0}
+RP sp TPEN 1k
+RTP AVDD TP 1k
+.ends
+
+* MODE LEVELS
+* For a bench of blocks without the level shifters: the decoder's AVDD-level
+* lines for the peaking time tsel (0.5, 1 or 2 us).
+.subckt mode_levels SH SHB LG LGB AVDD params: tsel=1
+ESH SH 0 AVDD 0 {tsel < 0.75 ? 1 : 0}
+ESHB SHB 0 AVDD 0 {tsel < 0.75 ? 0 : 1}
+ELG LG 0 AVDD 0 {tsel > 1.5 ? 1 : 0}
+ELGB LGB 0 AVDD 0 {tsel > 1.5 ? 0 : 1}
 .ends
 
 * LOGIC DRIVER

@@ -16,14 +16,17 @@ XRST CFRST rstsrc driver
 VMARK mark 0 0
 XH IN IREF AVDD mark harness idet=1n q=0
 
-XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST AVDDOK dogwood_afe
+* MODE PINS: 1 us, the test pulse off
+XMODE TSEL0 TSEL1 TPEN TP AVDD DVDD mode_pins
+
+XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST AVDDOK TSEL0 TSEL1 TPEN TP dogwood_afe
 COUT OUT 0 2p
 
 * A SECOND CHANNEL WITH IREF 5 % HIGH, ON ITS OWN AVDD SOURCE: the mirror gives
 * its output 0.986 of its diode's current at tt, so 1.065 uA into the diode puts
 * 1.05 uA into the pin (iref_hi_ua prints it)
 XHH INH IREFH AVDDH mark harness idet=1n q=0 iref=1.065u
-XDUTH INH OUTH AVDDH 0 DVDD 0 IREFH PD CFRST AVDDOKH dogwood_afe
+XDUTH INH OUTH AVDDH 0 DVDD 0 IREFH PD CFRST AVDDOKH TSEL0 TSEL1 TPEN TP dogwood_afe
 COUTH OUTH 0 2p
 
 .save i(VAVDD) i(VAVDDH) i(v.xh.xiref.vmet) i(v.xhh.xiref.vmet)

@@ -1,7 +1,7 @@
 dogwood-drain lin: pulse peaks from 1 to 50 fC at 0.1, 1 and 10 nA
 .include $ROOT/benches/fixture.sp
 
-.param idet=1n q=10f
+.param idet=1n q=10f tsel=1
 
 * SUPPLIES
 VAVDD AVDD 0 {vdd}
@@ -17,7 +17,10 @@ XRST CFRST rstsrc driver
 VMARK mark 0 PULSE(0 1 3u 1n 1n 9n)
 XH IN IREF AVDD mark harness idet={idet} q={q}
 
-XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST AVDDOK dogwood_afe
+* MODE PINS: the peaking time tsel, the test pulse off
+XMODE TSEL0 TSEL1 TPEN TP AVDD DVDD mode_pins tsel={tsel}
+
+XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST AVDDOK TSEL0 TSEL1 TPEN TP dogwood_afe
 COUT OUT 0 2p
 
 * The top of CSAOUT's swing: where the cascode MPC leaves saturation,

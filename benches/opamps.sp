@@ -19,8 +19,9 @@ xlsrst CFRST cfrst_a cfrstb_a DVDD 0 AVDD 0 lvlshift
 xbias IREF vinrep vgg ibcsa ibtia ibint pd_a pdb_a AVDD 0 bias
 xfe IN csaout fold vgg shin cfrst_a 0 fe_core
 xcsa fold csaout ibcsa pd_a pdb_a cfrst_a cfrstb_a AVDD 0 csa_amp
-xsh shin shout vinrep ibtia pd_a pdb_a AVDD 0 shaper
-xint shout out vinrep ibint pd_a pdb_a AVDD 0 integ
+xmode sh_a shb_a lg_a lgb_a AVDD mode_levels
+xsh shin shout vinrep ibtia pd_a pdb_a sh_a lg_a lgb_a AVDD 0 shaper
+xint shout out vinrep ibint pd_a pdb_a sh_a shb_a lg_a lgb_a AVDD 0 integ
 COUT out 0 2p
 
 * OP-AMPS UNDER TEST, with 5 uA bias sinks as from the bias block. A copy of VINREP

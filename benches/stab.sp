@@ -1,7 +1,7 @@
 dogwood-drain stab: loop gains by Tian probes at CSAOUT, SHOUT and the integrator's op-amp output, and the charge amplifier with its reset switch closed
 .include $ROOT/benches/fixture.sp
 
-.param vcsa=0 icsa=0 vtia=0 itia=0 vint=0 iint=0 rst=0
+.param vcsa=0 icsa=0 vtia=0 itia=0 vint=0 iint=0 rst=0 tsel=1
 
 * SUPPLIES
 VAVDD AVDD 0 {vdd}
@@ -23,9 +23,10 @@ xbias IREF vinrep vgg ibcsa ibtia ibint pd_a pdb_a AVDD 0 bias
 xfe IN csa_y fold vgg shin cfrst_a 0 fe_core
 xcsa fold csa_x ibcsa pd_a pdb_a cfrst_a cfrstb_a AVDD 0 csa_amp
 xtia vinrep shin tia_x ibtia pd_a pdb_a AVDD 0 opamp
-xtiafb tia_y shin 0 shaper_fb
+xmode sh_a shb_a lg_a lgb_a AVDD mode_levels tsel={tsel}
+xtiafb tia_y shin sh_a lg_a lgb_a 0 shaper_fb
 xintamp vinrep sum int_x ibint pd_a pdb_a AVDD 0 int_amp
-xintfb tia_y sum int_y out 0 integ_fb
+xintfb tia_y sum int_y out sh_a shb_a lg_a lgb_a AVDD 0 integ_fb
 COUT out 0 2p
 CWVINREP vinrep 0 50f
 CWSHOUT tia_y 0 30f

@@ -26,10 +26,13 @@ VMARK mark 0 0
 XH IN IREF AVDD mark harness idet=1n q=0
 XHR INR IREFR AVDDR mark harness idet=1n q=0
 
-XDUT IN OUT AVDD 0 DVDD 0 IREF PD CLK RST_N READY dogwood_fe
+* MODE PINS: 1 us, the test pulse off
+XMODE TSEL0 TSEL1 TPEN TP AVDD DVDD mode_pins
+
+XDUT IN OUT AVDD 0 DVDD 0 IREF PD CLK RST_N READY TSEL0 TSEL1 TPEN TP dogwood_fe
 COUT OUT 0 2p
 CREADY READY 0 10f
-XREF INR OUTR AVDDR 0 DVDDR 0 IREFR PDR CFRSTR AVDDOKR dogwood_afe
+XREF INR OUTR AVDDR 0 DVDDR 0 IREFR PDR CFRSTR AVDDOKR TSEL0 TSEL1 TPEN TP dogwood_afe
 COUTR OUTR 0 2p
 
 .save v(OUT) v(OUTR) v(READY)

@@ -24,10 +24,13 @@ VMARK mark 0 PWL(0 0 65u 0 65.001u 1 65.01u 1 65.011u 0 285u 0 285.001u 1 285.01
 XH IN IREF AVDD mark harness idet=1n q=10f
 XHR INR IREFR AVDD mark harness idet=1n q=10f
 
-XDUT IN OUT AVDD 0 DVDD 0 IREF PD CLK RST_N READY dogwood_fe
+* MODE PINS: 1 us, the test pulse off
+XMODE TSEL0 TSEL1 TPEN TP AVDD DVDD mode_pins
+
+XDUT IN OUT AVDD 0 DVDD 0 IREF PD CLK RST_N READY TSEL0 TSEL1 TPEN TP dogwood_fe
 COUT OUT 0 2p
 CREADY READY 0 10f
-XREF INR OUTR AVDD 0 DVDD 0 IREFR PDR CFRSTR AVDDOKR dogwood_afe
+XREF INR OUTR AVDD 0 DVDD 0 IREFR PDR CFRSTR AVDDOKR TSEL0 TSEL1 TPEN TP dogwood_afe
 COUTR OUTR 0 2p
 
 .save v(OUT) v(OUTR) v(mark) v(PD) v(READY) v(xdut.cfrst) v(xdut.xafe.cfrst_a)

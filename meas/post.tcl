@@ -65,7 +65,8 @@ variable post::noise_groups {
     m2       *xfe.xm2*
     min      *xfe.xmin*
     swf_rsw  *xfe.x*sw*
-    rf2      *xsh.xfb.xrf2.*
+    rf2      *xsh.xfb.xrf2*
+    mode_sw  *.xfb.xm*
     r3       *xint.xfb.xr3.*
     r4       *xint.xfb.xr4.*
     r_out    *xint.xfb.xrout.*

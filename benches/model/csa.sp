@@ -34,8 +34,9 @@ xcsa fold csaout ibcsa pd_a pdb_a cfrst_a cfrstb_a AVDD 0 csa_amp
 VSHIN shin_core shin 0
 
 * THE LOAD: SHAPER AND INTEGRATOR, 2 pF AT OUT
-xsh shin shout vinrep ibtia pd_a pdb_a AVDD 0 shaper
-xint shout out vinrep ibint pd_a pdb_a AVDD 0 integ
+xmode sh_a shb_a lg_a lgb_a AVDD mode_levels
+xsh shin shout vinrep ibtia pd_a pdb_a sh_a lg_a lgb_a AVDD 0 shaper
+xint shout out vinrep ibint pd_a pdb_a sh_a shb_a lg_a lgb_a AVDD 0 integ
 CWVINREP vinrep 0 50f
 CWSHOUT shout 0 30f
 CWOUT out 0 30f

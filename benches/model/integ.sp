@@ -32,10 +32,11 @@ RIBCSA AVDD ibcsa 36k
 ISRC 0 shin DC {nidet*scale} AC 1
 CO shin cso {c_o}
 VCSO cso 0 {vcs}
-xsh shin shout vinrep ibtia pd_a pdb_a AVDD 0 shaper
+xmode sh_a shb_a lg_a lgb_a AVDD mode_levels
+xsh shin shout vinrep ibtia pd_a pdb_a sh_a lg_a lgb_a AVDD 0 shaper
 
 * THE INTEGRATOR, 2 pF AT OUT
-xint shout out vinrep ibint pd_a pdb_a AVDD 0 integ
+xint shout out vinrep ibint pd_a pdb_a sh_a shb_a lg_a lgb_a AVDD 0 integ
 CWVINREP vinrep 0 50f
 CWSHOUT shout 0 30f
 CWOUT out 0 30f
@@ -45,7 +46,7 @@ COUT out 0 2p
 VSI shi 0 DC {vshout} AC 1
 VREFI vrefi 0 {vshin}
 EOPI oai 0 vrefi sumi 1e6
-XFBI shi sumi oai outi 0 integ_fb
+XFBI shi sumi oai outi sh_a shb_a lg_a lgb_a AVDD 0 integ_fb
 CWOUTI outi 0 30f
 COUTI outi 0 2p
 

@@ -22,7 +22,10 @@ XRST CFRST rstsrc driver
 VMARK mark 0 DC 0 AC 1
 XH IN IREF AVDD mark harness idet={idet} q={q}
 
-XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST AVDDOK dogwood_afe
+* MODE PINS: 1 us, the test pulse off
+XMODE TSEL0 TSEL1 TPEN TP AVDD DVDD mode_pins
+
+XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST AVDDOK TSEL0 TSEL1 TPEN TP dogwood_afe
 COUT OUT 0 2p
 
 .control

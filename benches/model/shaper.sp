@@ -37,8 +37,9 @@ VSHIN src shin 0
 VCSO cso 0 {vcs}
 
 * THE SHAPER, LOADED BY THE INTEGRATOR
-xsh shin shout vinrep ibtia pd_a pdb_a AVDD 0 shaper
-xint shout out vinrep ibint pd_a pdb_a AVDD 0 integ
+xmode sh_a shb_a lg_a lgb_a AVDD mode_levels
+xsh shin shout vinrep ibtia pd_a pdb_a sh_a lg_a lgb_a AVDD 0 shaper
+xint shout out vinrep ibint pd_a pdb_a sh_a shb_a lg_a lgb_a AVDD 0 integ
 CWVINREP vinrep 0 50f
 CWSHOUT shout 0 30f
 CWOUT out 0 30f
@@ -48,7 +49,7 @@ COUT out 0 2p
 ISRCI 0 shini DC {nidet*scale} AC 1
 VREFI vrefi 0 {vshin}
 EOPI shouti 0 vrefi shini 1e6
-XFBI shouti shini 0 shaper_fb
+XFBI shouti shini sh_a lg_a lgb_a 0 shaper_fb
 
 .control
 set num_threads=1
