@@ -48,15 +48,18 @@ XDET IN MARK detector idet={idet} q={q} cdet={cdet}
 * MODE PINS
 * The macro's mode pins as a chip sets them: TSEL0 and TSEL1 at DVDD's level
 * through 1 kohm for the peaking time tsel (0.5, 1 or 2 us), TPEN likewise, and
-* the test-pulse line TP at its idle level, AVDD, through 1 kohm.
-.subckt mode_pins TSEL0 TSEL1 TPEN TP AVDD DVDD params: tsel=1 tpen=0
+* the test-pulse line TP as a chip's global pulser drives it through 1 kohm: at
+* its idle level, AVDD, and falling by tpdv in 10 ns at tpt.
+.subckt mode_pins TSEL0 TSEL1 TPEN TP AVDD DVDD params: tsel=1 tpen=0 tpdv=0 tpt=1
 E0 s0 0 DVDD 0 {tsel < 0.75 ? 1 : 0}
 R0 s0 TSEL0 1k
 E1 s1 0 DVDD 0 {tsel > 1.5 ? 1 : 0}
 R1 s1 TSEL1 1k
 EP sp 0 DVDD 0 {tpen > 0.5 ? 1 : 0}
 RP sp TPEN 1k
-RTP AVDD TP 1k
+VSTEP step 0 PWL(0 0 {tpt} 0 {tpt + 10n} {-tpdv})
+ETP tps step AVDD 0 1
+RTP tps TP 1k
 .ends
 
 * MODE LEVELS

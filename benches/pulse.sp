@@ -1,4 +1,4 @@
-dogwood-drain pulse: 10 fC at 1 nA through the analog channel
+dogwood-drain pulse: 10 fC at 1 nA through the analog channel, in the peaking-time mode tsel and in the 1 us mode
 .include $ROOT/benches/fixture.sp
 
 .param idet=1n q=10f tsel=1
@@ -36,6 +36,14 @@ echo "in_pin_v = $&vin"
 echo "iref_pin_v = $&viref"
 linearize v(out) v(mark)
 wrdata pulse.dat v(out) v(mark)
+destroy all
+* the same pulse in the 1 us mode, against which the mode's peaking time and
+* gain are taken (the same pulse again when tsel is 1)
+alterparam tsel = 1
+reset
+tran 2n 9u 0 5n
+linearize v(out) v(mark)
+wrdata pulse_ref.dat v(out) v(mark)
 echo "charge_fc 10" > run.par
 echo "idet_na 1" >> run.par
 .endc

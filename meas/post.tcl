@@ -54,6 +54,11 @@ proc post::pulse {} {
     meas::say tpeak_us [expr {$tpeak * 1e6}]
     meas::say gain_mv_fc [expr {$amplitude * 1e3 / $q}]
     meas::say baseline_mv [expr {$baseline * 1e3}]
+    # the mode's peaking time and gain against the 1 us mode's, same corner
+    lassign [pulse_of [table pulse_ref.dat]] amplitude_ref tpeak_ref
+    volts_per_electron $amplitude_ref $q
+    meas::say tpeak_ratio [expr {$tpeak / $tpeak_ref}]
+    meas::say gain_ratio [expr {$amplitude / $amplitude_ref}]
 }
 
 # Noise contributions by block: the first pattern that matches a device's
@@ -217,6 +222,20 @@ proc post::lin {} {
         meas::say inl_pct_[string map {. p} $idet_na]n $inl
     }
     meas::say inl_pct [meas::worst $inls]
+    # the gain of 10 fC, its spread from 0.1 to 10 nA against its value at 1 nA
+    set gains [dict create]
+    dict for {idet_na points} $by_leak {
+        foreach point $points {
+            lassign $point q_fc amplitude
+            if {abs($q_fc - 10.0) < 1e-6 && $idet_na <= 10.0} {
+                dict set gains $idet_na [expr {$amplitude / $q_fc}]
+            }
+        }
+    }
+    if {![dict exists $gains 1]} {
+        error "no 10 fC run at 1 nA"
+    }
+    meas::say gain_shift_pct [meas::spread_percent [dict values $gains] [dict get $gains 1]]
     meas::say shout_min_v $shout_min
     meas::say csaout_max_v $csaout_max
     meas::say csa_headroom_mv [expr {$headroom * 1e3}]
@@ -334,6 +353,81 @@ proc post::startup {} {
     }
     if {[dict exists $t v(xdut.avddok)]} {
         meas::say flag_us [expr {([meas::edge $ts [meas::column $t v(xdut.avddok)] rise] - $from) * 1e6}]
+    }
+}
+
+# TSEL changed and restored while active: a 10 fC pulse before the changes and
+# one after, their gain and baseline against each other, and after each change
+# the time until OUT is within 2 mV of the new mode's baseline (its mean over the
+# 2 us before the next event).
+proc post::mode_change {} {
+    set q [param charge_fc]
+    set changes {}
+    for {set n 1} {$n <= [param changes]} {incr n} {
+        lappend changes [expr {[param change_${n}_us] * 1e-6}]
+    }
+    set first [expr {[param first_pulse_us] * 1e-6}]
+    set second [expr {[param second_pulse_us] * 1e-6}]
+    set ends [concat [lrange $changes 1 end] [list $second]]
+    set gain_errs {}
+    set base_errs {}
+    set settles {}
+    for {set k 1} {$k <= [param runs]} {incr k} {
+        set t [table mode_change_$k.dat]
+        set ts [meas::column $t time]
+        set out [meas::column $t v(out)]
+        lassign [pulse_of $t v(out) [expr {$first - 1e-6}]] a1 tp1 b1
+        lassign [pulse_of $t v(out) [expr {$second - 1e-6}]] a2 tp2 b2
+        volts_per_electron $a1 $q
+        volts_per_electron $a2 $q
+        lappend gain_errs [expr {abs($a2 / $a1 - 1.0) * 100.0}]
+        lappend base_errs [expr {abs($b2 - $b1) * 1e3}]
+        set run_settles {}
+        foreach tc $changes te $ends {
+            set ref [meas::mean_between $ts $out [expr {$te - 2e-6}] $te]
+            set last [expr {[lsearch -bisect -real $ts $te] - 1}]
+            lappend run_settles [meas::settle_time [lrange $ts 0 $last] [lrange $out 0 $last] $ref 2e-3 $tc]
+        }
+        lappend settles {*}$run_settles
+        set tag [string map {. p} [format %g [expr {[param idet_$k] * 1e9}]]]
+        meas::say settle_us_${tag}n [expr {[meas::worst $run_settles] * 1e6}]
+    }
+    meas::say restore_gain_err_pct [meas::worst $gain_errs]
+    meas::say restore_baseline_mv [meas::worst $base_errs]
+    meas::say settle_us [expr {[meas::worst $settles] * 1e6}]
+}
+
+# The test pulse: the charge that a falling step on TP gives, referred through
+# the gain of the detector's own 10 fC pulse in the first run; OUT per volt of
+# TP; and the step with TPEN low against the enabled step of the same size.
+proc post::tp {} {
+    set q [param charge_fc]
+    lassign [pulse_of [table tp_1.dat]] a_det
+    volts_per_electron $a_det $q
+    set per_fc [expr {$a_det / $q}]
+    foreach k {1 2 3} {
+        set t [table tp_$k.dat]
+        set ts [meas::column $t time]
+        set out [meas::column $t v(out)]
+        set t_step [meas::edge $ts [meas::column $t v(tp)] fall -1e99 0.1]
+        set dv [param tpdv_$k]
+        set tag [string map {. p} [format %g $dv]]v
+        if {[param tpen_$k]} {
+            lassign [meas::pulse_peak $ts $out $t_step 5e-6] a
+            if {$a <= 0} {
+                error "test pulse for a $dv V step is not positive ($a V): wrong polarity"
+            }
+            set enabled($dv) $a
+            meas::say q_${tag}_fc [expr {$a / $per_fc}]
+            meas::say gain_${tag}_mv_v [expr {$a * 1e3 / $dv}]
+        } else {
+            if {![info exists enabled($dv)]} {
+                error "no enabled run with a $dv V step before the disabled one"
+            }
+            set base [meas::mean_between $ts $out [expr {$t_step - 0.5e-6}] $t_step]
+            set dev [meas::max_deviation $ts $out $base $t_step [expr {$t_step + 5e-6}]]
+            meas::say off_${tag}_pct [expr {100.0 * $dev / $enabled($dv)}]
+        }
     }
 }
 

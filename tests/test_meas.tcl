@@ -328,6 +328,7 @@ set run_dir [file join [::tcltest::temporaryDirectory] run_pulse_[pid]]
 file mkdir $run_dir
 file copy -force $cases/run_pulse/run.par $cases/crrc.dat $run_dir
 file rename -force $run_dir/crrc.dat $run_dir/pulse.dat
+file copy -force $run_dir/pulse.dat $run_dir/pulse_ref.dat
 
 test post-1 {pulse figures of a known CR-RC run} -body {
     set figures [figures_of [run_post pulse $run_dir]]
@@ -335,6 +336,110 @@ test post-1 {pulse figures of a known CR-RC run} -body {
          [near [dict get $figures gain_mv_fc] 8.0 1e-3] \
          [near [dict get $figures baseline_mv] 500 1e-6]
 } -result {1 1 1}
+
+# The mode's pulse against the 1 us mode's, in both orders.
+proc pulse_pair {mode reference} {
+    global cases
+    set dir [file join [::tcltest::temporaryDirectory] run_pair_[pid]]
+    file delete -force $dir
+    file mkdir $dir
+    file copy -force $cases/run_pulse/run.par $dir
+    file copy -force $cases/$mode $dir/pulse.dat
+    if {$reference ne ""} {
+        file copy -force $cases/$reference $dir/pulse_ref.dat
+    }
+    return $dir
+}
+
+test post-13 {a mode twice as slow and twice the gain of the 1 us mode} -body {
+    set figures [figures_of [run_post pulse [pulse_pair crrc.dat crrc_half.dat]]]
+    list [near [dict get $figures tpeak_ratio] 2.0 0.01] [near [dict get $figures gain_ratio] 2.0 1e-3] \
+         [near [dict get $figures tpeak_us] 1.0 0.01]
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] run_pair_[pid]]} -result {1 1 1}
+
+test post-14 {the other way round, the ratios are a half} -body {
+    set figures [figures_of [run_post pulse [pulse_pair crrc_half.dat crrc.dat]]]
+    list [near [dict get $figures tpeak_ratio] 0.5 0.01] [near [dict get $figures gain_ratio] 0.5 1e-3]
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] run_pair_[pid]]} -result {1 1}
+
+test post-15 {a pulse run without the 1 us mode's pulse fails} -body {
+    run_post pulse [pulse_pair crrc.dat ""]
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] run_pair_[pid]]} -returnCodes error -match glob -result {*cannot read*pulse_ref.dat*}
+
+# Lin run folders as the lin deck leaves them (tests/cases/lin_run.tcl).
+source $cases/lin_run.tcl
+proc lin_case {gains {skip {}}} {
+    set dir [file join [::tcltest::temporaryDirectory] run_lin_[pid]]
+    file delete -force $dir
+    write_lin_run $dir $gains $skip
+    return $dir
+}
+
+test post-16 {the gain shift of 10 fC from 0.1 to 10 nA, against 1 nA's gain} -body {
+    # 8.2 - 7.8 = 0.4 of 8.0: 5 %; straight lines have no nonlinearity
+    set figures [figures_of [run_post lin [lin_case {0.1 8.2 1 8.0 10 7.8}]]]
+    list [near [dict get $figures gain_shift_pct] 5.0 1e-3] [expr {[dict get $figures inl_pct] < 1e-3}]
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] run_lin_[pid]]} -result {1 1}
+
+test post-17 {the shift in the other order, against a different 1 nA gain} -body {
+    # 8.2 - 7.8 = 0.4 of 7.8: 5.128 %
+    set figures [figures_of [run_post lin [lin_case {0.1 8.0 1 7.8 10 8.2}]]]
+    near [dict get $figures gain_shift_pct] 5.128 1e-3
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] run_lin_[pid]]} -result 1
+
+test post-18 {a lin run without 10 fC at 1 nA fails} -body {
+    run_post lin [lin_case {0.1 8.2 1 8.0 10 7.8} {{1 10}}]
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] run_lin_[pid]]} \
+  -returnCodes error -match glob -result {*no 10 fC run at 1 nA*}
+
+# Mode-change run folders as the mode_change deck leaves them.
+source $cases/mode_change_run.tcl
+proc mode_change_case {second} {
+    set dir [file join [::tcltest::temporaryDirectory] run_mode_[pid]]
+    file delete -force $dir
+    write_mode_change_run $dir $second
+    return $dir
+}
+
+test post-19 {after a mode change, settling to the new mode's baseline; the restored pulse against the first} -body {
+    set figures [figures_of [run_post mode_change [mode_change_case 1]]]
+    # the worst settling is the later run's, the worst gain the later run's, the
+    # worst baseline the earlier run's
+    list [near [dict get $figures settle_us_1n] 8.124 0.01] [near [dict get $figures settle_us_10n] 8.46 0.01] \
+         [near [dict get $figures settle_us] 8.46 0.01] [near [dict get $figures restore_gain_err_pct] 1.0 0.02] \
+         [near [dict get $figures restore_baseline_mv] 0.3 0.02]
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] run_mode_[pid]]} -result {1 1 1 1 1}
+
+test post-20 {a record that ends before the second pulse fails} -body {
+    run_post mode_change [mode_change_case 0]
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] run_mode_[pid]]} \
+  -returnCodes error -match glob -result {*}
+
+# Test-pulse run folders as the tp deck leaves them.
+source $cases/tp_run.tcl
+proc tp_case {args} {
+    set dir [file join [::tcltest::temporaryDirectory] run_tp_[pid]]
+    file delete -force $dir
+    write_tp_run $dir {*}$args
+    return $dir
+}
+
+test post-21 {test charge through the detector's gain, OUT per volt of TP, and TPEN low} -body {
+    set figures [figures_of [run_post tp [tp_case]]]
+    list [near [dict get $figures q_0p25v_fc] 10.5 1e-3] [near [dict get $figures q_1p25v_fc] 50.0 1e-3] \
+         [near [dict get $figures gain_0p25v_mv_v] 336 1e-3] [near [dict get $figures gain_1p25v_mv_v] 320 1e-3] \
+         [near [dict get $figures off_1p25v_pct] 0.1 0.01]
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] run_tp_[pid]]} -result {1 1 1 1 1}
+
+test post-22 {an inverted test pulse fails} -body {
+    run_post tp [tp_case -1]
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] run_tp_[pid]]} \
+  -returnCodes error -match glob -result {*not positive*wrong polarity*}
+
+test post-23 {a tp run without its TPEN-low record fails} -body {
+    run_post tp [tp_case 1 2]
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] run_tp_[pid]]} \
+  -returnCodes error -match glob -result {*cannot read*tp_3.dat*}
 
 test post-2 {a run folder without its parameters fails} -body {
     run_post pulse $cases

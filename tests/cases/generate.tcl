@@ -35,6 +35,19 @@ for {set i 0} {$i <= 800} {incr i} {
 }
 write_case $here/crrc.dat "CR-RC, tau 1 us, 80 mV peak 1 us after the marker edge at 1 us" "time v(out) v(mark)" $rows
 
+# CR-RC PULSE, HALF: the same marker, tau 0.5 us, 40 mV peak
+set tau 0.5e-6
+set a0 [expr {0.040 * exp(1)}]
+set rows {}
+for {set i 0} {$i <= 800} {incr i} {
+    set t [expr {$i * 10e-9}]
+    set x [expr {$t - $t0}]
+    set v [expr {$x > 0 ? 0.5 + $a0 * ($x / $tau) * exp(-$x / $tau) : 0.5}]
+    set mark [expr {($x >= 0 && $x < 10e-9) ? 1.0 : 0.0}]
+    lappend rows [format "%.9e %.9e %.9e" $t $v $mark]
+}
+write_case $here/crrc_half.dat "CR-RC, tau 0.5 us, 40 mV peak 0.5 us after the marker edge at 1 us" "time v(out) v(mark)" $rows
+
 # SETTLING: exponential approach to 0.6 V, 20 mV start error, 10 us time constant
 set rows {}
 for {set i 0} {$i <= 1000} {incr i} {
