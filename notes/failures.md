@@ -227,3 +227,21 @@ Each entry is a failure met in simulation, its cause and the fix.
   at 0.68 V against a trip of 0.82 V (operating point of the two devices alone). Fix: keeper
   L 8; OKA then sits at 1.50 V in that fight (1.53 V at ss, 70 C), and the keeper turns off as
   soon as the inverter after it flips.
+
+## Peaking-time modes and the test pulse
+
+- **Exactly halved and doubled elements missed both peaking times.** The charge amplifier's
+  rise, the output pole and the op-amps add about 0.3 us to every mode, so tau2 and tau3 at 0.5
+  and 2 times their 1 us values gave 0.665 and 1.711 us at tt (`signoff sim
+  signoff/dogwood.toml pulse --corner tt --at tsel=0.5,1,2`, first cut). Fix: the 0.5 us mode
+  scales both by 0.28, the 2 us mode tau2 by 2.5 and tau3 by 2.75 (0.504 and 2.011 us).
+- **The shaper's loop had 50 deg of phase margin in the 2 us mode at ff_hot.** Doubling C_F2
+  raises the loop's feedback factor at its crossing (stab at tsel=2, ff_hot: 50.3 deg). Fix:
+  R_SX, 30 kohm in series with the added C_F2X: 60.6 deg at ff_hot; its 0.26 us pole is
+  taken up by the mode's C3X.
+- **The mode decoder drew 22 nA in power-down at ff_hot, 70 C.** Its gates were at L 0.15
+  and an off device held all of AVDD (ipd 23.0 nA against 0.68 nA before; found by taking
+  each new cell out of a scratch copy of the ipd deck's operating point). Fix: L 1 for every
+  device of the decoder and L 0.5 for the test-pulse mux (0.79 nA).
+- **The test-pulse mux's pfet leaked 0.42 nA at tt with TPEN low** (W 2, L 0.15, TP at AVDD
+  and INJ at AVSS; mode_sw bench). Fix: L 0.5; 2.8 pA at ff_hot.
