@@ -7,7 +7,8 @@ architecture once more (V: the bias and amplifiers, P: the drawn core and
 the output pole, Q: the sequencer's clock gate shut in reset, C: the filtered bias lines, the
 opened IREF pin and the bench's PMOS reference). W are the cases of a review of the
 signed-off release (netlists, layout, benches and measurement code), B those of a review of
-the plan beyond the specification that bear on the bias. Each row is a case that held
+the plan beyond the specification that bear on the bias (B2 and B5, which bear on the modes,
+are in the last section with M, the cases of the review of the modes and the test pulse). Each row is a case that held
 for the plan, what was changed, and the run that covers it. Severity: high
 means a row of the specification fails, medium means a row fails at one
 corner or under one condition, low means a margin or a record.
@@ -638,3 +639,124 @@ read it with the specification only.
      - The fault ties the sequencer's input to DVDD, as a flag left out would; it is caught at
        every corner by startup_avdd_late. No fault inside the flag is planted.
      - fault avdd_ok_strapped
+
+Peaking-time modes and the test pulse
+-------------------------------------
+
+M are the cases of a review of the plan of the modes and the test pulse (pins TSEL[1:0],
+TPEN and TP; the switched elements of the shaper and the integrator; C_INJ and its mux),
+read by one fresh reviewer with the specification alone, before the circuits were built; B2
+and B5 are the two cases of the review of the plan beyond the specification that bear on
+them. Figures are from ``signoff sim signoff/dogwood.toml BENCH --at tsel=0.5,2`` on the tree
+that carries the change (core extracted, the other blocks from their schematics), unless a
+row names another run; the final figures are in the datasheet's modes section with their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B2
+     - Switching R4 alone for the 2 us mode doubles the integrator's gain with tau3 and
+       quadruples the leakage term at OUT: 50 fC at 10 nA clips at every corner.
+     - high
+     - The 0.5 us mode shortens R_F2 (the leakage term falls to 0.28) and parks part of C3;
+       the 2 us mode adds C_F2X and C3X (the gain falls to 0.4, the leakage term stays). At
+       10 nA and ss_cold OUT's baseline is at most 0.76 V and its top with 50 fC about
+       1.10 V (1 us), 1.0 V (0.5 us), 0.9 V (2 us). INL 0.06 to 0.28 % FS in the new modes.
+     - ``lin`` at tsel 0.5 and 2, rows inl_05, inl_2, shift_05, shift_2
+   * - B5
+     - 20 fF of C_INJ gives at most 32 fC at ss_cold through a transmission gate and 17 fC
+       through an nfet alone; electrons need a falling step.
+     - high
+     - C_INJ about 40 fF on IN in the drawn core, a transmission-gate mux (tp_mux) from TP to
+       its bottom plate and an nfet to AVSS; TP idles at AVDD and falls in 10 ns through
+       1 kohm in the bench; TPEN is static from the operating point of each run.
+     - ``tp``, rows tp_charge_10, tp_charge_50, tp_off
+   * - M1
+     - Doubling C_F2 raises the shaper loop's feedback factor at its crossing from 0.44 to
+       0.62: about 51 deg of phase margin at ff_hot in the 2 us mode.
+     - medium
+     - Confirmed by stab at tsel=2: 50.3 deg at ff_hot. R_SX, 30 kohm in series with C_F2X,
+       holds the added capacitor's share back at the crossing: 60.6 deg at ff_hot, 67 to 73
+       deg elsewhere (a switched Miller capacitor, the review's proposal, would have changed
+       the op-amp of the 1 us mode).
+     - ``stab`` at tsel 0.5 and 2, rows stab_05_* and stab_2_*
+   * - M2
+     - With TPEN high TP's own ripple reaches IN through C_INJ: 10 mV at 1 MHz on a TP line
+       that idles at AVDD is about 1400 e- at OUT, against 500 e- for AVDD's ripple.
+     - medium
+     - A rule of use in the datasheet: the ripple row holds with TPEN low, as the ripple
+       bench runs; with TPEN high TP is a signal input and its noise is the pulser's. No
+       row with TPEN high.
+     - ``ripple`` (TPEN low); datasheet
+   * - M3
+     - A fast return of TP after a 1.25 V step injects 50 fC of holes; OUT falls below the
+       integrator's floor and the reset device cuts off.
+     - medium
+     - TP rises back slowly: the datasheet asks for at least 20 us from low to high, and
+       the tp bench never returns TP within a record.
+     - datasheet
+   * - M4
+     - The peaking time is not defined; exactly doubled and halved elements miss 2 and 0.5 us
+       by 11 to 25 %.
+     - medium
+     - The peaking time is the locked rows' own: from the charge's arrival to the peak of
+       OUT. Exactly scaled elements gave 0.665 and 1.711 us at tt (first cut); the elements
+       were set from runs so that it is 0.504 and 2.011 us at tt.
+     - ``pulse``, rows tpeak_05, tpeak_2 and their every-corner rows
+   * - M5
+     - tp_off sits at its own limit: 80 aF of wiring from TP to IN is 0.2 % of 40 fF, and
+       0.22 % at the low MIM corner.
+     - medium
+     - TP does not enter the core: only INJ does, held at AVSS by the mux's nfet with TPEN
+       low; the core's INJ route is kept off IN (layout/fe_core.tcl). The limit stays 0.2 %.
+     - ``tp``, row tp_off
+   * - M6
+     - A C3X switch wired to the 0.5 us line shifts the 2 us peaking time by about -31 %,
+       inside the every-corner band of 40 %: the fault is caught at tt only.
+     - low
+     - Own rows tpeak_ratio_05 and tpeak_ratio_2: the mode's peaking time over the 1 us
+       mode's at the same corner, within 10 %. With the fault the ratio is 1.17 to 1.18 at
+       every corner (``signoff sim ... pulse --at tsel=2`` on a patched copy).
+     - fault c3x_on_short_line, row tpeak_ratio_2
+   * - M7
+     - The tp bench would toggle TPEN while active, which the rules forbid; the toggle itself
+       injects 72 fC.
+     - low
+     - Each of the tp bench's three runs starts from its own operating point with TPEN
+       static (enabled 0.25 V, enabled 1.25 V, disabled 1.25 V).
+     - ``tp``
+   * - M8
+     - The gain shift in a longer mode is more sensitive to the compensation's mismatch.
+     - low
+     - A record: shift_2 is 0.5 to 1.1 % over the corners, shift_05 1.1 to 2.5 % (the
+       largest at ff_hot); the mismatch samples run only in the 1 us mode
+       (gain_shift_mismatch).
+     - ``lin`` at tsel 0.5 and 2
+   * - M9
+     - The time after a mode change is not defined; the decoder has no break-before-make.
+     - low
+     - mode_change judges, after each change, the time until OUT is within 2 mV of the new
+       mode's baseline (its mean over the 2 us before the next event), at 1 and 10 nA; the
+       switches' overlap is part of what it sees. The restored 1 us mode against the first:
+       own rows mode_restore_gain and mode_restore_baseline.
+     - ``mode_change``
+   * - M10
+     - The new cells' leakage in power-down is not budgeted.
+     - low
+     - It was not small: the decoder at L 0.15 drew 22 nA at ff_hot, 70 C (ipd 23.0 nA).
+       Decoder at L 1 and the mux's devices at L 0.5: ipd 0.79 nA. mode_sw prints each
+       switch's on-resistance and leakage at the operating point of each mode.
+     - ``ipd``, row ipd; ``mode_sw``
+   * - M11
+     - A global pulser holding TP high while a pixel's AVDD is down forward-biases the mux
+       pfet's drain into the AVDD well.
+     - low
+     - A rule of use in the datasheet: TP at most AVDD + 0.3 V at all times (the pulser on
+       the pixels' AVDD). Not run.
+     - datasheet

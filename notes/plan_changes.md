@@ -125,3 +125,27 @@ G1 to G9 on this one).
   RST_N asserted through any AVDD excursion below 1.62 V.
 - The filters' kicks were traced (notes/powerup.md): FG's filter is the cause of the INL and
   gain-shift rise at ff_hot, and it is the one the noise needs; no filter changes.
+
+## Peaking-time modes and the test pulse
+Reviewed by reading before it was built (doc/design_review.rst, M1 to M11, with B2 and B5).
+- Pins TSEL0, TSEL1, TPEN (DVDD level, through three more lvlshift cells) and TP (AVSS to
+  AVDD). TSEL = 00 is the 1 us mode of every locked row, 01 the 0.5 us mode, 10 and 11 the
+  2 us mode. A static decoder on AVDD (spice/tsel_dec.sp, L 1 for its leakage) makes SH and
+  SHB from TSEL0 and TSEL1; TSEL1's level shifter gives LG and LGB.
+- Shaper (spice/shaper.sp): R_F2 in two parts, 47 and 121 kohm; in the 0.5 us mode an nfet
+  (W 4, L 0.15) on SHIN shorts the 121 kohm part, so tau2 and the leakage term fall to 0.28
+  and the SHOUT step stays. In the 2 us mode C_F2X (6 x 1.44 pF) joins C_F2 through R_SX
+  (30 kohm, for the loop's phase margin) and an nfet on SHIN (W 8); an nfet parks C_F2X's
+  free plate on SHOUT otherwise.
+- Integrator (spice/integ.sp): C3 is 1.15 pF fixed plus C3M (2 x 1.49 pF, on an nfet to SUM,
+  W 4, closed in the 1 and 2 us modes) and C3X (7 x 1.03 pF, on an nfet to SUM, W 8, closed in
+  the 2 us mode); a parked capacitor's free plate is on OA through a transmission gate. R3,
+  R4 and A_I stay, so the leakage term at OUT is that of the shaper.
+- The elements scale by 0.28 (0.5 us) and by 2.5 (tau2) and 2.75 (tau3) (2 us), not by 0.5
+  and 2: the charge amplifier's rise and the output pole add about 0.3 us to every mode.
+  Gain at OUT: 0.75 and 0.40 of the 1 us mode's.
+- Test pulse: C_INJ on IN in the drawn core, its bottom plate the core's port INJ; the mux
+  (spice/tp_mux.sp) puts INJ on TP (a transmission gate, L 0.5) with TPEN high and on AVSS
+  (an nfet, L 0.5) with TPEN low.
+- Rules of use: TPEN changed only in power-down; TP rises back no faster than 20 us; TP at
+  most AVDD + 0.3 V at all times; TSEL may change while active (the baseline settles).
