@@ -17,7 +17,7 @@ XH IN IREF AVDD mark harness idet=1n q=0
 xlspd pd pd_a pdb_a DVDD 0 AVDD 0 lvlshift
 xlsrst CFRST cfrst_a cfrstb_a DVDD 0 AVDD 0 lvlshift
 xbias IREF vinrep vgg ibcsa ibtia ibint pd_a pdb_a AVDD 0 bias
-xfe IN csaout fold vgg shin cfrst_a 0 fe_core
+xfe IN csaout fold vgg shin cfrst_a 0 0 fe_core
 xcsa fold csaout ibcsa pd_a pdb_a cfrst_a cfrstb_a AVDD 0 csa_amp
 xmode sh_a shb_a lg_a lgb_a AVDD mode_levels
 xsh shin shout vinrep ibtia pd_a pdb_a sh_a lg_a lgb_a AVDD 0 shaper

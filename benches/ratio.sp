@@ -12,7 +12,7 @@ VVGG VGG 0 0
 VCFRST CFRST 0 0
 ICSA 0 CSAOUT {itot} AC 1
 
-XDUT IN CSAOUT FOLD VGG SHIN CFRST 0 fe_core
+XDUT IN CSAOUT FOLD VGG SHIN CFRST 0 0 fe_core
 
 .control
 set num_threads=1

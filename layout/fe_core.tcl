@@ -69,6 +69,8 @@ proc skirts {x y} {
 set xcsa 24.2
 for {set row 0} {$row < 7} {incr row} {
     for {set col 0} {$col < 7} {incr col} {
+        # the dummy below C_F's column gives its place to C_INJ
+        if {$row == 6 && $col == 3} continue
         set x [mx $col]
         set y [my $row]
         place cap_mim_m3_1 C${row}_$col $x $y w 12 l 12
@@ -217,6 +219,32 @@ r metal4 -11.9 [expr $y3 - 1.5] -11.29 [expr $y3 + 1.18]
 r metal4 -9.29 [expr $y3 - 1.5] -8.7 [expr $y3 + 1.18]
 r metal4 -11.9 [expr $y3 - 1.5] -8.7 [expr $y3 - 0.82]
 
+# C_INJ: 4.32 x 4.32 um in the ring's place below C_F's column, its plate
+# centred under IN's met5 track and 2.4 um below the C_O unit above, as the
+# units are spaced; C_F's skirts, and a via4 from IN to its top skirt as on C_F.
+# The generator's plate sits 0.73 um left of the cell's origin.
+set cw 4.32
+set xj [expr 1.8 + 0.73]
+set yj [expr [my 6] + 6 - $cw / 2]
+place cap_mim_m3_1 CINJ $xj $yj w $cw l $cw
+set cl [expr $xj - $cw / 2 - 0.73]
+set cr [expr $cl + $cw]
+set ct [expr $yj + $cw / 2]
+set cb [expr $ct - $cw]
+r metal4 [expr $cl - 0.2] [expr $ct - 0.3] [expr $cr + 0.76] [expr $ct + 1.0]
+r metal4 [expr $cl - 0.2] [expr $cb - 1.0] [expr $cr + 0.76] [expr $cb + 0.3]
+r metal4 [expr $cl - 0.2] [expr $cb - 1.0] [expr $cl + 0.23] [expr $ct + 1.0]
+r metal4 [expr $cr - 0.27] [expr $cb - 1.0] [expr $cr + 0.76] [expr $ct + 1.0]
+c via4 1.8 [expr $ct + 0.4] 1.18 1.18
+# INJ: by via2 on met2 to the right edge, away from IN, under the dummies'
+# AVSS met3 and CSAOUT's met3, with an AVSS met3 patch under SHIN's met5
+c via2 [expr $cr + 0.73] $yj 0.28 0.28
+set xedge 76.0
+r metal2 [expr $cr + 0.55] [expr $yj - 0.2] $xedge [expr $yj + 0.2]
+r metal3 [expr [mx 6] + 6.3] [expr $yj - 1.0] [expr $xshin + 1.6] [expr $yj + 1.0]
+# the ring's bottom row goes on under C_INJ on met3, to dummy 6,4
+r metal3 -6.5 [expr [my 6] - 3] [expr [mx 4] - 6] [expr [my 6] - 1]
+
 # RSW: 20 x 50 um of snake, both ends at the bottom: IN right, SWM left
 set xr -67.255
 set yr -23.835
@@ -261,6 +289,7 @@ pin VGG 4 metal2 -70 [expr $ybus - 2.2] -69 [expr $ybus - 1.6]
 pin SHIN 5 metal5 [expr $xshin - 0.8] -60 [expr $xshin + 0.8] -59
 pin CFRST 6 metal2 $xs [expr $ys + 1.08] 76.0 [expr $ys + 1.52]
 pin AVSS 7 metal2 -14.6 [expr $ym + 1] -13.6 [expr $ym + 3]
+pin INJ 8 metal2 [expr $xedge - 1] [expr $yj - 0.2] $xedge [expr $yj + 0.2]
 
 select top cell
 file mkdir build/layout

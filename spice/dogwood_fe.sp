@@ -22,7 +22,7 @@ xpor AVDDOK AVDD AVSS DVDD DVSS avdd_por
 xbias IREF vinrep vgg ibcsa ibtia ibint pd_a pdb_a AVDD AVSS bias
 
 * CHARGE AMPLIFIER AND RESET
-xfe IN csaout fold vgg shin cfrst_a AVSS fe_core
+xfe IN csaout fold vgg shin cfrst_a AVSS inj fe_core
 xcsa fold csaout ibcsa pd_a pdb_a cfrst_a cfrstb_a AVDD AVSS csa_amp
 
 * SHAPER AND INTEGRATOR

@@ -11,6 +11,7 @@ C {devices/ipin.sym} -200 -480 0 0 {name=p4 lab=VGG}
 C {devices/iopin.sym} -200 -440 0 0 {name=p5 lab=SHIN}
 C {devices/ipin.sym} -200 -400 0 0 {name=p6 lab=CFRST}
 C {devices/iopin.sym} -200 -360 0 0 {name=p7 lab=AVSS}
+C {devices/iopin.sym} -200 -320 0 0 {name=p8 lab=INJ}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=MIN
 W=220
 L=0.5
@@ -80,6 +81,12 @@ C {devices/lab_pin.sym} 1050 -270 0 1 {name=l19 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1030 -300 0 0 {name=l20 sig_type=std_logic lab=AVSS}
 T {1 Mohm: R_SW*C_F zero
 well below crossover} 990 -250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -300 0 0 {name=CINJ model=cap_mim_m3_1 W=4.32 L=4.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1250 -330 0 1 {name=l55 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 1250 -270 0 1 {name=l56 sig_type=std_logic lab=INJ}
+T {C_INJ 40 fF at tt: a 1.25 V
+step on INJ gives 50 fC;
+top plate on IN} 1190 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 50 0 0 {name=M1A
 W=0.84
 L=20
@@ -197,10 +204,11 @@ C {devices/lab_pin.sym} 420 420 0 1 {name=l43 sig_type=std_logic lab=CSAOUT}
 C {devices/lab_pin.sym} 420 480 0 1 {name=l44 sig_type=std_logic lab=CSAOUT}
 C {devices/lab_pin.sym} 380 450 0 0 {name=l45 sig_type=std_logic lab=CSAOUT}
 C {devices/lab_pin.sym} 420 450 0 1 {name=l46 sig_type=std_logic lab=CSAOUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 450 0 0 {name=CD[23:0] model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 450 0 0 {name=CD[22:0] model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 420 0 1 {name=l47 sig_type=std_logic lab=AVSS}
 C {devices/lab_pin.sym} 800 480 0 1 {name=l48 sig_type=std_logic lab=AVSS}
-T {ring dummies, MIM array} 740 500 0 0 0.3 0.3 {}
+T {ring dummies, MIM array;
+C_INJ has the 24th place} 740 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 750 0 0 {name=MDIN[1:0]
 W=10
 L=0.5

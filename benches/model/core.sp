@@ -14,7 +14,7 @@ VGG VGG 0 {vgg}
 VFOLD FOLD 0 {vfold}
 VCS CSAOUT inref DC {vcs-vin+dvcs} AC 1
 VCF CFRST 0 {swon*vdd}
-XFE IN CSAOUT FOLD VGG SHIN CFRST 0 fe_core
+XFE IN CSAOUT FOLD VGG SHIN CFRST 0 0 fe_core $ INJ on 0, as the test-pulse mux holds it with TPEN low
 
 .control
 set num_threads=1

@@ -29,7 +29,7 @@ IAC IN 0 DC 0 AC 1
 xlspd PD pd_a pdb_a DVDD 0 AVDD 0 lvlshift
 xlsrst CFRST cfrst_a cfrstb_a DVDD 0 AVDD 0 lvlshift
 xbias IREF vinrep vgg ibcsa ibtia ibint pd_a pdb_a AVDD 0 bias
-xfe IN csaout fold vgg shin_core cfrst_a 0 fe_core
+xfe IN csaout fold vgg shin_core cfrst_a 0 0 fe_core $ INJ on 0, as the test-pulse mux holds it with TPEN low
 xcsa fold csaout ibcsa pd_a pdb_a cfrst_a cfrstb_a AVDD 0 csa_amp
 VSHIN shin_core shin 0
 

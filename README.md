@@ -103,7 +103,8 @@ copied here; it shows the extracted core with the other blocks' schematics at tt
 ![The core, fe_core: 152 x 158 um](doc/fe_core_layout.png)
 
 The core's picture is written by `make layout-png` (scripts/plot_layout.py, KLayout) from the GDS
-that `make layout` draws. The MIM array (C_F at the centre, 24 C_O, a dummy ring) is at the top,
+that `make layout` draws. The MIM array (C_F at the centre, 24 C_O, a dummy ring with the
+test-injection capacitor C_INJ in its place below C_F) is at the top,
 RSW at its left, MIN and SWF below it and the PMOS array (M1 at the centre, 24 M2 stacks, a
 dummy ring, one n-well on CSAOUT) at the bottom.
 

@@ -311,14 +311,20 @@ a pulse is not in it: the model is no substitute for the lin bench.
 
 ![The core, fe_core: 152 x 158 um](fe_core_layout.png)
 
-The core (MIN, C_F, the reset and its 24 copies, SWF with its tie-down diode, and RSW) is drawn by layout/fe_core.tcl in
+The core (MIN, C_F, the reset and its 24 copies, SWF with its tie-down diode, RSW and the
+test-injection capacitor C_INJ) is drawn by layout/fe_core.tcl in
 Magic with the kit's device generators: a 7 x 7 MIM array with C_F at its centre, 24 C_O and a
 dummy ring; a 7 x 7 PMOS array with M1 at its centre, 24 M2 stacks, a dummy ring and one n-well
-on CSAOUT; MIN with end dummies. It is 152 x 158 um, DRC-clean, LVS-matched and free of
+on CSAOUT; MIN with end dummies. C_INJ (4.32 x 4.32 um, 40.0 fF at tt, 46.5 fF with C high,
+34.1 fF with C low) takes the ring's place below C_F's column, under IN's met5 track, with C_F's
+skirts; its bottom plate INJ leaves on met2 to the right edge under the ring's AVSS plates. The
+extraction adds 3.0 fF from IN to INJ, 0.38 fF to CSAOUT and 0.14 fF to SHIN. It is 152 x 158
+um, DRC-clean, LVS-matched and free of
 antenna violations in Magic's check (the row antenna), with C_O/C_F and I_M2/I_M1 within
-0.22 % of 24 extracted and a one-sigma I_M2/I_M1 spread of 1.87 % over 8 mismatch samples
-(`signoff run -j 2 signoff/fe_core.toml` on the tree of commit ab215b4; 1.13 % before D1,
-whose place in the extracted netlist shifts the fixed-seed draws of the devices after it). The picture is written by `make layout-png`
+0.23 % of 24 extracted and a one-sigma I_M2/I_M1 spread of 1.44 % over 8 mismatch samples
+(`signoff run -j 2 signoff/fe_core.toml` on the tree that added C_INJ; 1.87 % at commit ab215b4
+and 1.13 % before D1: each device added to the extracted netlist shifts the fixed-seed draws of
+the devices after it). The picture is written by `make layout-png`
 (scripts/plot_layout.py). The other analog blocks are schematics.
 
 ![The routed sequencer](seq_layout.png)
