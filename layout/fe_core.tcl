@@ -219,11 +219,12 @@ r metal4 -11.9 [expr $y3 - 1.5] -11.29 [expr $y3 + 1.18]
 r metal4 -9.29 [expr $y3 - 1.5] -8.7 [expr $y3 + 1.18]
 r metal4 -11.9 [expr $y3 - 1.5] -8.7 [expr $y3 - 0.82]
 
-# C_INJ: 4.32 x 4.32 um in the ring's place below C_F's column, its plate
+# C_INJ: 4.16 x 4.16 um (37 fF; its edges add about 3 fF to IN in the
+# extraction, 40 fF in all) in the ring's place below C_F's column, its plate
 # centred under IN's met5 track and 2.4 um below the C_O unit above, as the
 # units are spaced; C_F's skirts, and a via4 from IN to its top skirt as on C_F.
 # The generator's plate sits 0.73 um left of the cell's origin.
-set cw 4.32
+set cw 4.16
 set xj [expr 1.8 + 0.73]
 set yj [expr [my 6] + 6 - $cw / 2]
 place cap_mim_m3_1 CINJ $xj $yj w $cw l $cw

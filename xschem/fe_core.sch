@@ -81,11 +81,12 @@ C {devices/lab_pin.sym} 1050 -270 0 1 {name=l19 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1030 -300 0 0 {name=l20 sig_type=std_logic lab=AVSS}
 T {1 Mohm: R_SW*C_F zero
 well below crossover} 990 -250 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -300 0 0 {name=CINJ model=cap_mim_m3_1 W=4.32 L=4.32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -300 0 0 {name=CINJ model=cap_mim_m3_1 W=4.16 L=4.16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1250 -330 0 1 {name=l55 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1250 -270 0 1 {name=l56 sig_type=std_logic lab=INJ}
-T {C_INJ 40 fF at tt: a 1.25 V
-step on INJ gives 50 fC;
+T {C_INJ 37 fF at tt and about 3 fF
+of its drawn edges to IN: 40 fF,
+so a 1.25 V step on INJ gives 50 fC;
 top plate on IN} 1190 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 50 0 0 {name=M1A
 W=0.84
