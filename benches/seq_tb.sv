@@ -25,7 +25,8 @@ module seq_tb;
   wire  ready;
 
   dogwood_fe dut (.IN(in_current), .OUT(out_voltage), .AVDD(avdd), .PD(pd), .CLK(clk),
-                  .RST_N(rst_n), .READY(ready));
+                  .RST_N(rst_n), .READY(ready),
+                  .TSEL(2'b00), .TPEN(1'b0), .TP(avdd));   // 1 us, test pulse off, TP at AVDD
 
   logic in_reset;
   int   edges = 0;

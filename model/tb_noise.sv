@@ -8,7 +8,8 @@ module tb_noise;
   integer count, k, fd;
   string table_path;
 
-  dogwood_fe dut (.IN(in_a), .OUT(out_v), .AVDD(avdd_v), .PD(pd), .CLK(clk), .RST_N(rst_n), .READY(ready));
+  dogwood_fe dut (.IN(in_a), .OUT(out_v), .AVDD(avdd_v), .PD(pd), .CLK(clk), .RST_N(rst_n), .READY(ready),
+                  .TSEL(2'b00), .TPEN(1'b0), .TP(avdd_v));   // 1 us, test pulse off, TP at AVDD
 
   // the marker of benches/pulse.sp: PULSE(0 1 t0 1n 1n 9n)
   function automatic real marker(input real tn);

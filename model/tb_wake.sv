@@ -7,7 +7,8 @@ module tb_wake;
   string table_path;
   integer fd;
 
-  dogwood_fe dut (.IN(in_a), .OUT(out_v), .AVDD(avdd_v), .PD(pd), .CLK(clk), .RST_N(rst_n), .READY(ready));
+  dogwood_fe dut (.IN(in_a), .OUT(out_v), .AVDD(avdd_v), .PD(pd), .CLK(clk), .RST_N(rst_n), .READY(ready),
+                  .TSEL(2'b00), .TPEN(1'b0), .TP(avdd_v));   // 1 us, test pulse off, TP at AVDD
 
   function automatic real marker(input real tn);
     marker = ((tn > 65000.0 && tn <= 65010.0) || (tn > 285000.0 && tn <= 285010.0)) ? 1.0 : 0.0;

@@ -14,7 +14,8 @@ set vdd $env(SIGNOFF_VDD)
 set decks [file join $model::root benches model]
 set u_t [expr {$model::k_b * ($temp + 273.15) / $model::q_e}]
 set q_signal 10e-15
-# the band of the fits: the 1 us pulse's content
+# the band of the fits: the 1 us pulse's content, kept for the 0.5 and 2 us
+# modes
 set f_lo 10e3
 set f_hi 3e6
 set i_det 1e-9
@@ -29,12 +30,98 @@ proc table {deck file} {
     return [meas::read_table [file join $dir $deck $file]]
 }
 
+# The peaking-time modes beside 1 us: tsel and the suffix of their figures and
+# parameters (the model's names: sh_r_05, sh_r_2)
+set modes {0.5 05 2 2}
+
 # The real and imaginary columns NAME_re and NAME_im of an inverting stage's
 # AC table, sign turned, so that its fits see a positive gain.
 proc inverted {t name} {
     set re [lmap x [meas::column $t ${name}_re] {expr {-$x}}]
     set im [lmap x [meas::column $t ${name}_im] {expr {-$x}}]
     return [list $re $im]
+}
+
+# The band of an inverting stage's response NAME_re, NAME_im in table T, sign
+# turned: three lists, frequencies, real and imaginary parts.
+proc inverted_band {t name} {
+    lassign [inverted $t $name] re im
+    return [model::band [meas::column $t frequency] $re $im $::f_lo $::f_hi]
+}
+
+# One peaking-time mode's blocks: csa.sp, shaper.sp and integ.sp at tsel, the
+# 1 nA level alone, in folders csa_TAG, shaper_TAG and integ_TAG. The charge
+# amplifier fitted as at 1 us, in the mode (its load, the shaper's input
+# impedance, follows the mode); the passives as at 1 us for comparison (at
+# 2 us the shaper's network R_F2 (1 + tz s) / ((1 + tau2 s)(1 + tx s)) with
+# the branch); the real stages fitted as the model takes them. N_C is C_O/C_F.
+# Returns the model's parameters with the suffix _TAG.
+proc mode_fits {tsel tag blocks freqs n_c} {
+    global dir decks header netlist
+    set branch [expr {$tsel > 1.5}]
+    model::run_deck $dir csa_$tag [file join $decks csa.sp] $header $netlist [dict create tsel $tsel leaks 0]
+    set t [table csa_$tag csa_ac.dat]
+    if {[meas::column $t frequency] ne $freqs} {
+        error "csa deck at tsel $tsel ran on other frequencies"
+    }
+    lassign [model::band $freqs [meas::column $t h_re] [meas::column $t h_im] $::f_lo $::f_hi] fs rs is
+    set fit [model::fit_lowpass $fs $rs $is 2]
+    lassign $fit k a1 a2
+    set csa [dict create csa_k0 [expr {$k / $n_c}] csa_a1 $a1 csa_a2 $a2]
+    meas::say csa_charge_gain_$tag $k
+    meas::say csa_rise_${tag}_ns [expr {$a1 * 1e9}]
+    meas::say csa_fit_err_${tag}_pct [expr {100 * [model::fit_error $fs $rs $is $fit]}]
+
+    set params [dict merge $blocks [dict create tsel $tsel leaks 0]]
+    model::run_deck $dir shaper_$tag [file join $decks shaper.sp] $header $netlist $params
+    model::run_deck $dir integ_$tag [file join $decks integ.sp] $header $netlist $params
+    set ts [table shaper_$tag shaper_ac.dat]
+    set ti [table integ_$tag integ_ac.dat]
+    if {[meas::column $ts frequency] ne $freqs || [meas::column $ti frequency] ne $freqs} {
+        error "shaper or integ deck at tsel $tsel ran on other frequencies"
+    }
+
+    # the passives
+    lassign [inverted_band $ts zi] fs rs is
+    if {$branch} {
+        lassign [model::fit_rational $fs $rs $is 1 2] r_f2 bs cs
+        lassign [model::two_poles {*}$cs] tau2 tx
+        meas::say tz_${tag}_ns [expr {[lindex $bs 0] * 1e9}]
+        meas::say tx_${tag}_ns [expr {$tx * 1e9}]
+    } else {
+        lassign [model::fit_lowpass $fs $rs $is 1] r_f2 tau2
+    }
+    meas::say r_f2_${tag}_kohm [expr {$r_f2 * 1e-3}]
+    meas::say tau2_${tag}_us [expr {$tau2 * 1e6}]
+    lassign [inverted_band $ti hi] fs rs is
+    lassign [model::fit_lowpass $fs $rs $is 2] a_i p1 p2
+    lassign [model::two_poles $p1 $p2] tau3 tau_out
+    meas::say a_i_$tag $a_i
+    meas::say tau3_${tag}_us [expr {$tau3 * 1e6}]
+    meas::say tau_out_passive_${tag}_ns [expr {$tau_out * 1e9}]
+
+    # the real stages
+    set sh [model::fit_shaper {*}[inverted_band $ts z] $branch]
+    set in [model::fit_integ {*}[inverted_band $ti h]]
+    meas::say sh_r_${tag}_kohm [expr {[dict get $sh sh_r] * 1e-3}]
+    meas::say sh_tau_${tag}_us [expr {[dict get $sh sh_tau] * 1e6}]
+    if {$branch} {
+        meas::say sh_tz_${tag}_ns [expr {[dict get $sh sh_tz] * 1e9}]
+        meas::say sh_tx_${tag}_ns [expr {[dict get $sh sh_tx] * 1e9}]
+    }
+    meas::say sh_rise_${tag}_ns [expr {[dict get $sh sh_a1] * 1e9}]
+    meas::say sh_fit_err_${tag}_pct [expr {100 * [dict get $sh err]}]
+    meas::say int_a_$tag [dict get $in int_a]
+    meas::say int_tau_${tag}_us [expr {[dict get $in int_tau] * 1e6}]
+    meas::say tau_out_${tag}_ns [expr {[dict get $in int_tauo] * 1e9}]
+    meas::say int_rise_${tag}_ns [expr {[dict get $in int_a1] * 1e9}]
+    meas::say int_fit_err_${tag}_pct [expr {100 * [dict get $in err]}]
+
+    set params {}
+    dict for {name value} [dict merge $csa [dict remove $sh err] [dict remove $in err]] {
+        dict set params ${name}_$tag $value
+    }
+    return $params
 }
 
 proc main {} {
@@ -143,19 +230,14 @@ proc main {} {
     lassign [inverted $t z] z_re z_im
     set sh_freqs $freqs
     set sh_h [lmap r $z_re i $z_im {list $r $i}]
-    lassign [model::band $freqs $z_re $z_im $::f_lo $::f_hi] fs rs is
-    set fit [model::fit_lowpass $fs $rs $is 3]
-    lassign [model::split_cubic {*}[lrange $fit 1 end]] tau a1 a2
-    dict set par sh_r [lindex $fit 0]
-    dict set par sh_tau $tau
-    dict set par sh_a1 $a1
-    dict set par sh_a2 $a2
+    set sh [model::fit_shaper {*}[inverted_band $t z] 0]
+    set par [dict merge $par [dict remove $sh err]]
     meas::say r_f2_kohm [expr {$r_f2 * 1e-3}]
     meas::say tau2_us [expr {$tau2 * 1e6}]
-    meas::say sh_r_kohm [expr {[lindex $fit 0] * 1e-3}]
-    meas::say sh_tau_us [expr {$tau * 1e6}]
-    meas::say sh_rise_ns [expr {$a1 * 1e9}]
-    meas::say sh_fit_err_pct [expr {100 * [model::fit_error $fs $rs $is $fit]}]
+    meas::say sh_r_kohm [expr {[dict get $sh sh_r] * 1e-3}]
+    meas::say sh_tau_us [expr {[dict get $sh sh_tau] * 1e6}]
+    meas::say sh_rise_ns [expr {[dict get $sh sh_a1] * 1e9}]
+    meas::say sh_fit_err_pct [expr {100 * [dict get $sh err]}]
 
     # INTEGRATOR: SHOUT to OUT, fitted as A_I / ((1 + tau3 s)(1 + tau_out s)
     # (1 + tau_r s)): the network's pole, the output pole (R_OUT and the
@@ -174,32 +256,25 @@ proc main {} {
         error "integ and shaper decks ran on different frequencies"
     }
     set int_h [lmap r $h_re i $h_im {list $r $i}]
-    lassign [model::band $freqs $h_re $h_im $::f_lo $::f_hi] fs rs is
-    set fit [model::fit_lowpass $fs $rs $is 3]
-    lassign [model::split_cubic {*}[lrange $fit 1 end]] tau a1 a2
-    dict set par int_a [lindex $fit 0]
-    dict set par int_tau $tau
-    if {[catch {model::two_poles $a1 $a2} poles]} {
-        # a complex pair: the output pole and the rise stay one section
-        set tau_o 0.0
-        dict set par int_tauo 0.0
-        dict set par int_a1 $a1
-        dict set par int_a2 $a2
-        set tau_r $a1
-    } else {
-        lassign $poles tau_o tau_r
-        dict set par int_tauo $tau_o
-        dict set par int_a1 $tau_r
-        dict set par int_a2 0.0
-    }
+    set in [model::fit_integ {*}[inverted_band $t h]]
+    set par [dict merge $par [dict remove $in err]]
     meas::say a_i $a_i
     meas::say tau3_us [expr {$tau3 * 1e6}]
     meas::say tau_out_passive_ns [expr {$tau_out * 1e9}]
-    meas::say int_a [lindex $fit 0]
-    meas::say int_tau_us [expr {$tau * 1e6}]
-    meas::say tau_out_ns [expr {$tau_o * 1e9}]
-    meas::say int_rise_ns [expr {$tau_r * 1e9}]
-    meas::say int_fit_err_pct [expr {100 * [model::fit_error $fs $rs $is $fit]}]
+    meas::say int_a [dict get $in int_a]
+    meas::say int_tau_us [expr {[dict get $in int_tau] * 1e6}]
+    meas::say tau_out_ns [expr {[dict get $in int_tauo] * 1e9}]
+    meas::say int_rise_ns [expr {[dict get $in int_a1] * 1e9}]
+    meas::say int_fit_err_pct [expr {100 * [dict get $in err]}]
+
+    # THE OTHER PEAKING TIMES: the charge amplifier's, the shaper's and the
+    # integrator's decks at the 1 nA level in the 0.5 and 2 us modes, fitted
+    # as at 1 us; at 2 us the shaper with the zero and the pole of its branch
+    # R_SX C_F2X. The share against the level and the stages' gain at the
+    # leakage stay the 1 us mode's.
+    foreach {tsel tag} $::modes {
+        set par [dict merge $par [mode_fits $tsel $tag $blocks $sh_freqs $n_c]]
+    }
 
     # THE STAGES' STATIC LAWS on their loads (DC sweep of the current into
     # SHIN): the incremental transimpedance against SHOUT's level over what the
@@ -355,6 +430,25 @@ proc main {} {
     set per_e [expr {$t_peak / ($q_signal / $model::q_e)}]
     dict for {tag value} $noise_rms {
         meas::say trans_enc_e_${tag}n [expr {$value / $per_e}]
+    }
+
+    # THE OTHER PEAKING TIMES: the channel's pulse deck and the model, 10 fC
+    # at 1 nA with TSEL in the mode
+    foreach {tsel tag} $::modes {
+        model::run_deck $dir channel_$tag [file join $model::root benches pulse.sp] \
+            $::header $::netlist [dict create tsel $tsel]
+        lassign [model::pulse_figures [file join $dir channel_$tag pulse.dat]] t_peak t_tpeak t_base
+        set table [file join $dir model_pulse_$tag.dat]
+        model::simulate $exe +params=$par_path +idet=$i_det +q=$q_signal +tsel=$tsel +table=$table
+        lassign [model::pulse_figures $table] m_peak m_tpeak m_base
+        meas::say trans_peak_${tag}_mv [expr {$t_peak * 1e3}]
+        meas::say trans_tpeak_${tag}_us [expr {$t_tpeak * 1e6}]
+        meas::say trans_baseline_${tag}_mv [expr {$t_base * 1e3}]
+        meas::say baseline_${tag}_mv [expr {$m_base * 1e3}]
+        meas::say tpeak_${tag}_us [expr {$m_tpeak * 1e6}]
+        meas::say peak_${tag}_mv [expr {$m_peak * 1e3}]
+        meas::say gain_${tag}_mv_fc [expr {$m_peak * 1e3 / ($q_signal * 1e15)}]
+        meas::say peak_err_${tag}_pct [model::peak_err_pct $m_peak $t_peak]
     }
 }
 

@@ -20,7 +20,7 @@ proc model::run_deck {dir name deck header netlist {params {}}} {
     set f [open $deck r]
     set text [read $f]
     close $f
-    set lines [split [string map [list {$ROOT} $root] $text] \n]
+    lassign [set_params [split [string map [list {$ROOT} $root] $text] \n] $params] lines params
     set head [list [lindex $lines 0] ".include $header" ".include $netlist"]
     dict for {key value} $params {
         lappend head ".param $key=$value"
@@ -42,6 +42,32 @@ proc model::run_deck {dir name deck header netlist {params {}}} {
         }
     }
     return $log
+}
+
+# A deck's own ".param" lines take PARAMS' values in place: ngspice keeps the
+# last definition of a name, so a line added after the title would lose to
+# the deck's own (benches/pulse.sp sets tsel=1). Returns the lines and what
+# is left of PARAMS, the names that the deck does not set.
+proc model::set_params {lines params} {
+    set set {}
+    set out {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.param\s} $line]} {
+            dict for {key value} $params {
+                if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $key]} {
+                    error "not a parameter name: '$key'"
+                }
+                if {[regsub -all -nocase "(\\s)$key\\s*=\\s*\\S+" $line "\\1$key=$value" line]} {
+                    lappend set $key
+                }
+            }
+        }
+        lappend out $line
+    }
+    foreach key $set {
+        dict unset params $key
+    }
+    return [list $out $params]
 }
 
 # Lines "KEY word value word value ..." that a deck echoed, as a list of dicts
@@ -126,7 +152,23 @@ proc model::fit_lowpass {freqs res ims {order 2}} {
             }
         }
     }
-    # Gaussian elimination with partial pivoting
+    set x [solve m $n]
+    set d0 [lindex $x 0]
+    if {$d0 == 0} {
+        error "no gain at low frequency"
+    }
+    set result [list [expr {1.0 / $d0}]]
+    for {set k 1} {$k < $n} {incr k} {
+        lappend result [expr {[lindex $x $k] / $d0 / ($w_ref ** $k)}]
+    }
+    return $result
+}
+
+# Solves the N linear equations held in the caller's array NAME, m(i,j) for
+# i in 0..N-1 and j in 0..N (column N the right-hand side), by Gauss-Jordan
+# elimination with partial pivoting. Returns the N unknowns.
+proc model::solve {name n} {
+    upvar 1 $name m
     for {set c 0} {$c < $n} {incr c} {
         set piv $c
         for {set r [expr {$c + 1}]} {$r < $n} {incr r} {
@@ -150,15 +192,97 @@ proc model::fit_lowpass {freqs res ims {order 2}} {
             }
         }
     }
-    set d0 [expr {$m(0,$n) / $m(0,0)}]
-    if {$d0 == 0} {
+    set x {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend x [expr {$m($i,$n) / $m($i,$i)}]
+    }
+    return $x
+}
+
+# A complex response {re im} at each frequency, fitted with
+#   H = k0 (1 + b1 s + ... + bM s^M) / (1 + c1 s + ... + cN s^N),
+# M = nzero (0 to 2), N = npole (1 to 4), s = j 2 pi f, by the linear least
+# squares of Sanathanan and Koerner: N(s) - H D(s) = 0 weighted by
+# 1 / |H D'(s)|, D' the previous pass's denominator (1 in the first), so that
+# the error is relative; 8 passes. s is scaled by 2 pi 1 MHz for the
+# conditioning. Returns {k0 {b1 .. bM} {c1 .. cN}}.
+proc model::fit_rational {freqs res ims nzero npole} {
+    set nu [expr {$nzero + 1 + $npole}]
+    if {$nzero < 0 || $nzero > 2 || $npole < 1 || $npole > 4} {
+        error "fit_rational takes 0 to 2 zeros and 1 to 4 poles"
+    }
+    if {[llength $freqs] != [llength $res] || [llength $freqs] != [llength $ims] || [llength $freqs] < $nu} {
+        error "fit needs equal lists of at least $nu points"
+    }
+    set pi [expr {acos(-1)}]
+    set w_ref [expr {2 * $pi * 1e6}]
+    # the previous pass's denominator, as scaled coefficients d1 .. dN
+    set d [lrepeat $npole 0.0]
+    for {set pass 0} {$pass < 8} {incr pass} {
+        for {set i 0} {$i < $nu} {incr i} {
+            for {set j 0} {$j <= $nu} {incr j} {
+                set m($i,$j) 0.0
+            }
+        }
+        foreach f $freqs re $res im $ims {
+            foreach v [list $f $re $im] {
+                if {![is_number $v]} {
+                    error "not a number in the response: '$v'"
+                }
+            }
+            set h [list [expr {double($re)}] [expr {double($im)}]]
+            set mag [expr {hypot($re, $im)}]
+            if {$mag == 0} {
+                error "response is zero at $f Hz"
+            }
+            set x [expr {2 * $pi * $f / $w_ref}]
+            # s^k for k = 0 .. max(M, N), and D'(s)
+            set p {1.0 0.0}
+            set pows [list $p]
+            set den {1.0 0.0}
+            for {set k 1} {$k <= max($nzero, $npole)} {incr k} {
+                set p [meas::cmul $p [list 0.0 $x]]
+                lappend pows $p
+                if {$k <= $npole} {
+                    set den [meas::cadd $den [meas::cscale [lindex $d [expr {$k - 1}]] $p]]
+                }
+            }
+            set wt [expr {1.0 / ($mag * hypot([lindex $den 0], [lindex $den 1]))}]
+            # unknowns: n0 .. nM, then d1 .. dN; N(s) - H (d1 s + ...) = H
+            set row {}
+            for {set k 0} {$k <= $nzero} {incr k} {
+                lappend row [lindex $pows $k]
+            }
+            for {set k 1} {$k <= $npole} {incr k} {
+                lappend row [meas::cscale -1.0 [meas::cmul $h [lindex $pows $k]]]
+            }
+            foreach part {0 1} {
+                set y [expr {$wt * [lindex $h $part]}]
+                for {set i 0} {$i < $nu} {incr i} {
+                    set ri [expr {$wt * [lindex $row $i $part]}]
+                    for {set j 0} {$j < $nu} {incr j} {
+                        set m($i,$j) [expr {$m($i,$j) + $ri * $wt * [lindex $row $j $part]}]
+                    }
+                    set m($i,$nu) [expr {$m($i,$nu) + $ri * $y}]
+                }
+            }
+        }
+        set x [solve m $nu]
+        set d [lrange $x [expr {$nzero + 1}] end]
+    }
+    set n0 [lindex $x 0]
+    if {$n0 == 0} {
         error "no gain at low frequency"
     }
-    set result [list [expr {1.0 / $d0}]]
-    for {set k 1} {$k < $n} {incr k} {
-        lappend result [expr {$m($k,$n) / $m($k,$k) / $d0 / ($w_ref ** $k)}]
+    set bs {}
+    for {set k 1} {$k <= $nzero} {incr k} {
+        lappend bs [expr {[lindex $x $k] / $n0 / ($w_ref ** $k)}]
     }
-    return $result
+    set cs {}
+    for {set k 1} {$k <= $npole} {incr k} {
+        lappend cs [expr {[lindex $d [expr {$k - 1}]] / ($w_ref ** $k)}]
+    }
+    return [list $n0 $bs $cs]
 }
 
 # 1 + c1 s + c2 s^2 + c3 s^3 as (1 + tau s)(1 + a1 s + a2 s^2), tau the
@@ -186,6 +310,149 @@ proc model::split_cubic {c1 c2 c3} {
     set a2 [expr {$c3 / $t}]
     set a1 [expr {$c1 - $t}]
     return [list $t $a1 $a2]
+}
+
+# The largest real time constant of 1 + c1 s + ... + cN s^N (Newton from c1,
+# the sum of the time constants, on t^N - c1 t^(N-1) + c2 t^(N-2) - ...) and
+# the polynomial left when (1 + tau s) is divided out. Returns
+# {tau {e1 .. e(N-1)}}.
+proc model::slowest_pole {coeffs} {
+    set n [llength $coeffs]
+    if {$n < 2} {
+        error "the slowest pole needs a polynomial of order 2 or more"
+    }
+    foreach c $coeffs {
+        if {![is_number $c]} {
+            error "not a number in the polynomial: '$c'"
+        }
+    }
+    if {[lindex $coeffs end] == 0} {
+        error "the polynomial's last coefficient is nil"
+    }
+    # q(t) = sum_k (-1)^k c_k t^(N-k), c_0 = 1
+    set q [list 1.0]
+    set sign 1.0
+    foreach c $coeffs {
+        set sign [expr {-$sign}]
+        lappend q [expr {$sign * $c}]
+    }
+    set t [lindex $coeffs 0]
+    for {set k 0} {$k < 200} {incr k} {
+        set f 0.0; set g 0.0
+        foreach a $q {
+            set g [expr {$g * $t + $f}]
+            set f [expr {$f * $t + $a}]
+        }
+        if {$g == 0} break
+        set step [expr {$f / $g}]
+        set t [expr {$t - $step}]
+        if {abs($step) < 1e-15 * abs($t)} break
+    }
+    if {!($t > 0)} {
+        error "no positive real time constant in 1 + [join $coeffs { s + }] s^$n"
+    }
+    # (1 + t s)(1 + e1 s + ...): e_k = c_k - t e_(k-1), the last from c_N / t
+    set es {}
+    set prev 1.0
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set prev [expr {[lindex $coeffs $k] - $t * $prev}]
+        lappend es $prev
+    }
+    lset es end [expr {[lindex $coeffs end] / $t}]
+    return [list $t $es]
+}
+
+# 1 + c1 s + ... + c4 s^4 as (1 + tau s)(1 + tau_x s)(1 + a1 s + a2 s^2),
+# tau the largest and tau_x the next real root's time constant. Returns
+# {tau tau_x a1 a2}.
+proc model::split_quartic {c1 c2 c3 c4} {
+    lassign [slowest_pole [list $c1 $c2 $c3 $c4]] tau rest
+    lassign [slowest_pole $rest] tau_x rise
+    return [list $tau $tau_x {*}$rise]
+}
+
+# A rational fit {k0 {b1 ..} {c1 ..}} at f (Hz), as {re im}.
+proc model::rational_at {fit f} {
+    lassign $fit k0 bs cs
+    set s [list 0.0 [expr {2 * acos(-1) * $f}]]
+    set num {1.0 0.0}
+    set p {1.0 0.0}
+    foreach b $bs {
+        set p [meas::cmul $p $s]
+        set num [meas::cadd $num [meas::cscale $b $p]]
+    }
+    set den {1.0 0.0}
+    set p {1.0 0.0}
+    foreach c $cs {
+        set p [meas::cmul $p $s]
+        set den [meas::cadd $den [meas::cscale $c $p]]
+    }
+    return [meas::cscale $k0 [meas::cdiv $num $den]]
+}
+
+# Worst relative error |H_fit / H - 1| of a rational fit over the points.
+proc model::rational_error {freqs res ims fit} {
+    set worst 0.0
+    foreach f $freqs re $res im $ims {
+        set ratio [meas::cdiv [rational_at $fit $f] [list $re $im]]
+        set worst [expr {max($worst, hypot([lindex $ratio 0] - 1.0, [lindex $ratio 1]))}]
+    }
+    return $worst
+}
+
+# THE STAGES AS THE MODEL TAKES THEM
+
+# The real shaper's transimpedance (sign turned) at the frequencies FREQS,
+# fitted as
+#   R (1 + tz s) / ((1 + tau s)(1 + tx s)(1 + a1 s + a2 s^2)):
+# with BRANCH 1 (the 2 us mode) the branch R_SX C_F2X gives the zero tz and
+# the pole tx, fitted with four poles and split; with BRANCH 0 it is absent
+# (tz = tx = 0) and the fit is an all-pole cubic. Returns the model's
+# parameters sh_r sh_tau sh_tz sh_tx sh_a1 sh_a2 and the fit's worst error err.
+proc model::fit_shaper {freqs res ims branch} {
+    if {$branch} {
+        set fit [fit_rational $freqs $res $ims 1 4]
+        lassign $fit r bs cs
+        lassign [split_quartic {*}$cs] tau tx a1 a2
+        set tz [lindex $bs 0]
+        if {!($tz > $tx && $tx > 0)} {
+            error "shaper: the branch's zero $tz s is not slower than its pole $tx s"
+        }
+        set err [rational_error $freqs $res $ims $fit]
+    } else {
+        set fit [fit_lowpass $freqs $res $ims 3]
+        set r [lindex $fit 0]
+        lassign [split_cubic {*}[lrange $fit 1 end]] tau a1 a2
+        set tz 0.0
+        set tx 0.0
+        set err [fit_error $freqs $res $ims $fit]
+    }
+    return [dict create sh_r $r sh_tau $tau sh_tz $tz sh_tx $tx sh_a1 $a1 sh_a2 $a2 err $err]
+}
+
+# The real integrator's gain (sign turned) at the frequencies FREQS, fitted as
+# A_I / ((1 + tau3 s)(1 + tau_out s)(1 + tau_r s)): the network's pole, the
+# output pole and the rise; a complex pair after tau3 stays one second-order
+# section (int_tauo 0, int_a1 and int_a2 its coefficients). Returns the
+# model's parameters int_a int_tau int_tauo int_a1 int_a2 and the fit's worst
+# error err.
+proc model::fit_integ {freqs res ims} {
+    set fit [fit_lowpass $freqs $res $ims 3]
+    lassign [split_cubic {*}[lrange $fit 1 end]] tau a1 a2
+    set in [dict create int_a [lindex $fit 0] int_tau $tau]
+    if {[catch {two_poles $a1 $a2} poles]} {
+        # a complex pair: the output pole and the rise stay one section
+        dict set in int_tauo 0.0
+        dict set in int_a1 $a1
+        dict set in int_a2 $a2
+    } else {
+        lassign $poles tau_o tau_r
+        dict set in int_tauo $tau_o
+        dict set in int_a1 $tau_r
+        dict set in int_a2 0.0
+    }
+    dict set in err [fit_error $freqs $res $ims $fit]
+    return $in
 }
 
 # Worst relative error |H_fit / H - 1| of a fit over the points.

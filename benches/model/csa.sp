@@ -5,10 +5,14 @@ dogwood-drain model block: the charge amplifier with the reset and its compensat
 * shaper's, reads the current that the core passes on. AC 1 A drawn out of IN:
 * i(VSHIN) is the charge gain, N C_O/C_F times the charge amplifier's share,
 * with its closed-loop rise. The same at 0.1, 10 and 30 nA gives the charge
-* amplifier's share against CSAOUT's level, which the leakage sets.
+* amplifier's share against CSAOUT's level, which the leakage sets. tsel sets
+* the peaking-time mode (0.5, 1 or 2 us): the shaper's input impedance, which
+* takes the current from C_O, follows its feedback network. leaks 0 runs the
+* 1 nA level alone (the other modes' fits).
 .include $ROOT/benches/fixture.sp
 
-.param idet=1n
+.param idet=1n tsel=1 leaks=1
+.csparam leaks={leaks}
 
 * SUPPLIES
 VAVDD AVDD 0 {vdd}
@@ -34,7 +38,7 @@ xcsa fold csaout ibcsa pd_a pdb_a cfrst_a cfrstb_a AVDD 0 csa_amp
 VSHIN shin_core shin 0
 
 * THE LOAD: SHAPER AND INTEGRATOR, 2 pF AT OUT
-xmode sh_a shb_a lg_a lgb_a AVDD mode_levels
+xmode sh_a shb_a lg_a lgb_a AVDD mode_levels tsel={tsel}
 xsh shin shout vinrep ibtia pd_a pdb_a sh_a lg_a lgb_a AVDD 0 shaper
 xint shout out vinrep ibint pd_a pdb_a sh_a shb_a lg_a lgb_a AVDD 0 integ
 CWVINREP vinrep 0 50f
@@ -51,6 +55,9 @@ ac dec 20 10k 30meg
 let h_re = real(i(VSHIN))
 let h_im = imag(i(VSHIN))
 wrdata csa_ac.dat h_re h_im
+if leaks = 0
+  quit
+end
 destroy all
 alterparam idet = 0.1e-9
 reset

@@ -8,11 +8,14 @@ dogwood-drain model block: the integrator with its output pole, SHOUT to OUT, an
 * op-amp's share. A DC sweep of the source gives the two stages' static laws
 * on their loads: SHOUT against the current into SHIN, OUT against SHOUT.
 * The same AC run at 0.1, 10 and 30 nA (scale) gives the stage's response at
-* the levels that each leakage sets.
+* the levels that each leakage sets. tsel sets the peaking-time mode (0.5, 1
+* or 2 us); leaks 0 runs the 1 nA level alone, without the DC sweep (the
+* other modes' fits).
 .include $ROOT/benches/fixture.sp
 
 * the leakage relative to 1 nA: the runs at 0.1, 10 and 30 nA set it
-.param scale=1
+.param scale=1 tsel=1 leaks=1
+.csparam leaks={leaks}
 
 * SUPPLIES
 VAVDD AVDD 0 {vdd}
@@ -32,7 +35,7 @@ RIBCSA AVDD ibcsa 36k
 ISRC 0 shin DC {nidet*scale} AC 1
 CO shin cso {c_o}
 VCSO cso 0 {vcs}
-xmode sh_a shb_a lg_a lgb_a AVDD mode_levels
+xmode sh_a shb_a lg_a lgb_a AVDD mode_levels tsel={tsel}
 xsh shin shout vinrep ibtia pd_a pdb_a sh_a lg_a lgb_a AVDD 0 shaper
 
 * THE INTEGRATOR, 2 pF AT OUT
@@ -61,6 +64,9 @@ let h_im = imag(h)
 let hi_re = real(v(outi))
 let hi_im = imag(v(outi))
 wrdata integ_ac.dat h_re h_im hi_re hi_im
+if leaks = 0
+  quit
+end
 destroy all
 alterparam scale = 0.1
 reset

@@ -10,11 +10,13 @@ dogwood-drain model block: the transimpedance shaper, SHIN to SHOUT, and its pas
 * around an ideal amplifier (gain 1e6) on the same current: the passives'
 * response, by which the real one is divided to give the op-amp's share.
 * The same AC run at 0.1, 10 and 30 nA (scale) gives the stage's response at
-* the levels that each leakage sets.
+* the levels that each leakage sets. tsel sets the peaking-time mode (0.5, 1
+* or 2 us); leaks 0 runs the 1 nA level alone (the other modes' fits).
 .include $ROOT/benches/fixture.sp
 
 * the leakage relative to 1 nA: the runs at 0.1, 10 and 30 nA set it
-.param scale=1
+.param scale=1 tsel=1 leaks=1
+.csparam leaks={leaks}
 
 * SUPPLIES
 VAVDD AVDD 0 {vdd}
@@ -37,7 +39,7 @@ VSHIN src shin 0
 VCSO cso 0 {vcs}
 
 * THE SHAPER, LOADED BY THE INTEGRATOR
-xmode sh_a shb_a lg_a lgb_a AVDD mode_levels
+xmode sh_a shb_a lg_a lgb_a AVDD mode_levels tsel={tsel}
 xsh shin shout vinrep ibtia pd_a pdb_a sh_a lg_a lgb_a AVDD 0 shaper
 xint shout out vinrep ibint pd_a pdb_a sh_a shb_a lg_a lgb_a AVDD 0 integ
 CWVINREP vinrep 0 50f
@@ -61,6 +63,9 @@ let z_im = imag(v(shout) / i(VSHIN))
 let zi_re = real(v(shouti))
 let zi_im = imag(v(shouti))
 wrdata shaper_ac.dat z_re z_im zi_re zi_im
+if leaks = 0
+  quit
+end
 destroy all
 alterparam scale = 0.1
 reset

@@ -204,6 +204,15 @@ Each entry is a failure met in simulation, its cause and the fix.
   `benches/model/shaper.sp` reads the current into the shaper, and the transimpedance is
   v(shout)/i(VSHIN); the product then follows the channel's within 0.1 % to 2 MHz, and the
   model reads 0.05 / 0.14 / 0.04 % off at tt / ss_cold / ff_hot (`notes/model.md`).
+- **The 0.5 us mode read 1.25 % low at tt.** The first fit of the modes took the charge
+  amplifier's response from csa.sp in the 1 us mode for every mode (model 56.13 mV against
+  the transistors' 56.85 mV; `tclsh scripts/model.tcl` by hand with the tt header and netlist
+  that signoff wrote for the model bench, a development run not kept). Cause: the csa deck's
+  load is the shaper, and the shaper's input impedance, which takes the current from C_O,
+  follows its feedback network: with the shaper in the 0.5 us mode the chain of the block
+  responses peaks 0.96 % higher, in the 2 us mode 0.21 % lower. Fix: csa.sp runs at each
+  mode and the model has the charge amplifier's share and rise per mode; 0.755 / 0.682 /
+  0.417 % at tt / ss_cold / ff_hot (`notes/model.md`).
 - **Clock buffers on CLK ahead of the sequencer's gate.** The stock clock-tree build buffered
   the ungated CLK net (nine clkbuf cells, two sinks), which would toggle at 1 MHz in
   power-down and after READY and draw 245 to 447 nA from DVDD. Fix: the tree is built on gclk

@@ -6,8 +6,10 @@
 the other blocks' schematics (`benches/model/*.sp`), fits them, writes `model.par` in its run
 folder, runs the model on 10 fC at 1 nA (`model/tb_pulse.sv`) and the whole channel's
 `benches/pulse.sp` on transistors, and prints `peak_err_pct` (row model_agree, at most 3 %) and
-`gain_mv_fc` (row model_gain). Without a parameter file the model takes the tt run's
-parameters, typed in as defaults.
+`gain_mv_fc` (row model_gain). These are the 1 us mode's; the same bench then fits the 0.5 and
+2 us modes and prints their agreement and gain (section "Peaking-time modes and the test
+pulse"). Without a parameter file the model takes the tt run's parameters, typed in as
+defaults.
 
 ## Block runs and what each gives
 
@@ -15,11 +17,11 @@ parameters, typed in as defaults.
 |---|---|---|
 | levels.sp | whole channel, no signal | operating point at 0.1, 1, 10, 30 nA (IN, CSAOUT, SHIN, SHOUT, OUT, VGG, FOLD), AVDD to OUT at 1 MHz (AC), OUT in power-down |
 | core.sp | fe_core, pins held at the 1 nA levels | M1's and M2's current against CSAOUT (EKV fit; M2's copy dI_M2/dI_M1 and what M2 carries beyond it), C_F and C_O (AC at 1 MHz) at the 1 nA level and from -0.2 to +0.3 V about it, SWF + RSW with CFRST at AVDD |
-| csa.sp | detector 2 pF and I_DET into IN; shaper and integrator as load, a 0 V source reads SHIN's current | charge gain N k0 and the closed-loop rise 1/(1 + a1 s + a2 s^2), fitted 10 kHz to 3 MHz; the same response at 0.1, 10 and 30 nA (the share against CSAOUT's level) |
-| shaper.sp | N I_DET + AC into C_O and, through a 0 V source VSHIN, into SHIN; integrator and 2 pF as load; shaper_fb around an ideal amplifier beside it | R_F2 and tau2 of the passives; the real stage, v(shout)/i(VSHIN), fitted as -R/((1 + tau s)(1 + a1 s + a2 s^2)); the same at 0.1, 10 and 30 nA |
-| integ.sp | driven by the shaper as in the channel, 2 pF at OUT; integ_fb around an ideal amplifier beside it | A_I, tau3 and R_OUT (C_OUT + 2 pF) of the passives; the real stage fitted as A/((1 + tau3' s)(1 + tau_out s)(1 + tau_r s)); the same at 0.1, 10 and 30 nA; a DC sweep of the current into SHIN, 0 to 2 uA: the shaper's and the integrator's static laws |
+| csa.sp | detector 2 pF and I_DET into IN; shaper and integrator as load, a 0 V source reads SHIN's current | charge gain N k0 and the closed-loop rise 1/(1 + a1 s + a2 s^2), fitted 10 kHz to 3 MHz; the same response at 0.1, 10 and 30 nA (the share against CSAOUT's level); at tsel 0.5 and 2, the 1 nA level alone |
+| shaper.sp | N I_DET + AC into C_O and, through a 0 V source VSHIN, into SHIN; integrator and 2 pF as load; shaper_fb around an ideal amplifier beside it | R_F2 and tau2 of the passives; the real stage, v(shout)/i(VSHIN), fitted as -R/((1 + tau s)(1 + a1 s + a2 s^2)); the same at 0.1, 10 and 30 nA; at tsel 0.5 and 2, the 1 nA level alone |
+| integ.sp | driven by the shaper as in the channel, 2 pF at OUT; integ_fb around an ideal amplifier beside it | A_I, tau3 and R_OUT (C_OUT + 2 pF) of the passives; the real stage fitted as A/((1 + tau3' s)(1 + tau_out s)(1 + tau_r s)); the same at 0.1, 10 and 30 nA; a DC sweep of the current into SHIN, 0 to 2 uA: the shaper's and the integrator's static laws; at tsel 0.5 and 2, the 1 nA AC level alone |
 | noise.sp | whole channel, .noise as in benches/enc.sp, at 0.1, 1 and 10 nA | output rms and |v(out)/i(IN)|^2 at 1 nA, the white current at IN that the model's noise is sized from; the .noise ENC at 0.1, 1 and 10 nA (trans_enc_e_*) on the 1 nA pulse's gain |
-| ../pulse.sp | whole channel | the transistors' peak for 10 fC at 1 nA |
+| ../pulse.sp | whole channel | the transistors' peak for 10 fC at 1 nA, at tsel 1, 0.5 and 2 |
 
 What the model takes from them beyond the linear chain (commit e8d1df5):
 
@@ -220,6 +222,82 @@ reset. In quadrature it adds 137 e- at 50 fC to M1's stationary share of about 8
 38.5 fA/rtHz). The transistors' .noise is small-signal and cannot give this growth; no
 transient-noise run of the transistors stands against it.
 
+## Peaking-time modes and the test pulse
+
+The model's inputs TSEL (00 1 us, 01 0.5 us, 1x 2 us), TPEN and TP (real, V) follow the
+macro's pins. Each mode has its own charge-amplifier share and rise, shaper and integrator;
+the rest (M1's and M2's law, C_F and C_O, the switch, the share against CSAOUT's level, the
+stages' gain at the leakage, out0, ripple and noise) is the 1 us mode's in every mode. In a
+parameter file the 1 us set has the bare names, the 0.5 and 2 us sets the suffixes `_05` and
+`_2`. Where each comes from, at the corner:
+
+| parameter | meaning | from |
+|---|---|---|
+| csa_k0, csa_a1, csa_a2 | charge amplifier's share of N C_O/C_F and its rise, k0/(1 + a1 s + a2 s^2) | csa.sp at tsel 1 (as before), 0.5 and 2: the shaper's input impedance, which takes the current from C_O, follows its network, so the charge amplifier's response into SHIN moves with the mode |
+| sh_r, sh_tau, sh_a1, sh_a2 | R_F2, tau2 and the rise, -R/((1 + tau2 s)(1 + a1 s + a2 s^2)) | shaper.sp at tsel 1, 0.5 and 2, all-pole cubic 10 kHz to 3 MHz (`model::fit_shaper`) |
+| sh_tz, sh_tx (2 us; 0 in the others) | the branch R_SX C_F2X: a zero and a pole, -R (1 + tz s)/((1 + tau2 s)(1 + tx s) R(s)) | shaper.sp at tsel 2, one zero and four poles (`model::fit_rational`, Sanathanan-Koerner, 8 passes), split slowest pole first (`model::split_quartic`) |
+| int_a, int_tau, int_tauo, int_a1, int_a2 | A_I, tau3, the output pole and the rise | integ.sp at tsel 1, 0.5 and 2, all-pole cubic 10 kHz to 3 MHz (`model::fit_integ`) |
+| c_inj | C_INJ from IN to the test pulse's bottom plate | 40 fF as drawn: the core's extracted netlist does not carry it yet |
+
+The defaults typed into the model are the tt run's below, every mode's (the 1 us set
+included, which had been that of commit e8d1df5's tree).
+
+The model reads the mode at each step while the channel is active (an unknown TSEL or TPEN
+then stops it); a change of TSEL loads the mode's coefficients and the states carry on. The
+test pulse: with TPEN high a change dTP over a step draws C_INJ (-dTP)/h out of IN, so a fall
+of TP injects C_INJ |dTP| of the detector's sign; with TPEN low TP does nothing. The model
+bench of the transistors has no test pulse yet (C_INJ is not in the netlist), so the model's
+test pulse is checked only against its own detector pulse (tests tp-1 to tp-4 in
+`tests/test_model.tcl`: 0.25 V on 40 fF gives the 10 fC pulse within 0.5 %).
+
+### Figures of the three corners, per mode
+
+From `signoff sim signoff/dogwood.toml model --corner C --out /tmp/mm_C` on the tree of the
+commit that added the modes to the model (model bench; core extracted, the other blocks from
+their schematics, the mode lines of the block decks from `mode_levels`, the channel's from its
+own decoder). The 1 us figures are those of the tree before (peak_err_pct at ss_cold moves in
+its sixth digit).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.5 us: transistors, peak (mV) / peaking time (us) | 56.88 / 0.504 | 52.60 / 0.570 | 60.37 / 0.455 |
+| 0.5 us: model, peak (mV) / peaking time (us) | 56.45 / 0.504 | 52.24 / 0.574 | 60.12 / 0.455 |
+| peak_err_05_pct | 0.755 | 0.682 | 0.417 |
+| gain_05_mv_fc | 5.645 | 5.224 | 6.012 |
+| 2 us: transistors, peak (mV) / peaking time (us) | 30.49 / 2.011 | 27.30 / 2.409 | 34.07 / 1.661 |
+| 2 us: model, peak (mV) / peaking time (us) | 30.51 / 2.006 | 27.35 / 2.405 | 34.07 / 1.653 |
+| peak_err_2_pct | 0.051 | 0.196 | 0.008 |
+| gain_2_mv_fc | 3.051 | 2.735 | 3.407 |
+| 1 us: peak_err_pct, gain_mv_fc | 0.186, 7.563 | 0.045, 6.830 | 0.215, 8.342 |
+| charge gain N C_O/C_F k0 at 1 / 0.5 / 2 us | 23.986 / 24.011 / 23.961 | 24.010 / 24.060 / 24.014 | 23.925 / 23.921 / 23.876 |
+| charge amplifier's rise a1 (ns) at 1 / 0.5 / 2 us | 49.4 / 46.3 / 45.6 | 45.1 / 42.9 / 42.0 | 61.6 / 57.3 / 56.9 |
+| shaper 0.5 us: R_F2 passives / fitted (kohm), tau2 passives / fitted (us) | 47.44 / 47.37, 0.273 / 0.273 | 51.98 / 51.91, 0.336 / 0.335 | 42.78 / 42.67, 0.218 / 0.217 |
+| shaper 2 us: tau2 passives / fitted (us) | 2.577 / 2.578 | 3.148 / 3.149 | 2.057 / 2.058 |
+| shaper 2 us: branch zero, pole, passives / fitted (ns) | 260.7, 97.7 / 263.1, 98.3 | 320.2, 119.9 / 322.5, 120.3 | 207.8, 77.9 / 210.6, 79.5 |
+| integrator 0.5 us: tau3 passives / fitted (us), output pole fitted (ns) | 0.146 / 0.303, 109.1 | 0.179 / 0.352, 125.9 | 0.117 / 0.262, 90.1 |
+| integrator 2 us: tau3 passives / fitted (us), output pole fitted (ns) | 1.446 / 1.609, 75.7 | 1.777 / 1.938, 106.4 | 1.152 / 1.313, complex pair with the rise |
+| worst fit error 0.5 us (%): csa, shaper, integ | 2.3, 0.5, 1.9 | 2.7, 0.5, 1.9 | 1.2, 0.5, 1.2 |
+| worst fit error 2 us (%): csa, shaper, integ | 3.0, 0.6, 7.5 | 3.7, 0.6, 6.3 | 1.4, 0.7, 9.3 |
+
+The 0.5 us mode reads 0.4 to 0.8 % low where 1 and 2 us read under 0.22 %. The charge
+amplifier's fit carries it: chaining the three block responses as measured and taking the
+peak for an impulse (`model::impulse_peak`), the csa deck's response replaced by its fit
+lowers the 0.5 us peak by 0.57 / 0.59 / 0.29 % at tt / ss_cold / ff_hot (by 0.08 % at 1 us;
+by hand on the runs above). With the shaper in the 0.5 or 2 us mode the charge amplifier's
+response into SHIN has a pole-zero pair near the shaper's tau2 that the all-pole second
+order does not hold (fit error 2.3 % against 0.5 % at 1 us); one zero and three poles
+follow it within 0.7 % and leave the chain's peak within 0.05 % (tt, by hand), but the model
+keeps one form of the charge amplifier in every mode. The 2 us integrator's worst fit error
+(6 to 9 %) lies at 3 MHz, where the 2 us pulse holds little: the chain of the three fits
+gives the measured blocks' impulse peak within 0.35 % at every corner.
+
+The bench took 85 s at tt, 202 s at ss_cold and 77 s at ff_hot (`/usr/bin/time`, the three
+corners one after another, another project's simulations sharing the machine), against 74,
+165 and 64 s for the tree before the modes in the same conditions: 11 to 37 s more a corner
+(16 to 22 %), for three block decks at the 1 nA level alone (`leaks=0`, about 5 s a mode) and
+two channel pulse decks with their model runs (about 8 s a mode, longer at ss_cold). The slow
+part at ss_cold, before and after, is integ.sp's DC sweep (about 2 minutes).
+
 ## Open
 
 - Gain against I_DET and INL against charge (`notes/model_sweep.md`): the model gives 0.22 %
@@ -233,6 +311,15 @@ transient-noise run of the transistors stands against it.
   and ff_hot by the model bench, but the sweep runs at tt only.
 - Under the 0.1 nA level (CSAOUT below 0.76 V, as after wake-up) and above the 30 nA level
   the share is extrapolated; no block run covers it.
+- The modes: the share against CSAOUT's level, the stages' gain at the leakage, the baseline
+  law and the noise are the 1 us mode's in every mode; the 0.5 and 2 us modes are checked on
+  the 10 fC pulse at 1 nA only (no sweep of charge or leakage). What the transistors do while
+  TSEL changes (parked capacitors switched in) has not been compared with the model, which
+  carries its states over.
+- The test pulse: C_INJ is 40 fF as drawn until the core's extracted netlist carries it; no
+  transistor run of the test pulse stands against the model's. A change of TPEN while the
+  channel is active (the bottom plate moving between AVSS and TP) is not modelled; the pin is
+  changed only in power-down.
 - The noise: one white current at IN with its detector and M1 parts; no 1/f part and no
   series-noise shape, so the model's noise spectrum at OUT is not the channel's, only its total
   at the peaking time (within 10 % from 0.1 to 10 nA at tt). Not measured at ss_cold and ff_hot.
