@@ -252,8 +252,8 @@ test pulse is checked only against its own detector pulse (tests tp-1 to tp-4 in
 
 ### Figures of the three corners, per mode
 
-From `signoff sim signoff/dogwood.toml model --corner C --out /tmp/mm_C` on the tree of the
-commit that added the modes to the model (model bench; core extracted, the other blocks from
+From `signoff sim signoff/dogwood.toml model --corner C --out /tmp/mm_C` on commit f7ef5e0's
+tree (its comments aside; model bench; core extracted, the other blocks from
 their schematics, the mode lines of the block decks from `mode_levels`, the channel's from its
 own decoder). The 1 us figures are those of the tree before (peak_err_pct at ss_cold moves in
 its sixth digit).
@@ -293,7 +293,7 @@ gives the measured blocks' impulse peak within 0.35 % at every corner.
 
 The bench took 85 s at tt, 202 s at ss_cold and 77 s at ff_hot (`/usr/bin/time`, the three
 corners one after another, another project's simulations sharing the machine), against 74,
-165 and 64 s for the tree before the modes in the same conditions: 11 to 37 s more a corner
+165 and 64 s for commit 9d4c7b1's tree, before the modes, in the same conditions: 11 to 37 s more a corner
 (16 to 22 %), for three block decks at the 1 nA level alone (`leaks=0`, about 5 s a mode) and
 two channel pulse decks with their model runs (about 8 s a mode, longer at ss_cold). The slow
 part at ss_cold, before and after, is integ.sp's DC sweep (about 2 minutes).
