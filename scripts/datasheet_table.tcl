@@ -87,6 +87,25 @@ proc folder_of {bench corner} {
     return [lindex $found 0]
 }
 
+# the run folder of a bench at a corner in the peaking-time mode tsel (signoff's
+# `at`); the 1 us mode is the bench's own run
+proc folder_at {bench corner tsel} {
+    global dir
+    if {$tsel == 1} {
+        return [folder_of $bench $corner]
+    }
+    set found {}
+    foreach folder [glob -nocomplain -type d [file join $dir spec $bench ${corner}_tsel_*]] {
+        if {[regexp "^${corner}_tsel_(\[0-9.\]+)\$" [file tail $folder] -> value] && $value == $tsel} {
+            lappend found $folder
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "[llength $found] run folders for $bench at $corner, tsel $tsel under $dir/spec"
+    }
+    return [lindex $found 0]
+}
+
 proc show {value} {
     if {$value eq ""} {
         return ""
@@ -151,6 +170,46 @@ if {$mode eq "shares"} {
     puts "|---|[string repeat ---| [llength $corners]]"
     puts "| from .noise | [join $noise { | }] |"
     puts "| M1 and M2 at full shot noise (estimate) | [join $full { | }] |"
+    exit 0
+} elseif {$mode eq "modes"} {
+    # PEAKING-TIME MODES: each figure in each mode over the corners
+    # bench figure parameter conditions unit (in the 1 us mode: bench figure)
+    set mode_rows {
+        pulse tpeak_us       "Peaking time"          "10 fC, I_DET 1 nA"                  "us"     {pulse tpeak_us}
+        pulse gain_mv_fc     "Gain at OUT"           "10 fC, I_DET 1 nA"                  "mV/fC"  {pulse gain_mv_fc}
+        pulse tpeak_ratio    "Peaking time ratio"    "against the 1 us mode, same corner" ""       {pulse tpeak_ratio}
+        enc   enc_e          "ENC"                   "C_det 2 pF, I_DET 1 nA"             "e- rms" {enc enc_e}
+        lin   inl_pct        "Integral nonlinearity" "1 to 50 fC, I_DET 0.1, 1 and 10 nA" "% FS"   {lin inl_pct}
+        lin   gain_shift_pct "Gain shift"            "I_DET 0.1 to 10 nA, 10 fC"          "%"      {leak gain_shift_pct}
+        stab  pm_tia_deg     "Phase margin, shaper"  ""                                   "deg"    {stab pm_tia_deg}
+        stab  pm_int_deg     "Phase margin, integrator" "2 pF load"                       "deg"    {stab pm_int_deg}
+    }
+    puts "| parameter | conditions | mode | min | typ | max | unit |"
+    puts "|---|---|---|---|---|---|---|"
+    foreach {bench figure parameter conditions unit base} $mode_rows {
+        foreach tsel {0.5 1 2} {
+            set values {}
+            set typ ""
+            foreach corner $corners {
+                if {$tsel == 1} {
+                    lassign $base b f
+                } else {
+                    set b $bench
+                    set f $figure
+                }
+                set got [figures_of [folder_at $b $corner $tsel]]
+                if {![dict exists $got $f]} {
+                    fail "no $f in the $b run at $corner, tsel $tsel"
+                }
+                set value [dict get $got $f]
+                lappend values $value
+                if {$corner eq "tt"} {
+                    set typ $value
+                }
+            }
+            puts "| $parameter | $conditions | $tsel us | [show [tcl::mathfunc::min {*}$values]] | [show $typ] | [show [tcl::mathfunc::max {*}$values]] | $unit |"
+        }
+    }
     exit 0
 } elseif {$mode ne "table"} {
     fail "unknown mode $mode"
