@@ -67,9 +67,11 @@ bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # THE DATASHEET'S CURVES, outside CI: pulse, ENC against C_det and I_DET, gain
-# and INL, gain shift, wake-up, drawn into doc/curve_*.png (scripts/curves.tcl)
+# and INL, gain shift, wake-up, and the peaking-time modes' pulses, ENC and
+# ballistic deficit, drawn into doc/curve_*.png (scripts/curves.tcl).
+# CURVES=modes draws the modes' curves alone: make curves CURVES=modes
 curves: all
-	tclsh scripts/curves.tcl $(or $(JOBS),2)
+	tclsh scripts/curves.tcl $(or $(JOBS),2) $(CURVES)
 
 # CROSSINGS OF THE RANGES, outside CI: each block's short benches at corners
 # that cross process, supply, temperature and the passives. A missed row is

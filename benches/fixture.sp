@@ -7,13 +7,15 @@
 
 * DETECTOR
 * A pixel of cdet (2 pF unless the bench sets it): leakage drawn out of IN, a signal current of q over the
-* 10 ns that the 1 V marker is high, and a shot-noise generator that only
-* .noise sees (the resistor's 4kT/R scaled to 2q*idet; no DC, silent in
-* transient).
-.subckt detector IN MARK params: idet=1n q=10f cdet=2p
+* collection time tcoll (10 ns unless the bench sets it): q/tcoll while the 1 V
+* marker is high, so a marker of tcoll - 1 ns between 1 ns edges carries q (a
+* longer tcoll, the same charge collected slower: ballistic deficit). A
+* shot-noise generator that only .noise sees (the resistor's 4kT/R scaled to
+* 2q*idet; no DC, silent in transient).
+.subckt detector IN MARK params: idet=1n q=10f cdet=2p tcoll=10n
 CDET IN 0 {cdet}
 ILEAK IN 0 {idet}
-GSIG IN 0 MARK 0 {q/10n}
+GSIG IN 0 MARK 0 {q/tcoll}
 RSHOT shot 0 1k
 BSHOT IN 0 I = V(shot)*sqrt(2*1.602176634e-19*idet/(4*1.380649e-23*(temper+273.15)*1k))
 .ends
@@ -39,10 +41,10 @@ ISINK gate 0 PWL(0 {ton > 0 ? 0 : iref} {ton + 1n} {ton > 0 ? 0 : iref} {ton + 2
 
 * HARNESS
 * What every channel deck puts around the macro: the chip's reference into
-* IREF and the detector on IN.
-.subckt harness IN IREF AVDD MARK params: idet=1n q=10f cdet=2p iref=1u ton=0
+* IREF and the detector on IN (its charge q collected over tcoll).
+.subckt harness IN IREF AVDD MARK params: idet=1n q=10f cdet=2p tcoll=10n iref=1u ton=0
 XIREF IREF AVDD reference iref={iref} ton={ton}
-XDET IN MARK detector idet={idet} q={q} cdet={cdet}
+XDET IN MARK detector idet={idet} q={q} cdet={cdet} tcoll={tcoll}
 .ends
 
 * MODE PINS

@@ -1,7 +1,9 @@
 dogwood-drain pulse: 10 fC at 1 nA through the analog channel, in the peaking-time mode tsel and in the 1 us mode
 .include $ROOT/benches/fixture.sp
 
-.param idet=1n q=10f tsel=1
+* tcoll, the detector's collection time, is swept by the datasheet's curves
+* (make curves) for the ballistic deficit
+.param idet=1n q=10f tsel=1 tcoll=10n
 
 * SUPPLIES
 VAVDD AVDD 0 {vdd}
@@ -14,8 +16,9 @@ VRST rstsrc 0 0
 XRST CFRST rstsrc driver
 
 * REFERENCE, DETECTOR AND SIGNAL
-VMARK mark 0 PULSE(0 1 3u 1n 1n 9n)
-XH IN IREF AVDD mark harness idet={idet} q={q}
+* the marker high for tcoll with its 1 ns edges counted at half: q in all
+VMARK mark 0 PULSE(0 1 3u 1n 1n {tcoll - 1n})
+XH IN IREF AVDD mark harness idet={idet} q={q} tcoll={tcoll}
 
 * MODE PINS: the peaking time tsel, the test pulse off
 XMODE TSEL0 TSEL1 TPEN TP AVDD DVDD mode_pins tsel={tsel}

@@ -1,21 +1,37 @@
+# tclsh scripts/curves.tcl [JOBS [PART]]: JOBS cores (2 unless given); PART
+# "all" (the default) draws every curve, "modes" only the peaking-time modes'
+# (pulse, ENC against C_det and I_DET, ballistic deficit), with their runs alone
+# in the record.
 source [file join [file dirname [info script]] .. meas measure.tcl]
 
 set config  signoff/dogwood.toml
 set out     build/curves
 set doc     doc
 set jobs    [expr {[llength $argv] ? [lindex $argv 0] : 2}]
+set part    [expr {[llength $argv] > 1 ? [lindex $argv 1] : "all"}]
 set corners {tt ss_cold ff_hot}
 set cdets   {0.5p 1p 2p 3p 5p}
 set idets   {0.1n 0.3n 1n 3n 10n 30n}
-
-file mkdir $out
-set record [open $out/curves.md w]
-puts $record "# Datasheet curves\n\nWritten by scripts/curves.tcl; each run below is `signoff sim` on the extracted core\n(the other blocks from their schematics).\n"
+# the peaking-time modes (us), written as signoff prints them back in its
+# labels and run folders; 1.0 is the default mode
+set modes   {0.5 1.0 2.0}
+# the detector's collection times for the ballistic deficit, from the benches'
+# 10 ns
+set tcolls  {10n 30n 100n 300n 1u}
 
 proc fail {message} {
     puts stderr "curves: $message"
     exit 1
 }
+
+if {$part ni {all modes}} {
+    fail "unknown part '$part': all or modes"
+}
+set all [expr {$part eq "all"}]
+
+file mkdir $out
+set record [open $out/curves.md w]
+puts $record "# Datasheet curves\n\nWritten by scripts/curves.tcl ($part); each run below is `signoff sim` on the extracted core\n(the other blocks from their schematics).\n"
 
 # One `signoff sim` run into its own folder; returns what it printed.
 proc sim {name bench args} {
@@ -33,8 +49,14 @@ proc sim {name bench args} {
     return $text
 }
 
+# The key of a run: its corner, then its --at values NAME=VALUE in the order of
+# their names (signoff's own order, whatever the order they were asked in).
+proc key {corner args} {
+    return [string trim "$corner [join [lsort $args]]"]
+}
+
 # Figures of each run from `signoff sim`'s lines "BENCH CORNER [AT]: a=1, b=2":
-# a dict keyed by "CORNER AT" (AT empty without --at) of name/value dicts.
+# a dict keyed by [key CORNER AT...] (no AT without --at) of name/value dicts.
 proc figures {text bench} {
     set runs [dict create]
     foreach line [split $text \n] {
@@ -48,7 +70,7 @@ proc figures {text bench} {
             }
             dict set values $name $value
         }
-        dict set runs [string trim "$corner $at"] $values
+        dict set runs [key $corner {*}$at] $values
     }
     return $runs
 }
@@ -62,10 +84,32 @@ proc figure {runs key name} {
 
 proc number {text} {
     # 0.5p -> 0.5, 30n -> 30: the value in the unit of its suffix
-    if {![regexp {^([0-9.]+)[pn]$} $text -> value]} {
+    if {![regexp {^([0-9.]+)[pnu]$} $text -> value]} {
         fail "unreadable sweep value $text"
     }
     return $value
+}
+
+proc nanoseconds {text} {
+    # 300n -> 300, 1u -> 1000
+    set scale [dict create p 1e-3 n 1 u 1e3]
+    return [expr {[number $text] * [dict get $scale [string index $text end]]}]
+}
+
+# A run's folder: signoff names it by the corner and the run's --at values in
+# the order of their names, NAME_VALUE each, joined by _.
+proc run_dir {name bench corner args} {
+    global out
+    set dir $out/$name/spec/$bench/[join [list $corner {*}[string map {= _} [lsort $args]]] _]
+    if {![file isdirectory $dir]} {
+        fail "no run folder $dir"
+    }
+    return $dir
+}
+
+# A mode's label in keys and titles: 0.5 -> 0.5 us, 1.0 -> 1 us
+proc mode_label {mode} {
+    return "[format %g $mode] us"
 }
 
 proc write_data {path rows} {
@@ -92,46 +136,145 @@ proc plot {png lines} {
 }
 
 set styles {tt {lc rgb '#1f77b4'} ss_cold {lc rgb '#2ca02c'} ff_hot {lc rgb '#d62728'}}
+# the modes' colours, and the corners' dashes when the modes share a plot
+set mode_styles {0.5 {lc rgb '#ff7f0e'} 1.0 {lc rgb '#1f77b4'} 2.0 {lc rgb '#9467bd'}}
+set corner_dashes {tt {dt 1 lw 2 pt 7} ss_cold {dt 2 lw 1 pt 6} ff_hot {dt 3 lw 1 pt 4}}
 
 # PULSE AT THE THREE CORNERS
-sim pulse pulse --corner [join $corners ,]
-set series {}
-foreach c $corners {
-    set table $out/pulse/spec/pulse/$c/pulse.dat
-    if {![file readable $table]} { fail "no $table" }
-    lappend series "'$table' every ::1 using (\$1*1e6):(\$2*1e3) with lines lw 2 [dict get $styles $c] title '$c'"
+if {$all} {
+    sim pulse pulse --corner [join $corners ,]
+    set series {}
+    foreach c $corners {
+        set table $out/pulse/spec/pulse/$c/pulse.dat
+        if {![file readable $table]} { fail "no $table" }
+        lappend series "'$table' every ::1 using (\$1*1e6):(\$2*1e3) with lines lw 2 [dict get $styles $c] title '$c'"
+    }
+    plot $doc/curve_pulse.png [list \
+        "set title 'OUT for 10 fC at 1 nA, 2 pF load (extracted core)'" \
+        "set xlabel 'time (us)'" "set ylabel 'OUT (mV)'" "set key top right" \
+        "plot [join $series {, }]"]
 }
-plot $doc/curve_pulse.png [list \
-    "set title 'OUT for 10 fC at 1 nA, 2 pF load (extracted core)'" \
-    "set xlabel 'time (us)'" "set ylabel 'OUT (mV)'" "set key top right" \
+
+# THE MODES' PULSES AND BALLISTIC DEFICIT, TT: 10 fC at 1 nA in each mode,
+# collected as a rectangular current over each time tcoll; the 10 ns runs are
+# the pulse bench's own and draw the modes' pulses
+set runs [figures [sim pulse_tcoll pulse --corner tt --at tsel=[join $modes ,] --at tcoll=[join $tcolls ,]] pulse]
+set series {}
+puts $record "\n10 fC at 1 nA, tcoll 10 ns, tt:\n\n| mode | tpeak (us) | gain (mV/fC) | baseline (mV) |\n|---|---|---|---|"
+foreach m $modes {
+    set k [key tt tsel=$m tcoll=[lindex $tcolls 0]]
+    puts $record "| [mode_label $m] | [format %.4f [figure $runs $k tpeak_us]] | [format %.4f [figure $runs $k gain_mv_fc]] | [format %.2f [figure $runs $k baseline_mv]] |"
+    set table [run_dir pulse_tcoll pulse tt tsel=$m tcoll=[lindex $tcolls 0]]/pulse.dat
+    if {![file readable $table]} { fail "no $table" }
+    # time from the charge's arrival, the marker's rising edge
+    set t [meas::read_table $table]
+    set t0 [meas::edge [meas::column $t time] [meas::column $t v(mark)] rise]
+    lappend series "'$table' every ::1 using ((\$1-$t0)*1e6):(\$2*1e3) with lines lw 2 [dict get $mode_styles $m] title '[mode_label $m] peaking'"
+}
+plot $doc/curve_pulse_modes.png [list \
+    "set title 'OUT for 10 fC at 1 nA by peaking-time mode, tt, 2 pF load (extracted core)'" \
+    "set xlabel 'time from the charge (us)'" "set ylabel 'OUT (mV)'" "set key top right" "set xrange \[-0.5:6\]" \
     "plot [join $series {, }]"]
 
-# ENC AGAINST DETECTOR CAPACITANCE AND AGAINST LEAKAGE
+set rows {}
+puts $record "\nBallistic deficit, 1 - gain(T)/gain(10 ns), 10 fC at 1 nA, tt:\n\n| mode | T (ns) | gain (mV/fC) | deficit (%) |\n|---|---|---|---|"
+foreach tc $tcolls {
+    set row [list [nanoseconds $tc]]
+    foreach m $modes {
+        set g0 [figure $runs [key tt tsel=$m tcoll=[lindex $tcolls 0]] gain_mv_fc]
+        set g [figure $runs [key tt tsel=$m tcoll=$tc] gain_mv_fc]
+        lappend row [expr {100.0 * (1.0 - $g / $g0)}]
+    }
+    lappend rows $row
+}
+foreach m $modes {
+    set i [expr {[lsearch $modes $m] + 1}]
+    foreach tc $tcolls row $rows {
+        set g [figure $runs [key tt tsel=$m tcoll=$tc] gain_mv_fc]
+        puts $record "| [mode_label $m] | [format %g [lindex $row 0]] | [format %.4f $g] | [format %.2f [lindex $row $i]] |"
+    }
+}
+write_data $out/ballistic_modes.txt $rows
+set series {}
+set i 2
+foreach m $modes {
+    lappend series "'$out/ballistic_modes.txt' using 1:$i with linespoints lw 2 pt 7 [dict get $mode_styles $m] title '[mode_label $m] peaking'"
+    incr i
+}
+plot $doc/curve_ballistic_modes.png [list \
+    "set title 'Ballistic deficit for 10 fC at 1 nA, rectangular current over T, tt (extracted core)'" \
+    "set logscale x" "set xlabel 'collection time T (ns)'" "set ylabel '1 - gain(T)/gain(10 ns) (%)'" \
+    "set key top left" \
+    "plot [join $series {, }]"]
+
+# ENC AGAINST DETECTOR CAPACITANCE AND AGAINST LEAKAGE, each mode at the
+# three corners (the channel's rows at 0.5 and 2 us ran there with the sweep in
+# any case); the 1 us mode's curves and the modes' curves from the same runs
 foreach {name param values unit label} [list cdet cdet $cdets pF "detector capacitance (pF), I_DET 1 nA" \
                                              idet idet $idets nA "detector leakage (nA), C_det 2 pF"] {
-    set runs [figures [sim enc_$name enc --corner [join $corners ,] --at $param=[join $values ,]] enc]
-    set series {}
-    puts $record "\n| $param |[join $corners { |}] |\n|---|---|---|---|"
+    set runs [figures [sim enc_$name enc --corner [join $corners ,] --at $param=[join $values ,] --at tsel=[join $modes ,]] enc]
+    set extra [expr {$name eq "idet" ? "set logscale x" : "set xrange \[0:*\]"}]
+    if {$all} {
+        set series {}
+        puts $record "\n| $param |[join $corners { |}] |\n|---|---|---|---|"
+        set rows {}
+        foreach v $values {
+            set row [list [number $v]]
+            foreach c $corners {
+                lappend row [figure $runs [key $c $param=$v tsel=1.0] enc_e]
+            }
+            lappend rows $row
+            puts $record "| $v | [join [lrange $row 1 end] { | }] |"
+        }
+        write_data $out/enc_$name.txt $rows
+        set i 2
+        foreach c $corners {
+            lappend series "'$out/enc_$name.txt' using 1:$i with linespoints lw 2 pt 7 [dict get $styles $c] title '$c'"
+            incr i
+        }
+        plot $doc/curve_enc_$name.png [list \
+            "set title 'ENC at OUT, 1 us peaking (.noise, extracted core)'" \
+            "set xlabel '$label'" "set ylabel 'ENC (e- rms)'" $extra "set key top left" \
+            "plot [join $series {, }]"]
+    }
+
+    # the modes: a column for each mode and corner
+    puts $record "\nENC (e- rms) by mode against $param ($unit):\n\n| mode | $param | [join $corners { | }] |\n|---|---|---|---|---|"
     set rows {}
     foreach v $values {
         set row [list [number $v]]
-        foreach c $corners {
-            lappend row [figure $runs "$c $param=$v" enc_e]
+        foreach m $modes {
+            foreach c $corners {
+                lappend row [figure $runs [key $c $param=$v tsel=$m] enc_e]
+            }
         }
         lappend rows $row
-        puts $record "| $v | [join [lrange $row 1 end] { | }] |"
     }
-    write_data $out/enc_$name.txt $rows
+    foreach m $modes {
+        set first [expr {1 + [lsearch $modes $m] * [llength $corners]}]
+        foreach v $values row $rows {
+            puts $record "| [mode_label $m] | $v | [join [lrange $row $first [expr {$first + [llength $corners] - 1}]] { | }] |"
+        }
+    }
+    write_data $out/enc_${name}_modes.txt $rows
+    set series {}
     set i 2
-    foreach c $corners {
-        lappend series "'$out/enc_$name.txt' using 1:$i with linespoints lw 2 pt 7 [dict get $styles $c] title '$c'"
-        incr i
+    foreach m $modes {
+        foreach c $corners {
+            lappend series "'$out/enc_${name}_modes.txt' using 1:$i with linespoints [dict get $mode_styles $m] [dict get $corner_dashes $c] title '[mode_label $m] $c'"
+            incr i
+        }
     }
-    set extra [expr {$name eq "idet" ? "set logscale x" : "set xrange \[0:*\]"}]
-    plot $doc/curve_enc_$name.png [list \
-        "set title 'ENC at OUT, 1 us peaking (.noise, extracted core)'" \
-        "set xlabel '$label'" "set ylabel 'ENC (e- rms)'" $extra "set key top left" \
+    plot $doc/curve_enc_${name}_modes.png [list \
+        "set title 'ENC at OUT by peaking-time mode (.noise, extracted core)'" \
+        "set xlabel '$label'" "set ylabel 'ENC (e- rms)'" $extra "set key outside right top" \
         "plot [join $series {, }]"]
+}
+
+if {!$all} {
+    close $record
+    puts "wrote $out/curves.md"
+    exit 0
 }
 
 # GAIN AND INL AGAINST CHARGE, TT
