@@ -21,8 +21,8 @@ XMODE TSEL0 TSEL1 TPEN TP AVDD DVDD mode_pins tsel={tsel}
 XDUT IN OUT AVDD 0 DVDD 0 IREF PD CFRST AVDDOK TSEL0 TSEL1 TPEN TP dogwood_afe
 COUT OUT 0 2p
 
-* Each switch by its device: the shaper's MSH (R_F2B's short) and MLG (C_F2X's
-* series); the integrator's MSHB (C3M's series) and MLG (C3X's series); the
+* Each switch by its device: the shaper's MSH (R_F2B's short), MSL (R_F2L's
+* short) and MLG (C_F2X's series); the integrator's MSHB (C3M's series) and MLG (C3X's series); the
 * test-pulse mux's MTN and MTP (TP to INJ, open with TPEN low). A closed switch
 * in the signal path prints 1/gds in kohm, an open one its drain current in pA.
 .control
@@ -35,6 +35,7 @@ foreach mode 0.5 1 2
   op
   let sh_msh = @m.xdut.xsh.xfb.xmsh.msky130_fd_pr__nfet_01v8[gds]
   let sh_mlg = @m.xdut.xsh.xfb.xmlg.msky130_fd_pr__nfet_01v8[gds]
+  let sh_msl = @m.xdut.xsh.xfb.xmsl.msky130_fd_pr__nfet_01v8[gds]
   let in_mshb = @m.xdut.xint.xfb.xmshb.msky130_fd_pr__nfet_01v8[gds]
   let in_mlg = @m.xdut.xint.xfb.xmlg.msky130_fd_pr__nfet_01v8[gds]
   let i_sh_msh = abs(@m.xdut.xsh.xfb.xmsh.msky130_fd_pr__nfet_01v8[id])
@@ -54,6 +55,8 @@ foreach mode 0.5 1 2
   if k = 2
     let v_ron_int_mshb_1_kohm = 1e-3/in_mshb
     echo "ron_int_mshb_1_kohm = $&v_ron_int_mshb_1_kohm"
+    let v_ron_sh_msl_1_kohm = 1e-3/sh_msl
+    echo "ron_sh_msl_1_kohm = $&v_ron_sh_msl_1_kohm"
     let v_ioff_msh_1_pa = 1e12*i_sh_msh
     echo "ioff_msh_1_pa = $&v_ioff_msh_1_pa"
     let v_ioff_sh_mlg_1_pa = 1e12*i_sh_mlg
