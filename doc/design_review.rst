@@ -681,10 +681,10 @@ row names another run; the final figures are in the datasheet's modes section wi
      - Doubling C_F2 raises the shaper loop's feedback factor at its crossing from 0.44 to
        0.62: about 51 deg of phase margin at ff_hot in the 2 us mode.
      - medium
-     - Confirmed by stab at tsel=2: 50.3 deg at ff_hot. R_SX, 30 kohm in series with C_F2X,
-       holds the added capacitor's share back at the crossing: 60.6 deg at ff_hot, 67 to 73
-       deg elsewhere (a switched Miller capacitor, the review's proposal, would have changed
-       the op-amp of the 1 us mode).
+     - Confirmed by stab at tsel=2: 50.3 deg at ff_hot (C_F2X then 8.64 pF). R_SX, 30 kohm
+       in series with C_F2X, holds the added capacitor's share back at the crossing: 60.6 deg
+       at ff_hot (a switched Miller capacitor, the review's proposal, would have changed the
+       op-amp of the 1 us mode). After N's change (C_F2X 2.88 pF) 61.1 deg at ff_hot.
      - ``stab`` at tsel 0.5 and 2, rows stab_05_* and stab_2_*
    * - M2
      - With TPEN high TP's own ripple reaches IN through C_INJ: 10 mV at 1 MHz on a TP line
@@ -760,3 +760,55 @@ row names another run; the final figures are in the datasheet's modes section wi
      - A rule of use in the datasheet: TP at most AVDD + 0.3 V at all times (the pulser on
        the pixels' AVDD). Not run.
      - datasheet
+
+N are the cases of a second review, by one more fresh reviewer with the specification and the
+plan of one change alone: the first 2 us mode scaled C_F2 alone (x 2.5), so its gain at OUT
+was 0.40 of the 1 us mode's and its ENC 261 e- at tt (against 174 e- in the 1 us mode); the
+change adds R_F2L (81 kohm, R_F2 x 1.48) and keeps C_F2X at 2.88 pF (C_F2 x 1.5): gain 0.65,
+ENC 224 / 236 / 218 e- (tt / ss_cold / ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - At 10 nA SHOUT sits 60 mV under SHIN in the 2 us mode, 20 mV lower than before; with
+       50 fC it may reach the shaper op-amp's output floor.
+     - medium
+     - lin prints SHOUT's lowest level over every run: 0.289 V at ff_hot and 0.375 V at
+       ss_cold in the 2 us mode, above the 1 us mode's 0.263 V at ff_hot.
+     - ``lin`` at tsel 2 (shout_min_v), row inl_2
+   * - N2
+     - R_F2L's shorting switch at SHIN's end would be the first closed switch on the virtual
+       ground in the 1 us mode: its 14 fF of gate on AVDD would inject AVDD's ripple.
+     - low
+     - R_F2L and its switch MSL sit at SHOUT's end, where the gate couples into the op-amp's
+       output. Ripple at OUT 85 / 71 / 99 e- (tt / ss_cold / ff_hot) against 85 / 71 / 98 e-
+       before the change (``signoff sim ... ripple``).
+     - ``ripple``, row ripple
+   * - N3
+     - The closed switch moves the 1 us mode: its 0.1 to 0.4 kohm adds to R_F2.
+     - low
+     - mode_sw prints its on-resistance, 0.10 to 0.29 kohm (0.06 to 0.17 % of R_F2); the 1 us
+       mode's rows are run again on the changed netlist (datasheet), gain at tt 7.579 against
+       7.576 mV/fC before.
+     - ``mode_sw``, every 1 us row
+   * - N4
+     - The 2 us mode's leakage term is 1.48 times the 1 us mode's: at ss_cold OUT reaches the
+       end of its swing with 50 fC near 20 nA, against about 23 nA in the 1 us mode.
+     - low
+     - The datasheet states each mode's leakage term and its range at full scale; the 30 nA
+       stretch row is the 1 us mode's alone.
+     - datasheet
+   * - N5
+     - The change's figures were at one corner each.
+     - low
+     - Every row of the 2 us mode runs at the three corners in the sign-off run named in the
+       datasheet.
+     - rows of the 2 us mode
+

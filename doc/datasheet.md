@@ -1,7 +1,8 @@
 # dogwood-drain: charge-sensitive front end for one CdZnTe pixel
 
 Dogwood-drain is a hard macro on SKY130 that turns the electrons collected on one CdZnTe pixel
-into a shaped voltage pulse of 1 us peaking time. It is DC-coupled to the detector and supplies
+into a shaped voltage pulse of 1 us peaking time, or 0.5 us or 2 us set by two pins, and has a
+test-pulse input for calibration. It is DC-coupled to the detector and supplies
 the detector's leakage continuously, so there is no reset dead time and the gain barely moves
 while the leakage changes by two decades. It has a power-down mode of under a nanoamp on AVDD
 and a defined wake-up, sequenced by a small logic block on its own supply.
@@ -120,6 +121,9 @@ Rules of use, for the chip:
 | CLK | in | DVDD | 1 MHz clock for the sequencer |
 | RST_N | in | DVDD | reset, low = reset, asynchronous |
 | READY | out | DVDD | rises 60 CLK cycles after the last of PD's release, RST_N's release and AVDD's power-on flag |
+| TSEL0, TSEL1 | in | DVDD | peaking time: TSEL = 00 1 us (the mode of every locked row), 01 0.5 us, 10 and 11 2 us; static, may change while active (Modes) |
+| TPEN | in | DVDD | test-pulse enable, changed only in power-down: high puts C_INJ's bottom plate on TP, low on AVSS |
+| TP | in | AVSS to AVDD | test-pulse line, shared by many pixels; idles at AVDD; a falling step dV injects 40 fF x dV of electrons' sign into IN; rises back no faster than 20 us; never above AVDD + 0.3 V (Modes) |
 
 ## Operating conditions
 
@@ -135,6 +139,9 @@ Rules of use, for the chip:
 | IREF | 0.95 | 1 | 1.05 | uA |
 | CLK | | 1 | | MHz |
 | load on OUT | | 2 | | pF |
+| TP step, falling, through the pulser's 1 kohm | 0 | | 1.25 | V |
+| TP fall time | | 10 | | ns |
+| TP rise back to AVDD | 20 | | | us |
 
 The corners are tt (1.8 V, 27 C), ss_cold (AVDD 1.62 V, DVDD 1.98 V, 0 C, resistors and
 capacitors high) and ff_hot (AVDD 1.98 V, DVDD 1.62 V, 70 C, resistors and capacitors low).

@@ -254,3 +254,10 @@ Each entry is a failure met in simulation, its cause and the fix.
   device of the decoder and L 0.5 for the test-pulse mux (0.79 nA).
 - **The test-pulse mux's pfet leaked 0.42 nA at tt with TPEN low** (W 2, L 0.15, TP at AVDD
   and INJ at AVSS; mode_sw bench). Fix: L 0.5; 2.8 pA at ff_hot.
+- **The 2 us mode was noisier than the 1 us mode at every C_det and I_DET.** Its C_F2 alone
+  was scaled (x 2.5), so the gain at OUT fell to 0.40 of the 1 us mode's and the integrator's
+  and output pole's noise weighed 2.5 times more in charge: ENC 261 / 272 / 257 e- at tt /
+  ss_cold / ff_hot, and 191 against 129 e- at 0.1 nA (tt), from `make curves` at commit
+  a48606b's circuits. Fix: R_F2 x 1.48 (R_F2L, at SHOUT's end, shorted by MSL in the other
+  modes) and C_F2 x 1.5, so the gain is 0.65 and 50 fC at 10 nA tops at OUT where it does in
+  the 1 us mode: ENC 224 / 236 / 218 e- (`signoff sim ... enc --at tsel=2`, scratch tree).

@@ -134,16 +134,19 @@ Reviewed by reading before it was built (doc/design_review.rst, M1 to M11, with 
   SHB from TSEL0 and TSEL1; TSEL1's level shifter gives LG and LGB.
 - Shaper (spice/shaper.sp): R_F2 in two parts, 47 and 121 kohm; in the 0.5 us mode an nfet
   (W 4, L 0.15) on SHIN shorts the 121 kohm part, so tau2 and the leakage term fall to 0.28
-  and the SHOUT step stays. In the 2 us mode C_F2X (6 x 1.44 pF) joins C_F2 through R_SX
-  (30 kohm, for the loop's phase margin) and an nfet on SHIN (W 8); an nfet parks C_F2X's
-  free plate on SHOUT otherwise.
+  and the SHOUT step stays. In the 2 us mode an nfet at SHOUT's end (MSL, W 8) opens and
+  R_F2L adds 81 kohm (R_F2 x 1.48), and C_F2X (2 x 1.44 pF) joins C_F2 through R_SX (30 kohm,
+  for the loop's phase margin) and an nfet on SHIN (W 8); an nfet parks C_F2X's free plate on
+  SHOUT otherwise. A first 2 us mode scaled C_F2 alone (x 2.5): its gain was 0.40 of the
+  1 us mode's and its ENC 261 e- at tt; reviewed again before the change (N1 to N5).
 - Integrator (spice/integ.sp): C3 is 1.15 pF fixed plus C3M (2 x 1.49 pF, on an nfet to SUM,
   W 4, closed in the 1 and 2 us modes) and C3X (7 x 1.03 pF, on an nfet to SUM, W 8, closed in
   the 2 us mode); a parked capacitor's free plate is on OA through a transmission gate. R3,
   R4 and A_I stay, so the leakage term at OUT is that of the shaper.
-- The elements scale by 0.28 (0.5 us) and by 2.5 (tau2) and 2.75 (tau3) (2 us), not by 0.5
-  and 2: the charge amplifier's rise and the output pole add about 0.3 us to every mode.
-  Gain at OUT: 0.75 and 0.40 of the 1 us mode's.
+- The elements scale by 0.28 (0.5 us) and by about 2.2 (tau2, with R_SX's pole) and 2.75
+  (tau3) (2 us), not by 0.5 and 2: the charge amplifier's rise and the output pole add about
+  0.3 us to every mode. Gain at OUT: 0.75 and 0.65 of the 1 us mode's; leakage term at OUT
+  0.28 and 1.48 of the 1 us mode's.
 - Test pulse: C_INJ on IN in the drawn core, its bottom plate the core's port INJ; the mux
   (spice/tp_mux.sp) puts INJ on TP (a transmission gate, L 0.5) with TPEN high and on AVSS
   (an nfet, L 0.5) with TPEN low.
