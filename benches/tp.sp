@@ -1,7 +1,7 @@
 dogwood-drain tp: the test pulse, C_INJ's charge for a 0.25 V and a 1.25 V falling step on TP, referred through the detector's gain, and the step with TPEN low
 .include $ROOT/benches/fixture.sp
 
-.param idet=1n q=10f tsel=1 tpen=1 tpdv=0.25 tpt=15u
+.param idet=1n q=10f tsel=1 tpen=1 tpdv=0.25 tpt=25u
 
 * SUPPLIES
 VAVDD AVDD 0 {vdd}
@@ -31,8 +31,9 @@ set wr_singlescale
 set wr_vecnames
 echo "runs 3" > run.par
 echo "charge_fc 10" >> run.par
-* 1: TPEN high, 10 fC from the detector at 3 us, TP down 0.25 V at 15 us
-tran 2n 24u 0 5n
+* 1: TPEN high, 10 fC from the detector at 3 us, TP down 0.25 V at 25 us, when
+* the detector's pulse has died away in the 2 us mode too
+tran 2n 34u 0 5n
 linearize v(out) v(mark) v(tp)
 wrdata tp_1.dat v(out) v(mark) v(tp)
 echo "tpen_1 1" >> run.par

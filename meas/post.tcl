@@ -197,6 +197,7 @@ proc post::lin {} {
     set runs [param runs]
     set by_leak [dict create]
     set shout_min 1e99
+    set out_max -1e99
     set csaout_max -1e99
     set headroom 1e99
     for {set k 1} {$k <= $runs} {incr k} {
@@ -206,6 +207,7 @@ proc post::lin {} {
         set q_fc [expr {[param charge_$k] * 1e15}]
         dict lappend by_leak $idet_na [list $q_fc $amplitude]
         set shout_min [expr {min($shout_min, [tcl::mathfunc::min {*}[meas::column $t v(xdut.shout)]])}]
+        set out_max [expr {max($out_max, [tcl::mathfunc::max {*}[meas::column $t v(out)]])}]
         set csaout_max [expr {max($csaout_max, [tcl::mathfunc::max {*}[meas::column $t v(xdut.csaout)]])}]
         set headroom [expr {min($headroom, [meas::least_headroom [meas::column $t csatop] [meas::column $t v(xdut.csaout)]])}]
     }
@@ -237,6 +239,7 @@ proc post::lin {} {
     }
     meas::say gain_shift_pct [meas::spread_percent [dict values $gains] [dict get $gains 1]]
     meas::say shout_min_v $shout_min
+    meas::say out_max_v $out_max
     meas::say csaout_max_v $csaout_max
     meas::say csa_headroom_mv [expr {$headroom * 1e3}]
 }

@@ -376,10 +376,12 @@ proc lin_case {gains {skip {}}} {
 }
 
 test post-16 {the gain shift of 10 fC from 0.1 to 10 nA, against 1 nA's gain} -body {
-    # 8.2 - 7.8 = 0.4 of 8.0: 5 %; straight lines have no nonlinearity
+    # 8.2 - 7.8 = 0.4 of 8.0: 5 %; straight lines have no nonlinearity; OUT's top
+    # is 50 fC at 10 nA, 0.6 V + 0.39 V (0.1 nA's 50 fC reaches 0.911 V)
     set figures [figures_of [run_post lin [lin_case {0.1 8.2 1 8.0 10 7.8}]]]
-    list [near [dict get $figures gain_shift_pct] 5.0 1e-3] [expr {[dict get $figures inl_pct] < 1e-3}]
-} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] run_lin_[pid]]} -result {1 1}
+    list [near [dict get $figures gain_shift_pct] 5.0 1e-3] [expr {[dict get $figures inl_pct] < 1e-3}] \
+         [near [dict get $figures out_max_v] 0.99 1e-3]
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] run_lin_[pid]]} -result {1 1 1}
 
 test post-17 {the shift in the other order, against a different 1 nA gain} -body {
     # 8.2 - 7.8 = 0.4 of 7.8: 5.128 %
