@@ -150,8 +150,9 @@ capacitors high) and ff_hot (AVDD 1.98 V, DVDD 1.62 V, 70 C, resistors and capac
 
 AVDD and DVDD 1.62 to 1.98 V, 0 to 70 C, C_det 2 pF, I_DET 1 nA, 2 pF on OUT, unless stated.
 typ is the tt corner; min and max are the least and greatest of tt, ss_cold and ff_hot. Every
-figure is from one `signoff run signoff/dogwood.toml -j 6` on the tree of commit 74eeee9,
-which ended SIGNOFF PASS. IREF is fed by a pfet_01v8 mirror on AVDD's level (W 10 L 10, its
+figure is from one `signoff run signoff/dogwood.toml -j 6` on the tree of commit 048bcbf,
+which ended SIGNOFF PASS, in the 1 us mode with TPEN low (the other modes: Peaking-time modes
+and the test pulse). IREF is fed by a pfet_01v8 mirror on AVDD's level (W 10 L 10, its
 diode fed by 1 uA, its gate line decoupled by 100 pF), as a chip's reference would feed it, and
 AVDD's current includes the mirror's output. In the analog benches the core is its extracted layout (capacitance
 only) and every other analog block its schematic with estimated wire loads; the sequencer is
@@ -162,43 +163,43 @@ is printed by `tclsh scripts/datasheet_table.tcl` from that run's folders and pa
 | parameter | conditions | min | typ | max | unit | bench |
 |---|---|---|---|---|---|---|
 | ENC | C_det 2 pF, I_DET 1 nA | 174 | 174 | 178 | e- rms | enc |
-| Gain at OUT | 10 fC, I_DET 1 nA | 6.84 | 7.58 | 8.37 | mV/fC | pulse |
-| Peaking time | 10 fC, I_DET 1 nA | 0.866 | 1.02 | 1.19 | us | pulse |
+| Gain at OUT | 10 fC, I_DET 1 nA | 6.84 | 7.58 | 8.36 | mV/fC | pulse |
+| Peaking time | 10 fC, I_DET 1 nA | 0.869 | 1.02 | 1.20 | us | pulse |
 | OUT baseline | I_DET 1 nA | 505 | 554 | 594 | mV | pulse |
 | OUT baseline | I_DET 0.1 nA | 491 | 538 | 577 | mV | leak |
 | OUT baseline | I_DET 10 nA | 644 | 707 | 761 | mV | leak |
-| Gain shift | I_DET 0.1 to 10 nA, 10 fC | 0.309 | 0.328 | 0.598 | % | leak |
-| Gain shift | I_DET 0.1 to 30 nA, 10 fC | 0.858 | 1.02 | 1.16 | % | leak |
-| Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 0.0599 | 0.0988 | 0.187 | % FS | lin |
+| Gain shift | I_DET 0.1 to 10 nA, 10 fC | 0.291 | 0.332 | 0.604 | % | leak |
+| Gain shift | I_DET 0.1 to 30 nA, 10 fC | 0.824 | 1.02 | 1.16 | % | leak |
+| Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 0.0574 | 0.101 | 0.189 | % FS | lin |
 | Highest CSAOUT | 50 fC, I_DET 10 nA | 1.14 | 1.21 | 1.25 | V | lin |
-| CSAOUT headroom | under the top of its swing, 1 to 50 fC, 0.1 to 10 nA | 129 | 354 | 607 | mV | lin |
-| Supply ripple at OUT | 10 mV, 1 MHz on AVDD, in electrons | 64.0 | 78.3 | 91.8 | e- | ripple |
-| Gain error under ripple | 10 fC, 10 mV, 1 MHz on AVDD | 0.00259 | 0.00259 | 0.00285 | % | ripple |
+| CSAOUT headroom | under the top of its swing, 1 to 50 fC, 0.1 to 10 nA | 129 | 354 | 608 | mV | lin |
+| Supply ripple at OUT | 10 mV, 1 MHz on AVDD, in electrons | 70.9 | 85.2 | 98.7 | e- | ripple |
+| Gain error under ripple | 10 fC, 10 mV, 1 MHz on AVDD | 0.00263 | 0.00263 | 0.00349 | % | ripple |
 | Reset switch opens | after power-down release, 1 MHz CLK | 15.5 | 15.5 | 15.5 | us | wake |
 | READY rises | after power-down release, 1 MHz CLK | 59.5 | 59.5 | 59.5 | us | wake |
-| Gain error after wake-up | 10 fC, 60 us after release | 0.29 | 0.379 | 0.505 | % | wake |
-| Baseline error after wake-up | from 60 us after release | 0.0499 | 0.06 | 0.06 | mV | wake |
-| Fold gate line FG after wake-up | 15.5 us after release, against always on | -0.078 | -0.0558 | -0.0251 | mV | wake |
-| Fold gate line FG after wake-up | 60 us after release, against always on | -0.0729 | -0.0729 | -0.0422 | mV | wake |
+| Gain error after wake-up | 10 fC, 60 us after release | 0.294 | 0.384 | 0.51 | % | wake |
+| Baseline error after wake-up | from 60 us after release | 0.0517 | 0.0619 | 0.0619 | mV | wake |
+| Fold gate line FG after wake-up | 15.5 us after release, against always on | -0.078 | -0.0558 | -0.025 | mV | wake |
+| Fold gate line FG after wake-up | 60 us after release, against always on | -0.0729 | -0.0729 | -0.0421 | mV | wake |
 | Sink gate line VBNF after wake-up | 60 us after release, against always on | 0.178 | 0.233 | 0.233 | mV | wake |
 | Start-up | supply ramps to OUT within 2 mV | 37.6 | 38.3 | 43.0 | us | startup |
-| AVDD's power-on flag rises | after a 10 us AVDD ramp's end, DVDD first | 5.79 | 8.39 | 13.7 | us | startup_avdd_late |
+| AVDD's power-on flag rises | after a 10 us AVDD ramp's end, DVDD first | 5.79 | 8.38 | 13.7 | us | startup_avdd_late |
 | Start-up, AVDD late | AVDD ramp's end to OUT within 2 mV | 23.6 | 26.2 | 33.0 | us | startup_avdd_late |
 | Reference at PD's release | from rest, against its end value | 0.366 | 0.47 | 0.579 | % | startup_ref_rest |
-| Start-up, reference from rest | PD's release to OUT within 2 mV | 17.3 | 17.9 | 19.2 | us | startup_ref_rest |
+| Start-up, reference from rest | PD's release to OUT within 2 mV | 17.3 | 17.8 | 19.2 | us | startup_ref_rest |
 | AVDD current, active | I_DET 1 nA, reference output included |  | 449 |  | uA | iact |
 | AVDD current, active | IREF 5 % high |  | 478 |  | uA | iact |
 | IREF from the bench's reference | PMOS mirror, 1 uA into its diode |  | 0.988 |  | uA | iact |
-| AVDD current, power-down | 70 C, I_DET 1 nA | 0.207 | 0.349 | 0.681 | nA | ipd |
-| DVDD current, power-down | 70 C, CLK running | 0.63 | 0.63 | 1.40 | nA | ipd |
+| AVDD current, power-down | 70 C, I_DET 1 nA | 0.264 | 0.424 | 0.791 | nA | ipd |
+| DVDD current, power-down | 70 C, CLK running | 0.641 | 0.641 | 1.41 | nA | ipd |
 | IREF current, power-down | 70 C, pin open | 0.00329 | 0.00443 | 0.00621 | nA | ipd |
 | Highest pin under AVDD | IREF, IN, OUT in power-down, 70 C | 0 | 0 | 0.001 | mV | ipd |
-| Phase margin, charge amplifier | SWF open | 106 | 117 | 128 | deg | stab |
-| Phase margin, charge amplifier | SWF closed | 98.2 | 113 | 123 | deg | stab |
-| Phase margin, shaper |  | 65.9 | 72.0 | 76.6 | deg | stab |
-| Phase margin, integrator | 2 pF load | 111 | 117 | 124 | deg | stab |
-| Model against transistors | peak for 10 fC, I_DET 1 nA | 0.0457 | 0.185 | 0.214 | % | model |
-| Model's gain at OUT | 10 fC, I_DET 1 nA | 6.84 | 7.57 | 8.35 | mV/fC | model |
+| Phase margin, charge amplifier | SWF open | 106 | 116 | 130 | deg | stab |
+| Phase margin, charge amplifier | SWF closed | 97.8 | 112 | 124 | deg | stab |
+| Phase margin, shaper |  | 65.7 | 71.9 | 76.5 | deg | stab |
+| Phase margin, integrator | 2 pF load | 110 | 117 | 123 | deg | stab |
+| Model against transistors | peak for 10 fC, I_DET 1 nA | 0.0325 | 0.18 | 0.21 | % | model |
+| Model's gain at OUT | 10 fC, I_DET 1 nA | 6.84 | 7.57 | 8.34 | mV/fC | model |
 | Sequencer setup slack | slow Liberty corner, 10 ns, 5 % derate |  | 2.88 |  | ns | flow |
 | Sequencer hold slack | slow Liberty corner, 5 % derate |  | 0.601 |  | ns | flow |
 | Sequencer setup slack | fast Liberty corner, 10 ns, 5 % derate |  | 4.16 |  | ns | flow |
@@ -249,20 +250,21 @@ ENC at 1 us peaking, from `.noise` at OUT with the core extracted, in e- rms, by
 
 | share | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| detector shot noise, 2qI | 97.1 | 107 | 87.8 |
-| reset device M1 | 73.5 | 78.5 | 69.8 |
-| R_F2 | 71.5 | 71.7 | 72.9 |
-| input device MIN | 45.3 | 39.0 | 55.0 |
-| R3 | 43.8 | 44.4 | 44.2 |
-| shaper's op-amp | 41.2 | 37.3 | 47.7 |
-| charge amplifier (csa_amp), its bias filters included | 39.5 | 35.5 | 49.1 |
+| detector shot noise, 2qI | 97.2 | 107 | 87.9 |
+| reset device M1 | 73.5 | 78.6 | 69.9 |
+| R_F2 | 71.5 | 71.7 | 73.0 |
+| input device MIN | 45.8 | 39.5 | 55.5 |
+| R3 | 43.8 | 44.3 | 44.2 |
+| shaper's op-amp | 41.2 | 37.3 | 47.8 |
+| charge amplifier (csa_amp), its bias filters included | 40.0 | 36.0 | 49.6 |
 | integrator's op-amp | 28.6 | 26.4 | 32.4 |
-| bias | 25.6 | 23.7 | 29.5 |
+| bias | 25.6 | 23.7 | 29.6 |
 | R4 | 21.3 | 21.5 | 21.4 |
-| SWF and RSW | 20.4 | 21.4 | 19.5 |
+| SWF and RSW | 20.4 | 21.3 | 19.5 |
 | R_OUT | 18.1 | 18.4 | 18.1 |
-| compensation M2 | 15.2 | 16.2 | 14.6 |
-| the bench's reference (PMOS mirror) | 9.13 | 9.64 | 9.28 |
+| compensation M2 | 15.3 | 16.2 | 14.6 |
+| the bench's reference (PMOS mirror) | 9.18 | 9.69 | 9.32 |
+| the mode switches and the test-pulse mux | 2.37 | 3.51 | 2.08 |
 
 The detector's shot noise and the reset are the largest shares; the bias filters hold the
 reference's and the bias chain's share under 30 e-. M1 carries the leakage, so its share grows
@@ -279,7 +281,7 @@ run):
 | ENC (e- rms) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | from .noise | 174 | 178 | 176 |
-| M1 and M2 at full shot noise (estimate) | 183 | 190 | 182 |
+| M1 and M2 at full shot noise (estimate) | 184 | 191 | 183 |
 
 ![ENC against detector capacitance](curve_enc_cdet.png)
 
@@ -293,6 +295,139 @@ The ENC row holds at 1 nA. At 10 nA the shot noise of the leakage, carried once 
 detector and once by M1, sets the ENC near 400 e- (397 at tt, 427 at ss_cold). ENC rises to
 201 / 199 / 215 e- at 5 pF (tt / ss_cold / ff_hot).
 
+## Peaking-time modes and the test pulse
+
+TSEL[1:0] sets the peaking time: 00 the 1 us mode of every figure above, 01 0.5 us, 10 and 11
+2 us. The shaper's and the integrator's time constants scale together; the integrator's gain
+R4/R3 stays. The charge amplifier's rise and the output pole add about 0.3 us to every mode, so
+the elements scale by 0.28 for 0.5 us and by about 2.2 (tau2) and 2.75 (tau3) for 2 us.
+
+| | 0.5 us | 1 us | 2 us |
+|---|---|---|---|
+| TSEL[1:0] | 01 | 00 | 10, 11 |
+| R_F2 | 47 kohm | 168 kohm | 249 kohm |
+| C_F2 | 5.76 pF | 5.76 pF | 8.64 pF (2.88 pF of it through 30 kohm) |
+| C3 | 1.15 pF | 4.13 pF | 11.3 pF |
+| gain at OUT, of the 1 us mode's | 0.75 | 1 | 0.65 |
+| leakage term at OUT, ss_cold | 5.3 mV/nA | 18.6 mV/nA | 27.5 mV/nA |
+| OUT's top, 50 fC at 10 nA, ss_cold | 0.89 V | 1.11 V | 1.07 V |
+
+Each switch is an nfet_01v8 on a virtual ground (SHIN or the integrator's input, at VINREP),
+so its on-resistance does not follow the signal (0.10 to 0.73 kohm over the corners, the
+mode_sw bench); a capacitor out of use has its free plate parked on its other plate, and no
+node floats in any mode. The leakage term sets each mode's range at full scale: at ss_cold
+50 fC on a 10 nA baseline tops at 0.89, 1.11 and 1.07 V (table; the lin bench's highest OUT),
+under the end of OUT's swing near 1.35 V. Extrapolated by the leakage term (a hand estimate,
+not run), 50 fC reaches that end near 23 nA in the 1 us mode and near 20 nA in the 2 us mode;
+the 30 nA stretch row is the 1 us mode's and holds for 10 fC.
+
+From the same run as the electrical characteristics (commit 048bcbf, SIGNOFF PASS; the rows
+tpeak_05, tpeak_2, their every-corner and ratio rows, enc_05, enc_2, inl_05, inl_2, shift_05,
+shift_2 and the phase margins of every loop in each mode, stab_05_* and stab_2_*, all met),
+printed by `tclsh scripts/datasheet_table.tcl build/signoff/dogwood modes`:
+
+| parameter | conditions | mode | min | typ | max | unit |
+|---|---|---|---|---|---|---|
+| Peaking time | 10 fC, I_DET 1 nA | 0.5 us | 0.456 | 0.505 | 0.572 | us |
+| Peaking time | 10 fC, I_DET 1 nA | 1 us | 0.869 | 1.02 | 1.20 | us |
+| Peaking time | 10 fC, I_DET 1 nA | 2 us | 1.67 | 2.03 | 2.43 | us |
+| Gain at OUT | 10 fC, I_DET 1 nA | 0.5 us | 5.28 | 5.70 | 6.04 | mV/fC |
+| Gain at OUT | 10 fC, I_DET 1 nA | 1 us | 6.84 | 7.58 | 8.36 | mV/fC |
+| Gain at OUT | 10 fC, I_DET 1 nA | 2 us | 4.42 | 4.94 | 5.51 | mV/fC |
+| Peaking time ratio | against the 1 us mode, same corner | 0.5 us | 0.478 | 0.497 | 0.525 |  |
+| Peaking time ratio | against the 1 us mode, same corner | 1 us | 1.00 | 1.00 | 1.00 |  |
+| Peaking time ratio | against the 1 us mode, same corner | 2 us | 1.93 | 2.00 | 2.03 |  |
+| ENC | C_det 2 pF, I_DET 1 nA | 0.5 us | 187 | 192 | 208 | e- rms |
+| ENC | C_det 2 pF, I_DET 1 nA | 1 us | 174 | 174 | 178 | e- rms |
+| ENC | C_det 2 pF, I_DET 1 nA | 2 us | 218 | 224 | 236 | e- rms |
+| Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 0.5 us | 0.11 | 0.17 | 0.286 | % FS |
+| Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 1 us | 0.0574 | 0.101 | 0.189 | % FS |
+| Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 2 us | 0.0576 | 0.108 | 0.11 | % FS |
+| Gain shift | I_DET 0.1 to 10 nA, 10 fC | 0.5 us | 1.13 | 1.58 | 2.49 | % |
+| Gain shift | I_DET 0.1 to 10 nA, 10 fC | 1 us | 0.291 | 0.332 | 0.604 | % |
+| Gain shift | I_DET 0.1 to 10 nA, 10 fC | 2 us | 0.549 | 0.74 | 1.09 | % |
+| Phase margin, shaper |  | 0.5 us | 62.6 | 69.0 | 73.9 | deg |
+| Phase margin, shaper |  | 1 us | 65.7 | 71.9 | 76.5 | deg |
+| Phase margin, shaper |  | 2 us | 61.1 | 68.0 | 73.1 | deg |
+| Phase margin, integrator | 2 pF load | 0.5 us | 110 | 119 | 127 | deg |
+| Phase margin, integrator | 2 pF load | 1 us | 110 | 117 | 123 | deg |
+| Phase margin, integrator | 2 pF load | 2 us | 99.7 | 110 | 118 | deg |
+
+The charge amplifier's loop is not touched by the modes: its phase margin is 104 to 130 deg
+in every mode (94 to 124 deg with SWF closed).
+
+TSEL may change while the channel is active. After each change (1 us to 0.5 us, to 2 us, back
+to 1 us, the mode_change bench) OUT is within 2 mV of the new mode's baseline 5.7 to 9.4 us
+later at 1 nA and 10.3 to 15.3 us later at 10 nA (ff_hot to ss_cold); back in the 1 us mode
+a 10 fC pulse has the gain of the first within 5e-4 % and the baseline within 2 uV (rows
+mode_restore_gain, at most 0.1 %, and mode_restore_baseline, at most 0.5 mV). The decoder has
+no break-before-make; the switches' overlap is inside those figures.
+
+![OUT for 10 fC at 1 nA in each mode, tt](curve_pulse_modes.png)
+
+![ENC against detector capacitance in each mode](curve_enc_cdet_modes.png)
+
+![ENC against detector leakage in each mode](curve_enc_idet_modes.png)
+
+| ENC at tt (e- rms), 2 pF | 0.1 nA | 0.3 nA | 1 nA | 3 nA | 10 nA | 30 nA |
+|---|---|---|---|---|---|---|
+| 0.5 us | 177 | 180 | 192 | 223 | 300 | 433 |
+| 1 us | 129 | 140 | 174 | 245 | 397 | 635 |
+| 2 us | 146 | 166 | 224 | 340 | 579 | 947 |
+
+The 0.5 us mode is the quietest above about 2 nA. In the 2 us mode the integrator's and output
+pole's noise, with the gain at 0.65 of the 1 us mode's, keeps ENC above the 1 us mode's even at
+0.1 nA (146 against 129 e-); a first 2 us mode with its gain at 0.40 gave 261 e- at 1 nA
+(`notes/modes.md`).
+
+![Ballistic deficit against collection time in each mode, tt](curve_ballistic_modes.png)
+
+| ballistic deficit at tt (%) | 10 ns | 30 ns | 100 ns | 300 ns | 1 us |
+|---|---|---|---|---|---|
+| 0.5 us | 0 | 0.13 | 0.60 | 3.9 | 29.1 |
+| 1 us | 0 | 0.10 | 0.25 | 0.78 | 6.1 |
+| 2 us | 0 | 0.09 | 0.20 | 0.33 | 1.4 |
+
+A rectangular current pulse of 10 fC over the collection time, at 1 nA, against the 10 ns
+pulse's gain. The curves and their tables are from `make curves` (scripts/curves.tcl, part
+modes) on the circuits of commit 048bcbf; build/curves/curves.md lists each run.
+
+### Test pulse
+
+C_INJ (37 fF of MIM in the drawn core and 2.8 fF of its edges to IN, 40 fF) sits on IN; TPEN
+puts its bottom plate on TP through a transmission gate, or on AVSS through an nfet. A falling
+step of dV on TP injects 40 fF x dV of electrons' sign. In the tp bench TP is driven as a
+chip's global pulser drives it: from AVDD, through 1 kohm, with a 10 ns falling edge; each of
+its three runs starts from its own operating point with TPEN static.
+
+| test pulse, 1 us mode | tt | ss_cold | ff_hot | row |
+|---|---|---|---|---|
+| charge for a 0.25 V step, through the detector's gain (fC) | 9.99 | 11.50 | 8.59 | tp_charge_10: 9.7 to 10.3 at tt, 8.3 to 11.9 at every corner |
+| charge for a 1.25 V step (fC) | 49.8 | 57.5 | 42.7 | tp_charge_50: 48.5 to 51.5 at tt, 41.5 to 59.5 at every corner |
+| OUT per volt of TP (mV/V) | 302 | 314 | 286 | |
+| 1.25 V step with TPEN low, of the enabled pulse (%) | 5e-8 | 3e-8 | 2e-7 | tp_off: at most 0.2 |
+
+The charge follows C_INJ's absolute value, that is the kit's MIM corner (-14.7 % and +16.3 %
+for a 4.3 um unit at cap low and cap high); the limits at every corner are that spread and 2 %
+for the transfer into IN. OUT per volt of TP goes as C_INJ/C_F2, in which the MIM corner
+cancels: it moves 5 % over the corners, by the resistors and the shape. TP reaches IN with TPEN
+low only through the mux's open gate into INJ, which its nfet holds at AVSS; TP's route to the
+core is not drawn yet, so the row stands on the core's extraction and the mux's schematic. In
+the other modes OUT per volt of TP at tt is 226 mV/V (0.5 us) and 197 mV/V (2 us), the charge
+9.99 and 9.99 fC for 0.25 V (`signoff sim signoff/dogwood.toml tp --at tsel=0.5,1,2`, three
+corners, commit 44cfc2b). C_INJ adds 0.3 e- to ENC at tt.
+
+Rules of use:
+- **TPEN changes only in power-down.** Toggled while active, the mux moves INJ by AVDD: about
+  72 fC into IN.
+- **TP rises back no faster than 20 us.** The return injects the same charge of holes; a fast
+  return drives OUT below its floor and cuts the reset device off.
+- **TP never above AVDD + 0.3 V**, with AVDD down too: the mux's pfet has TP on a p+ diffusion in
+  AVDD's well (the pulser on the pixels' AVDD). Not run.
+- **With TPEN high TP is a signal input:** its noise and ripple reach IN through C_INJ (10 mV at
+  1 MHz on TP would be about 1400 e- at OUT, a hand estimate). The ripple row holds with TPEN
+  low, as the ripple bench runs.
+
 ## Real-number model
 
 `model/dogwood_fe.sv` is a timed real-number SystemVerilog model of the macro with its pins, for
@@ -303,8 +438,11 @@ the closed-loop rise of each amplifier, the shaper's and integrator's poles and 
 pole, OUT's baseline against I_DET, the wake-up with the switch held by the sequencer's own
 RTL, an AVDD ripple coefficient and seeded noise sized from the `.noise` density. Its
 parameters come from block runs at the same corner (the command bench `model`,
-scripts/model.tcl). Against the transistors at the same corner it reads the 10 fC peak 0.046
-to 0.21 % off (row model_agree, at most 3 %; table above).
+scripts/model.tcl). Against the transistors at the same corner it reads the 10 fC peak 0.03
+to 0.21 % off (row model_agree, at most 3 %; table above). It carries TSEL, TPEN and TP; each
+mode's shaper and integrator come from block runs in that mode, and it reads the 10 fC peak
+0.74 % off in the 0.5 us mode and 0.13 % off in the 2 us mode at tt (rows model_agree_05 and
+model_agree_2, at most 3 %; 0.40 to 0.74 % and 0.04 to 0.13 % over the corners, same run).
 
 From the model at tt (`make model-noise`, `make model-sweep` on the circuits of commit 2bdd911;
 `notes/model.md` and `notes/model_sweep.md` give the runs): ENC 183 e- at 1 nA against 174 e-
@@ -322,16 +460,16 @@ The core (MIN, C_F, the reset and its 24 copies, SWF with its tie-down diode, RS
 test-injection capacitor C_INJ) is drawn by layout/fe_core.tcl in
 Magic with the kit's device generators: a 7 x 7 MIM array with C_F at its centre, 24 C_O and a
 dummy ring; a 7 x 7 PMOS array with M1 at its centre, 24 M2 stacks, a dummy ring and one n-well
-on CSAOUT; MIN with end dummies. C_INJ (4.32 x 4.32 um, 40.0 fF at tt, 46.5 fF with C high,
-34.1 fF with C low) takes the ring's place below C_F's column, under IN's met5 track, with C_F's
-skirts; its bottom plate INJ leaves on met2 to the right edge under the ring's AVSS plates. The
-extraction adds 3.0 fF from IN to INJ, 0.38 fF to CSAOUT and 0.14 fF to SHIN. It is 152 x 158
+on CSAOUT; MIN with end dummies. C_INJ (4.16 x 4.16 um of MIM, 37 fF at tt) takes the ring's
+place below C_F's column, under IN's met5 track, with C_F's skirts; its bottom plate INJ leaves
+on met2 to the right edge under the ring's AVSS plates. The extraction adds 2.8 fF from IN to
+INJ, so the injection is 40 fF, and 0.37 fF from INJ to CSAOUT and 0.14 fF to SHIN. It is 152 x 158
 um, DRC-clean, LVS-matched and free of
 antenna violations in Magic's check (the row antenna), with C_O/C_F and I_M2/I_M1 within
-0.23 % of 24 extracted and a one-sigma I_M2/I_M1 spread of 1.44 % over 8 mismatch samples
-(`signoff run -j 2 signoff/fe_core.toml` on the tree that added C_INJ; 1.87 % at commit ab215b4
-and 1.13 % before D1: each device added to the extracted netlist shifts the fixed-seed draws of
-the devices after it). The picture is written by `make layout-png`
+0.23 % of 24 extracted and a one-sigma I_M2/I_M1 spread of 1.82 % over 8 mismatch samples
+(`signoff run -j 6 signoff/fe_core.toml` on the tree of commit 44cfc2b, SIGNOFF PASS; 1.87 % at
+commit ab215b4, 1.44 % with a 4.32 um C_INJ and 1.13 % before D1: each device added to or
+changed in the extracted netlist shifts the fixed-seed draws of the devices after it). The picture is written by `make layout-png`
 (scripts/plot_layout.py). The other analog blocks are schematics.
 
 ![The routed sequencer](seq_layout.png)
