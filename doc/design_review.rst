@@ -665,9 +665,10 @@ row names another run; the final figures are in the datasheet's modes section wi
        quadruples the leakage term at OUT: 50 fC at 10 nA clips at every corner.
      - high
      - The 0.5 us mode shortens R_F2 (the leakage term falls to 0.28) and parks part of C3;
-       the 2 us mode adds C_F2X and C3X (the gain falls to 0.4, the leakage term stays). At
-       10 nA and ss_cold OUT's baseline is at most 0.76 V and its top with 50 fC about
-       1.10 V (1 us), 1.0 V (0.5 us), 0.9 V (2 us). INL 0.06 to 0.28 % FS in the new modes.
+       the 2 us mode lengthens R_F2 1.48 times and C_F2 1.5 times and adds C3X (gain 0.65,
+       leakage term 1.48; after N's change). At 10 nA and ss_cold OUT's baseline is 0.63 /
+       0.76 / 0.85 V and its top with 50 fC 0.89 / 1.11 / 1.07 V (0.5 / 1 / 2 us; lin's
+       highest OUT). INL 0.06 to 0.29 % FS in the new modes.
      - ``lin`` at tsel 0.5 and 2, rows inl_05, inl_2, shift_05, shift_2
    * - B5
      - 20 fF of C_INJ gives at most 32 fC at ss_cold through a transmission gate and 17 fC
