@@ -70,3 +70,20 @@ at L 1, with the mux at L 0.5, ipd is 0.79 nA (`signoff sim ... ipd`, the tree o
   MIM's corner, -14.7 % and +16.3 % for a 4.3 um unit in the kit's models at cap low and
   high. OUT per volt of TP: 302 / 314 / 286 mV/V. With TPEN low: a few nV at OUT.
 - C_INJ adds 0.3 e- to ENC at tt (174.0 against 173.7 e-, enc at tt with and without it).
+
+## Gain shift in the 0.5 us mode (a record, not traced to its end)
+
+shift_05 is 2.49 % at ff_hot (1.13 at ss_cold, 1.58 at tt), against 0.60 % in the 1 us mode
+and 1.09 % in the 2 us mode (run of commit 048bcbf). At ff_hot the 10 fC gain falls from 6.07
+to 6.04 to 5.93 mV/fC as I_DET goes 0.1, 1, 10 nA. It is not the charge amplifier's speed:
+in the same run's lin tables (ff_hot, 0.5 us) CSAOUT's 10-90 % rise for 10 fC is 130, 138 and
+130 ns at 0.1, 1 and 10 nA. Left open: the copy's error while IN and SHIN differ during the
+pulse (M1's conductance grows with I_DET), and the tail of the compensation's mismatch with
+the reset's time constant near the 0.5 us shaping.
+
+## CI
+
+`.ci/run` on a clean clone of commit 1776ba8 with an empty HOME: rc 0 in 26 min 43 s
+(dogwood: spec 999 s, faults 570 s; fe_core SIGNOFF PASS), against 19 min 18 s before the
+modes: the modes' lin runs (six of about 110 s), enc, pulse, stab, tp, mode_change and the
+model's mode runs.
