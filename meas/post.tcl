@@ -45,6 +45,25 @@ proc post::volts_per_electron {amplitude charge_fc} {
     return [expr {$amplitude / ($charge_fc * 1e-15 / $meas::q_e)}]
 }
 
+# Spread of the gains (a dict of I_DET in nA to gain) up to top nA, in percent
+# of the gain at 1 nA; what names the runs in the error when 1 nA is missing.
+proc post::gain_shift {gains what {top 10.0}} {
+    set reference ""
+    set values {}
+    dict for {idet_na gain} $gains {
+        if {$idet_na == 1} {
+            set reference $gain
+        }
+        if {$idet_na <= $top} {
+            lappend values $gain
+        }
+    }
+    if {$reference eq ""} {
+        error "no $what at 1 nA"
+    }
+    return [meas::spread_percent $values $reference]
+}
+
 # BENCHES
 
 proc post::pulse {} {
@@ -160,18 +179,8 @@ proc post::leak {} {
         meas::say gain_mv_fc_${tag}n [expr {$amplitude * 1e3 / $q}]
         meas::say baseline_mv_${tag}n [expr {$baseline * 1e3}]
     }
-    if {![dict exists $gains 1.0]} {
-        error "no run at 1 nA"
-    }
-    set reference [dict get $gains 1.0]
-    set main {}
-    dict for {idet_na gain} $gains {
-        if {$idet_na <= 10.0} {
-            lappend main $gain
-        }
-    }
-    meas::say gain_shift_pct [meas::spread_percent $main $reference]
-    meas::say gain_shift_30n_pct [meas::spread_percent [dict values $gains] $reference]
+    meas::say gain_shift_pct [gain_shift $gains run]
+    meas::say gain_shift_30n_pct [gain_shift $gains run 1e99]
     meas::say csaout_max_v $csaout_max
 
     # reset decay, small signal against the last pulse of a 50 fC train
@@ -229,15 +238,12 @@ proc post::lin {} {
     dict for {idet_na points} $by_leak {
         foreach point $points {
             lassign $point q_fc amplitude
-            if {abs($q_fc - 10.0) < 1e-6 && $idet_na <= 10.0} {
+            if {abs($q_fc - 10.0) < 1e-6} {
                 dict set gains $idet_na [expr {$amplitude / $q_fc}]
             }
         }
     }
-    if {![dict exists $gains 1]} {
-        error "no 10 fC run at 1 nA"
-    }
-    meas::say gain_shift_pct [meas::spread_percent [dict values $gains] [dict get $gains 1]]
+    meas::say gain_shift_pct [gain_shift $gains "10 fC run"]
     meas::say shout_min_v $shout_min
     meas::say out_max_v $out_max
     meas::say csaout_max_v $csaout_max
@@ -405,11 +411,14 @@ proc post::mode_change {} {
 # TP; and the step with TPEN low against the enabled step of the same size.
 proc post::tp {} {
     set q [param charge_fc]
-    lassign [pulse_of [table tp_1.dat]] a_det
+    foreach k {1 2 3} {
+        set tables($k) [table tp_$k.dat]
+    }
+    lassign [pulse_of $tables(1)] a_det
     volts_per_electron $a_det $q
     set per_fc [expr {$a_det / $q}]
     foreach k {1 2 3} {
-        set t [table tp_$k.dat]
+        set t $tables($k)
         set ts [meas::column $t time]
         set out [meas::column $t v(out)]
         set t_step [meas::edge $ts [meas::column $t v(tp)] fall -1e99 0.1]
