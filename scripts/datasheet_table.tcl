@@ -72,6 +72,15 @@ proc figures_of {folder} {
     return $values
 }
 
+# one figure of a run folder; what names the run when it is missing
+proc figure_in {folder figure what} {
+    set got [figures_of $folder]
+    if {![dict exists $got $figure]} {
+        fail "no $figure in $what"
+    }
+    return [dict get $got $figure]
+}
+
 # the run folder of a bench at a corner, with or without an `at` suffix, never a sample
 proc folder_of {bench corner} {
     global dir
@@ -197,11 +206,7 @@ if {$mode eq "shares"} {
                     set b $bench
                     set f $figure
                 }
-                set got [figures_of [folder_at $b $corner $tsel]]
-                if {![dict exists $got $f]} {
-                    fail "no $f in the $b run at $corner, tsel $tsel"
-                }
-                set value [dict get $got $f]
+                set value [figure_in [folder_at $b $corner $tsel] $f "the $b run at $corner, tsel $tsel"]
                 lappend values $value
                 if {$corner eq "tt"} {
                     set typ $value
@@ -222,11 +227,7 @@ foreach {bench figure parameter conditions unit where} $rows {
     set values {}
     set typ ""
     foreach corner $list {
-        set got [figures_of [folder_of $bench $corner]]
-        if {![dict exists $got $figure]} {
-            fail "no $figure in the $bench run at $corner"
-        }
-        set value [dict get $got $figure]
+        set value [figure_in [folder_of $bench $corner] $figure "the $bench run at $corner"]
         lappend values $value
         if {$corner eq "tt"} {
             set typ $value
