@@ -21,32 +21,25 @@ for {set i 0} {$i <= 60} {incr i} {
 }
 write_case $here/white.dat "flat 10 nV/rtHz, 1 kHz to 1 MHz: 9.995 uV rms" "frequency onoise_spectrum" $rows
 
-# CR-RC PULSE: step of charge at 1 us, tau 1 us, 80 mV peak on a 0.5 V baseline
-set tau 1e-6
-set t0 1e-6
-set a0 [expr {0.080 * exp(1)}]
-set rows {}
-for {set i 0} {$i <= 800} {incr i} {
-    set t [expr {$i * 10e-9}]
-    set x [expr {$t - $t0}]
-    set v [expr {$x > 0 ? 0.5 + $a0 * ($x / $tau) * exp(-$x / $tau) : 0.5}]
-    set mark [expr {($x >= 0 && $x < 10e-9) ? 1.0 : 0.0}]
-    lappend rows [format "%.9e %.9e %.9e" $t $v $mark]
+# CR-RC PULSES: a step of charge with a 10 ns marker at 1 us, on a 0.5 V baseline,
+# peaking tau after the marker's edge
+proc crrc_rows {tau peak} {
+    set t0 1e-6
+    set a0 [expr {$peak * exp(1)}]
+    set rows {}
+    for {set i 0} {$i <= 800} {incr i} {
+        set t [expr {$i * 10e-9}]
+        set x [expr {$t - $t0}]
+        set v [expr {$x > 0 ? 0.5 + $a0 * ($x / $tau) * exp(-$x / $tau) : 0.5}]
+        set mark [expr {($x >= 0 && $x < 10e-9) ? 1.0 : 0.0}]
+        lappend rows [format "%.9e %.9e %.9e" $t $v $mark]
+    }
+    return $rows
 }
-write_case $here/crrc.dat "CR-RC, tau 1 us, 80 mV peak 1 us after the marker edge at 1 us" "time v(out) v(mark)" $rows
-
-# CR-RC PULSE, HALF: the same marker, tau 0.5 us, 40 mV peak
-set tau 0.5e-6
-set a0 [expr {0.040 * exp(1)}]
-set rows {}
-for {set i 0} {$i <= 800} {incr i} {
-    set t [expr {$i * 10e-9}]
-    set x [expr {$t - $t0}]
-    set v [expr {$x > 0 ? 0.5 + $a0 * ($x / $tau) * exp(-$x / $tau) : 0.5}]
-    set mark [expr {($x >= 0 && $x < 10e-9) ? 1.0 : 0.0}]
-    lappend rows [format "%.9e %.9e %.9e" $t $v $mark]
-}
-write_case $here/crrc_half.dat "CR-RC, tau 0.5 us, 40 mV peak 0.5 us after the marker edge at 1 us" "time v(out) v(mark)" $rows
+write_case $here/crrc.dat "CR-RC, tau 1 us, 80 mV peak 1 us after the marker edge at 1 us" "time v(out) v(mark)" \
+    [crrc_rows 1e-6 0.080]
+write_case $here/crrc_half.dat "CR-RC, tau 0.5 us, 40 mV peak 0.5 us after the marker edge at 1 us" "time v(out) v(mark)" \
+    [crrc_rows 0.5e-6 0.040]
 
 # SETTLING: exponential approach to 0.6 V, 20 mV start error, 10 us time constant
 set rows {}
