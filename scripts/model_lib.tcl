@@ -292,24 +292,9 @@ proc model::split_cubic {c1 c2 c3} {
     if {$c3 == 0} {
         error "not a cubic"
     }
-    # roots in p = 1/tau of c3 p^3 ... : with t = tau, 1 + c1 (-1/t) ... use
-    # the reversed polynomial in t: t^3 - c1 t^2 + c2 t - c3 = 0
-    set t $c1
-    for {set k 0} {$k < 100} {incr k} {
-        set f [expr {$t * $t * $t - $c1 * $t * $t + $c2 * $t - $c3}]
-        set g [expr {3 * $t * $t - 2 * $c1 * $t + $c2}]
-        if {$g == 0} break
-        set step [expr {$f / $g}]
-        set t [expr {$t - $step}]
-        if {abs($step) < 1e-15 * abs($t)} break
-    }
-    if {!($t > 0)} {
-        error "no positive real time constant in the cubic"
-    }
     # (1 + t s)(1 + a1 s + a2 s^2) = 1 + (t + a1) s + (a2 + t a1) s^2 + t a2 s^3
-    set a2 [expr {$c3 / $t}]
-    set a1 [expr {$c1 - $t}]
-    return [list $t $a1 $a2]
+    lassign [slowest_pole [list $c1 $c2 $c3]] t rest
+    return [list $t {*}$rest]
 }
 
 # The largest real time constant of 1 + c1 s + ... + cN s^N (Newton from c1,
