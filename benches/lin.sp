@@ -13,8 +13,9 @@ XPD PD pdsrc driver
 VRST rstsrc 0 0
 XRST CFRST rstsrc driver
 
-* REFERENCE, DETECTOR AND SIGNAL
-VMARK mark 0 PULSE(0 1 3u 1n 1n 9n)
+* REFERENCE, DETECTOR AND SIGNAL: the channel starts from its operating point,
+* so the charge comes at 1 us
+VMARK mark 0 PULSE(0 1 1u 1n 1n 9n)
 XH IN IREF AVDD mark harness idet={idet} q={q}
 
 * MODE PINS: the peaking time tsel, the test pulse off
@@ -40,7 +41,7 @@ foreach leak 0.1e-9 1e-9 10e-9
     alterparam idet = $leak
     alterparam q = $charge
     reset
-    tran 2n 9u 0 5n
+    tran 2n 7u 0 5n
     let csatop = v(xdut.xcsa.fx) - abs(@m.xdut.xcsa.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
     linearize v(out) v(mark) v(xdut.csaout) v(xdut.shout) csatop
     wrdata lin_{$kk}.dat v(out) v(mark) v(xdut.csaout) v(xdut.shout) csatop

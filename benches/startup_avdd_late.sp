@@ -8,14 +8,14 @@ dogwood-drain startup_avdd_late: DVDD first, chip reset released at 8 us, AVDD r
 VAVDD AVDD 0 PWL(0 0 25u 0 35u {vdd})
 VDVDD DVDD 0 PWL(0 0 5u {dvdd})
 
-* MACRO CONTROLS: active, chip reset released at 8 us, clock from 6 us for 89
-* cycles (to 95.5 us): the hold ends by 70 us at every corner, READY is not
+* MACRO CONTROLS: active, chip reset released at 8 us, clock from 6 us for 72
+* cycles (to 78.5 us): the hold ends by 70 us at every corner, READY is not
 * judged here
 VPD pdsrc 0 0
 XPD PD pdsrc driver
 VRSTN rstnsrc 0 PWL(0 0 8u 0 8.001u {dvdd})
 XRSTN RST_N rstnsrc driver
-XCLK CLK clock_n level={dvdd} delay=6u cycles=89
+XCLK CLK clock_n level={dvdd} delay=6u cycles=72
 
 * REFERENCE CHANNEL ON STEADY SUPPLIES, reset switch open
 VAVDDR AVDDR 0 {vdd}
