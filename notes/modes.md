@@ -83,7 +83,12 @@ the reset's time constant near the 0.5 us shaping.
 
 ## CI
 
-`.ci/run` on a clean clone of commit 1776ba8 with an empty HOME: rc 0 in 26 min 43 s
-(dogwood: spec 999 s, faults 570 s; fe_core SIGNOFF PASS), against 19 min 18 s before the
-modes: the modes' lin runs (six of about 110 s), enc, pulse, stab, tp, mode_change and the
-model's mode runs.
+`.ci/run` on a clean clone with an empty HOME:
+- commit 1776ba8: rc 0 in 26 min 43 s (spec 999 s, faults 570 s), against 19 min 18 s before
+  the modes;
+- commit 7c6f6c2 (code unchanged in what it runs): rc 0 but 30 min 12 s (spec 1154 s, faults
+  622 s, 171 against 149 min of CPU for the same work);
+- commit 8f817ae, with lin's charge at 1 us and its record to 7 us (the same figures at tt)
+  and startup_avdd_late's clock stopped after 72 cycles (settle 33.04 against 33.02 us at
+  ss_cold): rc 0 in 24 min 20 s (spec 973 s, faults 446 s). The faults stage is set by
+  avdd_ok_strapped, whose three start-up runs go one after another.
