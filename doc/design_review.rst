@@ -610,7 +610,8 @@ read it with the specification only.
        datasheet's IREF rule is broken by construction; READY is not checked.
      - high
      - The rule reads: IREF within 1 % before the last of PD's release, RST_N's release and
-       the flag's rise (at least 5 us after AVDD reaches 1.62 V); the harness's reference
+       the flag's rise, which on a slow ramp can come before AVDD's ramp ends, so the chip
+       holds PD or RST_N until its reference is within 1 %; the harness's reference
        follows AVDD's ramp from its operating point, as a reference on the chip's own supply
        would. The row is the one the case asks for (2 mV baseline).
      - ``startup_avdd_late``, ``startup_ref_rest``

@@ -233,7 +233,7 @@ proc post::lin {} {
         meas::say inl_pct_[string map {. p} $idet_na]n $inl
     }
     meas::say inl_pct [meas::worst $inls]
-    # the gain of 10 fC, its spread from 0.1 to 10 nA against its value at 1 nA
+    # the gain of 10 fC, its spread over the leakage runs (I_DET at 0.1, 1 and 10 nA) against its value at 1 nA
     set gains [dict create]
     dict for {idet_na points} $by_leak {
         foreach point $points {

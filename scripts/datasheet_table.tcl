@@ -10,11 +10,11 @@ set rows {
     pulse   baseline_mv      "OUT baseline"                    "I_DET 1 nA"                           "mV"     all
     leak    baseline_mv_0p1n "OUT baseline"                    "I_DET 0.1 nA"                         "mV"     all
     leak    baseline_mv_10n  "OUT baseline"                    "I_DET 10 nA"                          "mV"     all
-    leak    gain_shift_pct   "Gain shift"                      "I_DET 0.1 to 10 nA, 10 fC"            "%"      all
-    leak    gain_shift_30n_pct "Gain shift"                    "I_DET 0.1 to 30 nA, 10 fC"            "%"      all
+    leak    gain_shift_pct   "Gain shift"                      "I_DET at 0.1, 1 and 10 nA, 10 fC"     "%"      all
+    leak    gain_shift_30n_pct "Gain shift"                    "I_DET at 0.1, 1, 10 and 30 nA, 10 fC" "%"      all
     lin     inl_pct          "Integral nonlinearity"           "1 to 50 fC, I_DET 0.1, 1 and 10 nA"   "% FS"   all
     lin     csaout_max_v     "Highest CSAOUT"                  "50 fC, I_DET 10 nA"                   "V"      all
-    lin     csa_headroom_mv  "CSAOUT headroom"                 "under the top of its swing, 1 to 50 fC, 0.1 to 10 nA" "mV" all
+    lin     csa_headroom_mv  "CSAOUT headroom"                 "under the top of its swing, 1 to 50 fC, I_DET at 0.1, 1 and 10 nA" "mV" all
     ripple  ripple_e         "Supply ripple at OUT"            "10 mV, 1 MHz on AVDD, in electrons"   "e-"     all
     ripple  ripple_gain_err_pct "Gain error under ripple"      "10 fC, 10 mV, 1 MHz on AVDD"          "%"      all
     wake    swf_open_us      "Reset switch opens"              "after power-down release, 1 MHz CLK"  "us"     all
@@ -189,7 +189,7 @@ if {$mode eq "shares"} {
         pulse tpeak_ratio    "Peaking time ratio"    "against the 1 us mode, same corner" ""       {pulse tpeak_ratio}
         enc   enc_e          "ENC"                   "C_det 2 pF, I_DET 1 nA"             "e- rms" {enc enc_e}
         lin   inl_pct        "Integral nonlinearity" "1 to 50 fC, I_DET 0.1, 1 and 10 nA" "% FS"   {lin inl_pct}
-        lin   gain_shift_pct "Gain shift"            "I_DET 0.1 to 10 nA, 10 fC"          "%"      {leak gain_shift_pct}
+        lin   gain_shift_pct "Gain shift"            "I_DET at 0.1, 1 and 10 nA, 10 fC"   "%"      {leak gain_shift_pct}
         stab  pm_tia_deg     "Phase margin, shaper"  ""                                   "deg"    {stab pm_tia_deg}
         stab  pm_int_deg     "Phase margin, integrator" "2 pF load"                       "deg"    {stab pm_int_deg}
     }

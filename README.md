@@ -43,8 +43,8 @@ ff_hot (1.98 V, 70 C, R and C low) unless a corner is named.
 |---|---|---|---|---|
 | ENC, 2 pF, 1 nA, core extracted | at most 350 e- | 178 e- (174 at tt, 176 at ff_hot) | ss_cold | enc |
 | ENC, stretch | at most 250 e- | 178 e-, met | ss_cold | enc |
-| gain shift, 0.1 to 10 nA | at most 3 % | 0.60 % | ff_hot | leak |
-| gain shift, 0.1 to 30 nA, stretch | at most 3 % | 1.16 % | ff_hot | leak |
+| gain shift, I_DET at 0.1, 1 and 10 nA | at most 3 % | 0.60 % | ff_hot | leak |
+| gain shift, I_DET at 0.1, 1, 10 and 30 nA, stretch | at most 3 % | 1.16 % | ff_hot | leak |
 | INL, 1 to 50 fC at 0.1, 1 and 10 nA | at most 1 % FS | 0.19 % FS | ff_hot | lin |
 | INL, 8 mismatch samples | at most 1 % FS | 0.11 % FS | tt | lin |
 | ripple, 10 mV at 1 MHz on AVDD | at most 500 e- | 99 e- | ff_hot | ripple |
@@ -96,8 +96,8 @@ named):
 | ENC, 2 us mode, 2 pF, 1 nA | at most 350 e- | 236 e- (224 at tt) | ss_cold | enc |
 | INL, 0.5 us mode | at most 1 % FS | 0.29 % FS | ff_hot | lin |
 | INL, 2 us mode | at most 1 % FS | 0.11 % FS | ff_hot | lin |
-| gain shift 0.1 to 10 nA, 0.5 us mode | at most 3 % | 2.49 % | ff_hot | lin |
-| gain shift 0.1 to 10 nA, 2 us mode | at most 3 % | 1.09 % | ff_hot | lin |
+| gain shift, I_DET at 0.1, 1 and 10 nA, 0.5 us mode | at most 3 % | 2.49 % | ff_hot | lin |
+| gain shift, I_DET at 0.1, 1 and 10 nA, 2 us mode | at most 3 % | 1.09 % | ff_hot | lin |
 | phase margins, 0.5 us mode: charge amplifier (SWF open, closed), shaper, integrator | at least 55 deg | 104, 94, 63, 110 deg | ff_hot | stab |
 | phase margins, 2 us mode: charge amplifier (SWF open, closed), shaper, integrator | at least 55 deg | 104, 95, 61, 100 deg | ff_hot | stab |
 | 1 us mode after TSEL changed and restored: gain, baseline | at most 0.1 %, 0.5 mV | 5e-4 %, 2 uV | | mode_change |

@@ -91,9 +91,10 @@ timed as before.
 Rules of use, for the chip:
 - **IREF within 1 % before the release.** The macro cannot know its reference's final value.
   IREF must be within 1 % of its value before the last of PD's release, RST_N's release and
-  the flag's rise (which comes at least 5 us after AVDD's ramp ends). With the bench's
-  reference starting from rest (its 1 uA charging a 100 pF gate line, within 1 % from 159 to
-  165 us) and PD released at 170 us, OUT is within 2 mV 17.3 to 19.2 us after the release
+  the flag's rise. On a slow ramp the flag can rise before AVDD's ramp ends (at AVDD 1.58 to
+  1.64 V on a 100 us ramp), so the chip holds PD or RST_N until its reference is within 1 %.
+  With the bench's reference starting from rest (its 1 uA charging a 100 pF gate line, within
+  1 % from 159 to 165 us) and PD released at 170 us, OUT is within 2 mV 17.3 to 19.2 us after the release
   (startup_ref_rest). With the rule broken (PD low from the start) OUT is within 2 mV only
   286.5 us after the supplies' start (record, tt).
 - **AVDD from 0 to 1.62 V within 100 us.** The flag's timer follows a slow ramp: on a 100 us
@@ -168,11 +169,11 @@ is printed by `tclsh scripts/datasheet_table.tcl` from that run's folders and pa
 | OUT baseline | I_DET 1 nA | 505 | 554 | 594 | mV | pulse |
 | OUT baseline | I_DET 0.1 nA | 491 | 538 | 577 | mV | leak |
 | OUT baseline | I_DET 10 nA | 644 | 707 | 761 | mV | leak |
-| Gain shift | I_DET 0.1 to 10 nA, 10 fC | 0.291 | 0.332 | 0.604 | % | leak |
-| Gain shift | I_DET 0.1 to 30 nA, 10 fC | 0.824 | 1.02 | 1.16 | % | leak |
+| Gain shift | I_DET at 0.1, 1 and 10 nA, 10 fC | 0.291 | 0.332 | 0.604 | % | leak |
+| Gain shift | I_DET at 0.1, 1, 10 and 30 nA, 10 fC | 0.824 | 1.02 | 1.16 | % | leak |
 | Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 0.0574 | 0.101 | 0.189 | % FS | lin |
 | Highest CSAOUT | 50 fC, I_DET 10 nA | 1.14 | 1.21 | 1.25 | V | lin |
-| CSAOUT headroom | under the top of its swing, 1 to 50 fC, 0.1 to 10 nA | 129 | 354 | 608 | mV | lin |
+| CSAOUT headroom | under the top of its swing, 1 to 50 fC, I_DET at 0.1, 1 and 10 nA | 129 | 354 | 608 | mV | lin |
 | Supply ripple at OUT | 10 mV, 1 MHz on AVDD, in electrons | 70.9 | 85.2 | 98.7 | e- | ripple |
 | Gain error under ripple | 10 fC, 10 mV, 1 MHz on AVDD | 0.00263 | 0.00263 | 0.00349 | % | ripple |
 | Reset switch opens | after power-down release, 1 MHz CLK | 15.5 | 15.5 | 15.5 | us | wake |
@@ -343,9 +344,9 @@ printed by `tclsh scripts/datasheet_table.tcl build/signoff/dogwood modes`:
 | Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 0.5 us | 0.11 | 0.17 | 0.286 | % FS |
 | Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 1 us | 0.0574 | 0.101 | 0.189 | % FS |
 | Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 2 us | 0.0576 | 0.108 | 0.11 | % FS |
-| Gain shift | I_DET 0.1 to 10 nA, 10 fC | 0.5 us | 1.13 | 1.58 | 2.49 | % |
-| Gain shift | I_DET 0.1 to 10 nA, 10 fC | 1 us | 0.291 | 0.332 | 0.604 | % |
-| Gain shift | I_DET 0.1 to 10 nA, 10 fC | 2 us | 0.549 | 0.74 | 1.09 | % |
+| Gain shift | I_DET at 0.1, 1 and 10 nA, 10 fC | 0.5 us | 1.13 | 1.58 | 2.49 | % |
+| Gain shift | I_DET at 0.1, 1 and 10 nA, 10 fC | 1 us | 0.291 | 0.332 | 0.604 | % |
+| Gain shift | I_DET at 0.1, 1 and 10 nA, 10 fC | 2 us | 0.549 | 0.74 | 1.09 | % |
 | Phase margin, shaper |  | 0.5 us | 62.6 | 69.0 | 73.9 | deg |
 | Phase margin, shaper |  | 1 us | 65.7 | 71.9 | 76.5 | deg |
 | Phase margin, shaper |  | 2 us | 61.1 | 68.0 | 73.1 | deg |
@@ -448,7 +449,7 @@ From the model at tt (`make model-noise`, `make model-sweep` on the circuits of 
 `notes/model.md` and `notes/model_sweep.md` give the runs): ENC 183 e- at 1 nA against 174 e-
 from `.noise`, 116 against 129 e- at 0.1 nA and 385 against 398 e- at 10 nA; ENC at 50 fC is
 1.25 times ENC at 1 fC, the reset's non-stationary share ("continuous reset system", section
-2.4.2). The model's gain shift from 0.1 to 10 nA is 0.28 % (transistors 0.33 %), but its INL
+2.4.2). The model's gain shift at 0.1, 1 and 10 nA is 0.28 % (transistors 0.33 %), but its INL
 is 3 to 16 times lower than the transistors', because the large-signal swing of CSAOUT during
 a pulse is not in it: the model is no substitute for the lin bench.
 
