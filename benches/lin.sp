@@ -1,7 +1,12 @@
-dogwood-drain lin: pulse peaks from 1 to 50 fC at 0.1, 1 and 10 nA
+dogwood-drain lin: pulse peaks from 1 to 50 fC at 0.1, 1 and 10 nA (or one of them)
 .include $ROOT/benches/fixture.sp
 
 .param idet=1n q=10f tsel=1
+* The transient's largest step, and one leakage to run alone (0: 0.1, 1 and
+* 10 nA); the control section reads both.
+.param tstep=5n idet_alone=0
+.csparam tstep={tstep}
+.csparam idet_alone={idet_alone}
 
 * SUPPLIES
 VAVDD AVDD 0 {vdd}
@@ -32,16 +37,21 @@ COUT OUT 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set leaks = ( 0.1e-9 1e-9 10e-9 )
 echo "runs 24" > run.par
+if idet_alone > 0
+  set leaks = ( $&idet_alone )
+  echo "runs 8" > run.par
+end
 let k = 0
-foreach leak 0.1e-9 1e-9 10e-9
+foreach leak $leaks
   foreach charge 1e-15 2e-15 5e-15 10e-15 20e-15 30e-15 40e-15 50e-15
     let k = k + 1
     set kk = "$&k"
     alterparam idet = $leak
     alterparam q = $charge
     reset
-    tran 2n 7u 0 5n
+    tran 2n 7u 0 $&tstep
     let csatop = v(xdut.xcsa.fx) - abs(@m.xdut.xcsa.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
     linearize v(out) v(mark) v(xdut.csaout) v(xdut.shout) csatop
     wrdata lin_{$kk}.dat v(out) v(mark) v(xdut.csaout) v(xdut.shout) csatop

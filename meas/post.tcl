@@ -202,6 +202,20 @@ proc post::leak {} {
     meas::say tau_train_ratio [expr {$tau(train) / $tau(small)}]
 }
 
+# the gain of the 10 fC run at each leakage, from lin's points by leakage
+proc post::lin_gains {by_leak} {
+    set gains [dict create]
+    dict for {idet_na points} $by_leak {
+        foreach point $points {
+            lassign $point q_fc amplitude
+            if {abs($q_fc - 10.0) < 1e-6} {
+                dict set gains $idet_na [expr {$amplitude / $q_fc}]
+            }
+        }
+    }
+    return $gains
+}
+
 proc post::lin {} {
     set runs [param runs]
     set by_leak [dict create]
@@ -233,17 +247,11 @@ proc post::lin {} {
         meas::say inl_pct_[string map {. p} $idet_na]n $inl
     }
     meas::say inl_pct [meas::worst $inls]
-    # the gain of 10 fC, its spread over the leakage runs (I_DET at 0.1, 1 and 10 nA) against its value at 1 nA
-    set gains [dict create]
-    dict for {idet_na points} $by_leak {
-        foreach point $points {
-            lassign $point q_fc amplitude
-            if {abs($q_fc - 10.0) < 1e-6} {
-                dict set gains $idet_na [expr {$amplitude / $q_fc}]
-            }
-        }
+    # the gain of 10 fC, its spread over the leakage runs (I_DET at 0.1, 1 and 10 nA)
+    # against its value at 1 nA; a run of one leakage has no spread
+    if {[dict size $by_leak] > 1} {
+        meas::say gain_shift_pct [gain_shift [lin_gains $by_leak] "10 fC run"]
     }
-    meas::say gain_shift_pct [gain_shift $gains "10 fC run"]
     meas::say shout_min_v $shout_min
     meas::say out_max_v $out_max
     meas::say csaout_max_v $csaout_max

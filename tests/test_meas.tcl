@@ -394,6 +394,13 @@ test post-18 {a lin run without 10 fC at 1 nA fails} -body {
 } -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] run_lin_[pid]]} \
   -returnCodes error -match glob -result {*no 10 fC run at 1 nA*}
 
+test post-24 {a lin run of one leakage (a crossing's row): its INL and top, and no gain shift} -body {
+    # 10 nA alone at 8.0 mV/fC: OUT's top is 0.6 V + 0.4 V
+    set figures [figures_of [run_post lin [lin_case {10 8.0}]]]
+    list [dict exists $figures gain_shift_pct] [expr {[dict get $figures inl_pct_10n] < 1e-3}] \
+         [near [dict get $figures out_max_v] 1.0 1e-3]
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] run_lin_[pid]]} -result {0 1 1}
+
 # Mode-change run folders as the mode_change deck leaves them.
 source $cases/mode_change_run.tcl
 proc mode_change_case {second} {
