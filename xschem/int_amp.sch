@@ -51,9 +51,9 @@ C {lab_pin.sym} 380 -600 0 0 {name=l15 sig_type=std_logic lab=IBOP}
 C {lab_pin.sym} 420 -600 2 0 {name=l16 sig_type=std_logic lab=AVDD}
 T {tail 50 uA, 20 units} 460 -590 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=M6
-W=140
+W=180
 L=2
-nf=14
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -68,7 +68,7 @@ C {lab_pin.sym} 820 -630 2 0 {name=l17 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 820 -570 2 0 {name=l18 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 780 -600 0 0 {name=l19 sig_type=std_logic lab=IBOP}
 C {lab_pin.sym} 820 -600 2 0 {name=l20 sig_type=std_logic lab=AVDD}
-T {2nd stage 35 uA, 14 units: OUT rises at 50 fC through 14.4 pF of Miller C and C3} 860 -590 0 0 0.25 0.25 {}
+T {2nd stage 44 uA, 18 units: at 50 fC OUT rises through 14.4 pF of Miller C,\nC3 and C_OUT; 14 units ran out of pull-up at ss, 0 C with low passives} 860 -590 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M1
 W=480
 L=2
@@ -180,7 +180,7 @@ C {lab_pin.sym} 820 -30 2 0 {name=l43 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 820 30 2 0 {name=l44 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 780 0 0 0 {name=l45 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 820 0 2 0 {name=l46 sig_type=std_logic lab=AVSS}
-T {35 uA} 860 10 0 0 0.25 0.25 {}
+T {44 uA} 860 10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -300 0 0 {name=RZ
 L=3
 model=res_high_po_0p35
