@@ -206,10 +206,10 @@ specification, the plan and that page only, with hand estimates.
    * - P4
      - The integrator's op-amp may run short of current on the rising edge of 50 fC where the
        RC is short.
-     - low
-     - Not changed. INL at the crossings with the short RC is 0.43 to 0.52 % FS, against
-       0.12 % at the lock's corners, which is the margin this case costs.
-     - ``lin``; ``make crossings``
+     - medium
+     - It ran short at ss_rc_low (INL 1.05 % FS, mismatch). M6 is now 18 units, 44 uA: 0.094 %
+       FS there; signoff/crossing.toml holds the case as rows.
+     - ``lin``; rows inl_ss_rc_low, inl_ss_rc_low_mismatch, inl_05_ss_rc_low
    * - P5
      - CSAOUT at ss_cold, 10 nA and 50 fC reaches the top of the charge amplifier's swing.
      - low

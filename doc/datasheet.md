@@ -151,7 +151,7 @@ capacitors high) and ff_hot (AVDD 1.98 V, DVDD 1.62 V, 70 C, resistors and capac
 
 AVDD and DVDD 1.62 to 1.98 V, 0 to 70 C, C_det 2 pF, I_DET 1 nA, 2 pF on OUT, unless stated.
 typ is the tt corner; min and max are the least and greatest of tt, ss_cold and ff_hot. Every
-figure is from one `signoff run signoff/dogwood.toml -j 6` on the tree of commit 048bcbf,
+figure is from one `signoff run signoff/dogwood.toml -j 6` on the tree of commit 9df1887,
 which ended SIGNOFF PASS, in the 1 us mode with TPEN low (the other modes: Peaking-time modes
 and the test pulse). IREF is fed by a pfet_01v8 mirror on AVDD's level (W 10 L 10, its
 diode fed by 1 uA, its gate line decoupled by 100 pF), as a chip's reference would feed it, and
@@ -164,43 +164,43 @@ is printed by `tclsh scripts/datasheet_table.tcl` from that run's folders and pa
 | parameter | conditions | min | typ | max | unit | bench |
 |---|---|---|---|---|---|---|
 | ENC | C_det 2 pF, I_DET 1 nA | 174 | 174 | 178 | e- rms | enc |
-| Gain at OUT | 10 fC, I_DET 1 nA | 6.84 | 7.58 | 8.36 | mV/fC | pulse |
-| Peaking time | 10 fC, I_DET 1 nA | 0.869 | 1.02 | 1.20 | us | pulse |
-| OUT baseline | I_DET 1 nA | 505 | 554 | 594 | mV | pulse |
-| OUT baseline | I_DET 0.1 nA | 491 | 538 | 577 | mV | leak |
-| OUT baseline | I_DET 10 nA | 644 | 707 | 761 | mV | leak |
-| Gain shift | I_DET at 0.1, 1 and 10 nA, 10 fC | 0.291 | 0.332 | 0.604 | % | leak |
-| Gain shift | I_DET at 0.1, 1, 10 and 30 nA, 10 fC | 0.824 | 1.02 | 1.16 | % | leak |
-| Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 0.0574 | 0.101 | 0.189 | % FS | lin |
+| Gain at OUT | 10 fC, I_DET 1 nA | 6.83 | 7.57 | 8.35 | mV/fC | pulse |
+| Peaking time | 10 fC, I_DET 1 nA | 0.866 | 1.02 | 1.19 | us | pulse |
+| OUT baseline | I_DET 1 nA | 507 | 554 | 595 | mV | pulse |
+| OUT baseline | I_DET 0.1 nA | 493 | 539 | 578 | mV | leak |
+| OUT baseline | I_DET 10 nA | 645 | 708 | 762 | mV | leak |
+| Gain shift | I_DET at 0.1, 1 and 10 nA, 10 fC | 0.286 | 0.333 | 0.609 | % | leak |
+| Gain shift | I_DET at 0.1, 1, 10 and 30 nA, 10 fC | 0.802 | 0.997 | 1.14 | % | leak |
+| Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 0.0478 | 0.114 | 0.214 | % FS | lin |
 | Highest CSAOUT | 50 fC, I_DET 10 nA | 1.14 | 1.21 | 1.25 | V | lin |
-| CSAOUT headroom | under the top of its swing, 1 to 50 fC, I_DET at 0.1, 1 and 10 nA | 129 | 354 | 608 | mV | lin |
-| Supply ripple at OUT | 10 mV, 1 MHz on AVDD, in electrons | 70.9 | 85.2 | 98.7 | e- | ripple |
-| Gain error under ripple | 10 fC, 10 mV, 1 MHz on AVDD | 0.00263 | 0.00263 | 0.00349 | % | ripple |
+| CSAOUT headroom | under the top of its swing, 1 to 50 fC, I_DET at 0.1, 1 and 10 nA | 129 | 355 | 608 | mV | lin |
+| Supply ripple at OUT | 10 mV, 1 MHz on AVDD, in electrons | 70.5 | 84.9 | 98.4 | e- | ripple |
+| Gain error under ripple | 10 fC, 10 mV, 1 MHz on AVDD | 0.00239 | 0.00239 | 0.00332 | % | ripple |
 | Reset switch opens | after power-down release, 1 MHz CLK | 15.5 | 15.5 | 15.5 | us | wake |
 | READY rises | after power-down release, 1 MHz CLK | 59.5 | 59.5 | 59.5 | us | wake |
-| Gain error after wake-up | 10 fC, 60 us after release | 0.294 | 0.384 | 0.51 | % | wake |
-| Baseline error after wake-up | from 60 us after release | 0.0517 | 0.0619 | 0.0619 | mV | wake |
+| Gain error after wake-up | 10 fC, 60 us after release | 0.294 | 0.383 | 0.509 | % | wake |
+| Baseline error after wake-up | from 60 us after release | 0.0518 | 0.0619 | 0.0619 | mV | wake |
 | Fold gate line FG after wake-up | 15.5 us after release, against always on | -0.078 | -0.0558 | -0.025 | mV | wake |
 | Fold gate line FG after wake-up | 60 us after release, against always on | -0.0729 | -0.0729 | -0.0421 | mV | wake |
 | Sink gate line VBNF after wake-up | 60 us after release, against always on | 0.178 | 0.233 | 0.233 | mV | wake |
 | Start-up | supply ramps to OUT within 2 mV | 37.6 | 38.3 | 43.0 | us | startup |
-| AVDD's power-on flag rises | after a 10 us AVDD ramp's end, DVDD first | 5.79 | 8.38 | 13.7 | us | startup_avdd_late |
+| AVDD's power-on flag rises | after a 10 us AVDD ramp's end, DVDD first | 5.76 | 8.38 | 13.7 | us | startup_avdd_late |
 | Start-up, AVDD late | AVDD ramp's end to OUT within 2 mV | 23.6 | 26.2 | 33.0 | us | startup_avdd_late |
 | Reference at PD's release | from rest, against its end value | 0.366 | 0.47 | 0.579 | % | startup_ref_rest |
 | Start-up, reference from rest | PD's release to OUT within 2 mV | 17.3 | 17.8 | 19.2 | us | startup_ref_rest |
-| AVDD current, active | I_DET 1 nA, reference output included |  | 449 |  | uA | iact |
-| AVDD current, active | IREF 5 % high |  | 478 |  | uA | iact |
+| AVDD current, active | I_DET 1 nA, reference output included |  | 459 |  | uA | iact |
+| AVDD current, active | IREF 5 % high |  | 488 |  | uA | iact |
 | IREF from the bench's reference | PMOS mirror, 1 uA into its diode |  | 0.988 |  | uA | iact |
-| AVDD current, power-down | 70 C, I_DET 1 nA | 0.264 | 0.424 | 0.791 | nA | ipd |
+| AVDD current, power-down | 70 C, I_DET 1 nA | 0.265 | 0.427 | 0.801 | nA | ipd |
 | DVDD current, power-down | 70 C, CLK running | 0.641 | 0.641 | 1.41 | nA | ipd |
 | IREF current, power-down | 70 C, pin open | 0.00329 | 0.00443 | 0.00621 | nA | ipd |
 | Highest pin under AVDD | IREF, IN, OUT in power-down, 70 C | 0 | 0 | 0.001 | mV | ipd |
 | Phase margin, charge amplifier | SWF open | 106 | 116 | 130 | deg | stab |
-| Phase margin, charge amplifier | SWF closed | 97.8 | 112 | 124 | deg | stab |
-| Phase margin, shaper |  | 65.7 | 71.9 | 76.5 | deg | stab |
-| Phase margin, integrator | 2 pF load | 110 | 117 | 123 | deg | stab |
-| Model against transistors | peak for 10 fC, I_DET 1 nA | 0.0325 | 0.18 | 0.21 | % | model |
-| Model's gain at OUT | 10 fC, I_DET 1 nA | 6.84 | 7.57 | 8.34 | mV/fC | model |
+| Phase margin, charge amplifier | SWF closed | 97.9 | 112 | 124 | deg | stab |
+| Phase margin, shaper |  | 65.8 | 72.0 | 76.6 | deg | stab |
+| Phase margin, integrator | 2 pF load | 114 | 121 | 126 | deg | stab |
+| Model against transistors | peak for 10 fC, I_DET 1 nA | 0.0255 | 0.159 | 0.175 | % | model |
+| Model's gain at OUT | 10 fC, I_DET 1 nA | 6.83 | 7.56 | 8.33 | mV/fC | model |
 | Sequencer setup slack | slow Liberty corner, 10 ns, 5 % derate |  | 2.88 |  | ns | flow |
 | Sequencer hold slack | slow Liberty corner, 5 % derate |  | 0.601 |  | ns | flow |
 | Sequencer setup slack | fast Liberty corner, 10 ns, 5 % derate |  | 4.16 |  | ns | flow |
@@ -209,10 +209,10 @@ is printed by `tclsh scripts/datasheet_table.tcl` from that run's folders and pa
 In power-down the highest pin is IREF: opened, it is pulled to AVDD by the chip's reference,
 whose output then carries 3 to 6 pA; no pin rises above AVDD. The CSAOUT headroom is the
 least room, over the lin bench's 24 pulses, between CSAOUT and V(FX) less the fold cascode
-MPC's saturation voltage. INL at ff_hot and 1 nA is 0.19 % FS, against 0.12 % FS before the
-bias filters: the fold gate line's filter holds the kick of each pulse for some 160 us, and
-with that filter bypassed in a scratch copy INL is 0.12 % FS and the gain shift 0.46 % at
-ff_hot (`notes/powerup.md`). That filter keeps the bias chain's noise out of the fold current,
+MPC's saturation voltage. INL at ff_hot and 1 nA is 0.21 % FS. The fold gate line's filter
+holds the kick of each pulse for some 160 us: on the tree before the integrator's second
+stage was widened, INL at ff_hot was 0.19 % FS, and 0.12 % FS with that filter bypassed in a
+scratch copy, with the gain shift at 0.46 % (`notes/powerup.md`). That filter keeps the bias chain's noise out of the fold current,
 so it stays.
 
 The noise is a small-signal estimate from `.noise`: ngspice's devices are silent in a transient,
@@ -251,21 +251,21 @@ ENC at 1 us peaking, from `.noise` at OUT with the core extracted, in e- rms, by
 
 | share | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| detector shot noise, 2qI | 97.2 | 107 | 87.9 |
-| reset device M1 | 73.5 | 78.6 | 69.9 |
+| detector shot noise, 2qI | 97.3 | 107 | 87.9 |
+| reset device M1 | 73.6 | 78.6 | 69.9 |
 | R_F2 | 71.5 | 71.7 | 73.0 |
-| input device MIN | 45.8 | 39.5 | 55.5 |
-| R3 | 43.8 | 44.3 | 44.2 |
-| shaper's op-amp | 41.2 | 37.3 | 47.8 |
-| charge amplifier (csa_amp), its bias filters included | 40.0 | 36.0 | 49.6 |
-| integrator's op-amp | 28.6 | 26.4 | 32.4 |
+| input device MIN | 45.8 | 39.5 | 55.4 |
+| R3 | 43.8 | 44.3 | 44.1 |
+| shaper's op-amp | 41.1 | 37.3 | 47.7 |
+| charge amplifier (csa_amp), its bias filters included | 40.0 | 36.0 | 49.5 |
+| integrator's op-amp | 28.5 | 26.4 | 32.3 |
 | bias | 25.6 | 23.7 | 29.6 |
 | R4 | 21.3 | 21.5 | 21.4 |
 | SWF and RSW | 20.4 | 21.3 | 19.5 |
-| R_OUT | 18.1 | 18.4 | 18.1 |
+| R_OUT | 18.2 | 18.5 | 18.3 |
 | compensation M2 | 15.3 | 16.2 | 14.6 |
-| the bench's reference (PMOS mirror) | 9.18 | 9.69 | 9.32 |
-| the mode switches and the test-pulse mux | 2.37 | 3.51 | 2.08 |
+| the bench's reference (PMOS mirror) | 9.17 | 9.68 | 9.31 |
+| the mode switches and the test-pulse mux | 2.38 | 3.52 | 2.09 |
 
 The detector's shot noise and the reset are the largest shares; the bias filters hold the
 reference's and the bias chain's share under 30 e-. M1 carries the leakage, so its share grows
@@ -322,37 +322,37 @@ under the end of OUT's swing near 1.35 V. Extrapolated by the leakage term (a ha
 not run), 50 fC reaches that end near 23 nA in the 1 us mode and near 20 nA in the 2 us mode;
 the 30 nA stretch row is the 1 us mode's and holds for 10 fC.
 
-From the same run as the electrical characteristics (commit 048bcbf, SIGNOFF PASS; the rows
+From the same run as the electrical characteristics (commit 9df1887, SIGNOFF PASS; the rows
 tpeak_05, tpeak_2, their every-corner and ratio rows, enc_05, enc_2, inl_05, inl_2, shift_05,
 shift_2 and the phase margins of every loop in each mode, stab_05_* and stab_2_*, all met),
 printed by `tclsh scripts/datasheet_table.tcl build/signoff/dogwood modes`:
 
 | parameter | conditions | mode | min | typ | max | unit |
 |---|---|---|---|---|---|---|
-| Peaking time | 10 fC, I_DET 1 nA | 0.5 us | 0.456 | 0.505 | 0.572 | us |
-| Peaking time | 10 fC, I_DET 1 nA | 1 us | 0.869 | 1.02 | 1.20 | us |
+| Peaking time | 10 fC, I_DET 1 nA | 0.5 us | 0.454 | 0.5 | 0.568 | us |
+| Peaking time | 10 fC, I_DET 1 nA | 1 us | 0.866 | 1.02 | 1.19 | us |
 | Peaking time | 10 fC, I_DET 1 nA | 2 us | 1.67 | 2.03 | 2.43 | us |
-| Gain at OUT | 10 fC, I_DET 1 nA | 0.5 us | 5.28 | 5.70 | 6.04 | mV/fC |
-| Gain at OUT | 10 fC, I_DET 1 nA | 1 us | 6.84 | 7.58 | 8.36 | mV/fC |
+| Gain at OUT | 10 fC, I_DET 1 nA | 0.5 us | 5.26 | 5.67 | 6.01 | mV/fC |
+| Gain at OUT | 10 fC, I_DET 1 nA | 1 us | 6.83 | 7.57 | 8.35 | mV/fC |
 | Gain at OUT | 10 fC, I_DET 1 nA | 2 us | 4.42 | 4.94 | 5.51 | mV/fC |
-| Peaking time ratio | against the 1 us mode, same corner | 0.5 us | 0.478 | 0.497 | 0.525 |  |
+| Peaking time ratio | against the 1 us mode, same corner | 0.5 us | 0.476 | 0.492 | 0.524 |  |
 | Peaking time ratio | against the 1 us mode, same corner | 1 us | 1.00 | 1.00 | 1.00 |  |
 | Peaking time ratio | against the 1 us mode, same corner | 2 us | 1.93 | 2.00 | 2.03 |  |
-| ENC | C_det 2 pF, I_DET 1 nA | 0.5 us | 187 | 192 | 208 | e- rms |
+| ENC | C_det 2 pF, I_DET 1 nA | 0.5 us | 188 | 193 | 208 | e- rms |
 | ENC | C_det 2 pF, I_DET 1 nA | 1 us | 174 | 174 | 178 | e- rms |
 | ENC | C_det 2 pF, I_DET 1 nA | 2 us | 218 | 224 | 236 | e- rms |
-| Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 0.5 us | 0.11 | 0.17 | 0.286 | % FS |
-| Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 1 us | 0.0574 | 0.101 | 0.189 | % FS |
-| Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 2 us | 0.0576 | 0.108 | 0.11 | % FS |
-| Gain shift | I_DET at 0.1, 1 and 10 nA, 10 fC | 0.5 us | 1.13 | 1.58 | 2.49 | % |
-| Gain shift | I_DET at 0.1, 1 and 10 nA, 10 fC | 1 us | 0.291 | 0.332 | 0.604 | % |
-| Gain shift | I_DET at 0.1, 1 and 10 nA, 10 fC | 2 us | 0.549 | 0.74 | 1.09 | % |
-| Phase margin, shaper |  | 0.5 us | 62.6 | 69.0 | 73.9 | deg |
-| Phase margin, shaper |  | 1 us | 65.7 | 71.9 | 76.5 | deg |
-| Phase margin, shaper |  | 2 us | 61.1 | 68.0 | 73.1 | deg |
-| Phase margin, integrator | 2 pF load | 0.5 us | 110 | 119 | 127 | deg |
-| Phase margin, integrator | 2 pF load | 1 us | 110 | 117 | 123 | deg |
-| Phase margin, integrator | 2 pF load | 2 us | 99.7 | 110 | 118 | deg |
+| Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 0.5 us | 0.268 | 0.328 | 0.523 | % FS |
+| Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 1 us | 0.0478 | 0.114 | 0.214 | % FS |
+| Integral nonlinearity | 1 to 50 fC, I_DET 0.1, 1 and 10 nA | 2 us | 0.0572 | 0.107 | 0.111 | % FS |
+| Gain shift | I_DET at 0.1, 1 and 10 nA, 10 fC | 0.5 us | 1.14 | 1.59 | 2.50 | % |
+| Gain shift | I_DET at 0.1, 1 and 10 nA, 10 fC | 1 us | 0.286 | 0.333 | 0.609 | % |
+| Gain shift | I_DET at 0.1, 1 and 10 nA, 10 fC | 2 us | 0.549 | 0.739 | 1.09 | % |
+| Phase margin, shaper |  | 0.5 us | 62.7 | 69.1 | 74.0 | deg |
+| Phase margin, shaper |  | 1 us | 65.8 | 72.0 | 76.6 | deg |
+| Phase margin, shaper |  | 2 us | 61.3 | 68.1 | 73.2 | deg |
+| Phase margin, integrator | 2 pF load | 0.5 us | 112 | 121 | 130 | deg |
+| Phase margin, integrator | 2 pF load | 1 us | 114 | 121 | 126 | deg |
+| Phase margin, integrator | 2 pF load | 2 us | 105 | 114 | 121 | deg |
 
 The charge amplifier's loop is not touched by the modes: its phase margin is 104 to 130 deg
 in every mode (94 to 124 deg with SWF closed).
@@ -440,10 +440,10 @@ pole, OUT's baseline against I_DET, the wake-up with the switch held by the sequ
 RTL, an AVDD ripple coefficient and seeded noise sized from the `.noise` density. Its
 parameters come from block runs at the same corner (the command bench `model`,
 scripts/model.tcl). Against the transistors at the same corner it reads the 10 fC peak 0.03
-to 0.21 % off (row model_agree, at most 3 %; table above). It carries TSEL, TPEN and TP; each
+to 0.17 % off (row model_agree, at most 3 %; table above). It carries TSEL, TPEN and TP; each
 mode's shaper and integrator come from block runs in that mode, and it reads the 10 fC peak
-0.74 % off in the 0.5 us mode and 0.13 % off in the 2 us mode at tt (rows model_agree_05 and
-model_agree_2, at most 3 %; 0.40 to 0.74 % and 0.04 to 0.13 % over the corners, same run).
+0.69 % off in the 0.5 us mode and 0.20 % off in the 2 us mode at tt (rows model_agree_05 and
+model_agree_2, at most 3 %; 0.37 to 0.69 % and 0.11 to 0.20 % over the corners, same run).
 
 From the model at tt (`make model-noise`, `make model-sweep` on the circuits of commit 2bdd911;
 `notes/model.md` and `notes/model_sweep.md` give the runs): ENC 183 e- at 1 nA against 174 e-

@@ -17,6 +17,13 @@ Each entry is a failure met in simulation, its cause and the fix.
 - **Plain pfet_01v8 input pair ran out of headroom.** With VINREP at 0.55 V and AVDD at
   1.62 V (ss_cold) a V_SG near 1.0 V left the tail source no room. Fix: a
   pfet_01v8_lvt pair; its sources sit on the tail node, so no lvt device touches AVDD.
+- **INL 1.05 % FS at 50 fC at the ss_rc_low crossing** (ss, 0 C, AVDD 1.62 V, low passives;
+  10 nA, mismatch sample 2; 1.49 % in the 0.5 us mode). The integrator's class-A output
+  stage sourced only M6's 34 uA while OA rose through the Miller cap, C3 and C_OUT; M5 cut
+  off and SUM left virtual ground by 250 mV. The locked corners pair low passives only with
+  the fast process, and `make crossings` had not been rerun after the filtered bias and the
+  modes. Fix: M6 at 18 units (44 uA), 0.094 % FS there; the case is a row in
+  signoff/crossing.toml (`notes/crossings.md`).
 
 ## Reset and charge amplifier
 

@@ -15,7 +15,8 @@ every other block from its schematic (worst of tt, ss_cold and ff_hot).
   OUT now has an output resistance of about 11 kohm, and the integrator's feedback is taken at the
   op-amp's output, ahead of R_OUT.
 - The integrator has its own op-amp cell, int_amp. It keeps the shaper op-amp's circuit with a
-  14.4 pF Miller cap (8 x 1.8 pF) and a second stage of 35 uA (M6 140/2). Both op-amps now have
+  14.4 pF Miller cap (8 x 1.8 pF) and a second stage of 35 uA (M6 140/2), later 44 uA (M6
+  180/2) for the pull-up at 50 fC at the ss_rc_low crossing (`crossings.md`). Both op-amps now have
   pfet_01v8_lvt input pairs of 480/2 and nfet_01v8_lvt mirrors of 200/3 with 20 um res_high_po_1p41
   degeneration, and a 110/1 second-stage NMOS.
 - Peaking time 1.006 us at tt, 0.855 to 1.185 us over the corners. OUT gain 6.85 to 8.40 mV/fC.
