@@ -125,8 +125,20 @@ test: all test-meas signoff
 test-meas:
 	@for t in tests/test_*.tcl; do echo "== $$t"; tclsh $$t || exit 1; done
 
+# Every configuration at once: the channel's at normal priority, the smaller ones
+# (the core, the crossing) niced into the cores that its long benches leave idle.
+# Each log is printed whole once its run has ended; any failure fails the target.
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; jobs=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  if [ "$$config" = "$(CONFIG)" ]; then prio=0; else prio=10; fi; \
+	  nice -n $$prio signoff run $$config >build/logs/signoff-$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	done; \
+	for job in $$jobs; do \
+	  wait $${job%%:*} || status=1; \
+	  echo "== signoff run signoff/$${job#*:}.toml"; cat build/logs/signoff-$${job#*:}.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build
