@@ -37,11 +37,10 @@ COUT OUT 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+echo "tstep $&tstep" > run.par
 set leaks = ( 0.1e-9 1e-9 10e-9 )
-echo "runs 24" > run.par
 if idet_alone > 0
   set leaks = ( $&idet_alone )
-  echo "runs 8" > run.par
 end
 let k = 0
 foreach leak $leaks
@@ -60,5 +59,6 @@ foreach leak $leaks
     destroy all
   end
 end
+echo "runs $&k" >> run.par
 .endc
 .end
